@@ -1,0 +1,59 @@
+"""Look-ups in the project's gm/ID tables (build/gmid/*.csv, made by `make gmid`).
+
+The tables come from the project's own ngspice sweep of the kit's subcircuit devices
+(sizing/gmid_tables.py), not from pygmid's sweep, which does not reach into the kit's
+sg13_lv_* subcircuits. Usage, as in the gm/ID starter kit:
+
+    from gmid import Lookup
+    n = Lookup("nmos", corner="tt", temp=27, vds=0.4)
+    p = n.at_gmid(15, l=0.3)      # every quantity per um of W at gm/ID = 15 S/A, L = 0.3 um
+    w_um = 0.5e-3 / p["id_per_um"]
+"""
+import csv
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TABLES = os.path.join(HERE, "..", "build", "gmid")
+
+
+class Lookup:
+    def __init__(self, dev, corner="tt", temp=27, vds=0.4, tables=TABLES):
+        name = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}.get(dev, dev)
+        path = os.path.join(tables, f"{name}.csv")
+        if not os.path.exists(path):
+            raise FileNotFoundError(f"{path} is missing: run `make gmid` first")
+        self.rows = {}
+        with open(path) as f:
+            lines = (ln for ln in f if not ln.startswith("#"))
+            for r in csv.DictReader(lines):
+                if r["corner"] != corner or float(r["temp"]) != temp or float(r["vds"]) != vds:
+                    continue
+                self.rows.setdefault(float(r["l_um"]), []).append({k: float(v) for k, v in r.items() if k != "corner"})
+        if not self.rows:
+            raise ValueError(f"no table rows for {name} {corner} {temp} C Vds={vds}")
+        self.lengths = sorted(self.rows)
+
+    def _col(self, l, key):
+        if l not in self.rows:
+            raise ValueError(f"L = {l} um is not tabulated; tabulated: {self.lengths}")
+        return np.array([r[key] for r in self.rows[l]])
+
+    def at_vgs(self, vgs, l):
+        """Every quantity at |Vgs| = vgs, L = l um (linear interpolation in Vgs)."""
+        x = self._col(l, "vgs")
+        return {k: float(np.interp(vgs, x, self._col(l, k))) for k in self.rows[l][0]}
+
+    def at_gmid(self, gm_id, l):
+        """Every quantity at gm/ID = gm_id (S/A), on the strong-inversion side of the curve's peak."""
+        g = self._col(l, "gm_id")
+        vgs = self._col(l, "vgs")
+        ok = (vgs > 0.15) & (g > 0)
+        g, vgs = g[ok], vgs[ok]
+        peak = int(np.argmax(g))
+        g, vgs = g[peak:], vgs[peak:]          # gm/ID falls monotonically from here
+        if not (g.min() <= gm_id <= g.max()):
+            raise ValueError(f"gm/ID = {gm_id} is outside {g.min():.1f}..{g.max():.1f} at L = {l} um")
+        v = float(np.interp(gm_id, g[::-1], vgs[::-1]))
+        return self.at_vgs(v, l)
