@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan (the specification and the architecture with its budgets) was reviewed before design work by
+reviewers who had only the requirements and the plan; each finding below came with its failing case,
+was checked against the plan's own numbers, and was fixed in the plan before circuits were written.
+No limit was eased. A second review of the plan (cases S1 to S3) was read along with the first
+circuit. The last column names what in this project covers each case; where that is not built yet,
+signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - vdd ripple at 100 MHz: an rppd booster load puts v(in) ≈ v(vdd)/(1+A_b) on the input node,
+       which drives jω·1 pF·v(in) through the photodiode on ``inp`` alone: rejection −2 to +8 dB
+       against ≥ 30 dB.
+     - blocker
+     - Booster load is a pMOS current source on ``vbp`` (decoupled to vdd); the photodiode's far end
+       sits on a quiet bench bias.
+     - ``psrr`` bench (``psrr_db`` and ``vin_db``), row ``psrr_100mhz``: 12 fixed-seed mismatch
+       samples at every corner.
+   * - R2
+     - Input pole: 25 Ω·1 pF + 35 Ω·1.7 pF alone puts it at 2.1 GHz, 1.1–1.8 GHz with C_gs2; the
+       RGC loop near 2.3 GHz with ≥ 70 fF at ``b``. The plan had claimed 3 GHz for both.
+     - major
+     - Re-budgeted at 1.7 and 2.5 GHz; M2 sized by bandwidth and noise (C_gs2 ≤ C_T/3).
+     - ``ac`` bench, row ``bw_3db`` at every corner (ss_hot worst).
+   * - R3
+     - A cml_buf of gain 1.0 into 37.5 Ω loads ``lop`` with 130–400 fF; with R_L ≈ 900 Ω the
+       lshift pole falls to 0.4–1.4 GHz and the chain below 550 MHz.
+     - blocker
+     - cml_buf gain ≈ 0.65 (≈ 50 fF input); lshift with split rppd loads.
+     - ``ac`` bench, row ``bw_3db``.
+   * - R4
+     - The gain table multiplied to 74.2 dBΩ, not 75; slow MOS at 85 °C with fast passives loses
+       ≈ 4.5 dB.
+     - major
+     - tt target ≥ 76.5 dBΩ; the crossings run before the corners close.
+     - ``ac`` bench, row ``zt_10mhz`` at four corners; the crossing runs (pending).
+   * - R5
+     - An rppd IB follows V(in) and the res corner while I1 follows iref: up to 176 µA of
+       difference saturates gain2.
+     - major
+     - IB a saturated nMOS sink on ``vbn``; I1 a pMOS source on ``vbp``, whose diode current is drawn
+       by an nMOS replica of IB's branch in ``bias``.
+     - ``ac`` bench prints the DC levels of ``d1`` and ``x2`` per half; rows ``function_tt`` and
+       ``function``.
+   * - R6
+     - At 75 dBΩ the "1" level is 64 % of cml_buf's full switch.
+     - minor
+     - Full switch ≥ 1.5 × the "1" level at tt.
+     - ``eye`` bench, rows ``eye_open`` and ``function`` at ff_cold.
+   * - R7
+     - ss_hot noise under-counted (R_f once, later stages, an rppd booster's falling current,
+       C_gs2 ≈ C_in).
+     - major
+     - Noise re-budgeted; booster current fixed by its pMOS source; C_gs2 ≤ C_T/3.
+     - ``noise`` bench, row ``noise_in`` at every corner; device contributions in its log at tt.
+   * - R8
+     - A gain2 that never starts on the supply ramp would pass every row.
+     - major
+     - Locked row ``startup``.
+     - ``power`` bench (``startup_ns``), row ``startup`` at every corner; see also S3.
+   * - R9
+     - A current-source booster load raises A_b and the resistance at ``b``: Q ≈ 1.6, ≈ 36° of
+       margin against 45°.
+     - major
+     - Hold the RGC loop's Q ≤ 0.7 by the C at ``b`` and A_b, or a resistor from ``b``.
+     - ``loop`` bench, row ``pm_rgc_loop`` at every corner (ff_cold worst).
