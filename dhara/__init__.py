@@ -1,0 +1,1 @@
+"""dhara-front measurements: PRBS stimulus, eye, integrated input noise, plots."""

@@ -1,0 +1,120 @@
+"""Eye of a PRBS-7 record: vertical opening, midline-crossing jitter and bit errors.
+
+Input: two columns (time s, differential output V), as ngspice `wrdata eye.dat v(outp)-v(outn)`.
+The first 30 ns (settling) are dropped. The midline is the mean of the two data levels: the
+mean of the samples above the record's mean and the mean of those below, averaged. Midline
+crossings are found by linear interpolation and folded on the bit period; jitter_ps is their
+peak-to-peak spread about their circular mean phase. The eye centre is that mean phase + UI/2.
+Each bit is sampled there; bits read back (sample > midline = 1) are aligned with the PRBS-7
+pattern by the latency (whole bits, searched over one period) giving the fewest errors; the
+opening is the lowest "1" sample minus the highest "0" sample (negative when closed).
+"""
+import argparse
+import sys
+
+import numpy as np
+
+from dhara.prbs import PERIOD, SETTLE, prbs7
+
+
+class EyeError(Exception):
+    pass
+
+
+def read_record(path):
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        raise EyeError(f"cannot read {path}: {e.strerror}")
+    rows = []
+    for n, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        f = line.split()
+        try:
+            vals = [float(x) for x in f]
+        except ValueError:
+            raise EyeError(f"{path}:{n}: garbled line: {line.strip()[:60]!r}")
+        if len(vals) < 2 or not np.all(np.isfinite(vals[:2])):
+            raise EyeError(f"{path}:{n}: need two finite columns (time, value)")
+        rows.append(vals[:2])
+    if len(rows) < 10:
+        raise EyeError(f"{path}: too few points ({len(rows)})")
+    a = np.array(rows)
+    if np.any(np.diff(a[:, 0]) < 0):
+        raise EyeError(f"{path}: time is not increasing")
+    return a[:, 0], a[:, 1]
+
+
+def measure(t, v, rate, settle=SETTLE):
+    ui = 1.0 / rate
+    keep = t >= settle
+    t, v = t[keep], v[keep]
+    if len(t) < 10 or t[-1] - t[0] < PERIOD * ui:
+        raise EyeError(f"record after {settle*1e9:g} ns is shorter than one PRBS-7 period "
+                       f"({PERIOD * ui * 1e9:g} ns)")
+    avg = v.mean()
+    hi, lo = v[v > avg], v[v <= avg]
+    if len(hi) == 0 or len(lo) == 0:
+        raise EyeError("no crossings: the record is flat")
+    mid = 0.5 * (hi.mean() + lo.mean())
+    d = v - mid
+    idx = np.nonzero(np.signbit(d[:-1]) != np.signbit(d[1:]))[0]
+    if len(idx) == 0:
+        raise EyeError("no crossings of the midline")
+    tc = t[idx] - d[idx] * (t[idx + 1] - t[idx]) / (d[idx + 1] - d[idx])
+    ang = 2 * np.pi * (tc % ui) / ui
+    mean_ph = (np.angle(np.mean(np.exp(1j * ang))) % (2 * np.pi)) * ui / (2 * np.pi)
+    dev = (tc - mean_ph + ui / 2) % ui - ui / 2          # each crossing about the mean phase
+    jitter = dev.max() - dev.min()
+    centre = (mean_ph + ui / 2) % ui
+    k0 = int(np.ceil((t[0] - centre) / ui))
+    k1 = int(np.floor((t[-1] - centre) / ui))
+    ks = np.arange(k0, k1 + 1)
+    ts = centre + ks * ui
+    vs = np.interp(ts, t, v)
+    nbit = np.floor(ts / ui + 1e-9).astype(int)           # absolute bit slot of each sample
+    read = vs > mid
+    pat = np.array(prbs7(), dtype=bool)
+    best = None
+    for lat in range(PERIOD):
+        exp = pat[(nbit - lat) % PERIOD]
+        err = int(np.count_nonzero(read != exp))
+        if best is None or err < best[0]:
+            best = (err, lat, exp)
+    errors, lat, exp = best
+    if not exp.any() or exp.all():
+        raise EyeError("pattern holds one level only")
+    open_v = vs[exp].min() - vs[~exp].max()
+    return {"open_mv": open_v * 1e3, "jitter_ps": jitter * 1e12, "bit_errors": errors,
+            "latency_bits": lat, "midline_mv": mid * 1e3, "centre_ps": centre * 1e12}
+
+
+def fold(t, v, rate, settle=SETTLE):
+    """Time folded on two UI about the eye centre, for plots: (phase s, value, midline)."""
+    m = measure(t, v, rate, settle)
+    ui = 1.0 / rate
+    keep = t >= settle
+    ph = (t[keep] - m["centre_ps"] * 1e-12 + ui) % (2 * ui) - ui
+    return ph, v[keep], m
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Eye opening, jitter and bit errors of a PRBS-7 record.")
+    ap.add_argument("file")
+    ap.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
+    ap.add_argument("--settle", type=float, default=SETTLE, help="time dropped at the start, s")
+    a = ap.parse_args(argv)
+    try:
+        m = measure(*read_record(a.file), a.rate, a.settle)
+    except EyeError as e:
+        print(f"dhara.eye: error: {e}", file=sys.stderr)
+        return 1
+    print(f"open_mv = {m['open_mv']:.4g}")
+    print(f"jitter_ps = {m['jitter_ps']:.4g}")
+    print(f"bit_errors = {m['bit_errors']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
