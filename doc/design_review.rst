@@ -74,3 +74,28 @@ signoff/pending lists it.
      - major
      - Hold the RGC loop's Q ≤ 0.7 by the C at ``b`` and A_b, or a resistor from ``b``.
      - ``loop`` bench, row ``pm_rgc_loop`` at every corner (ff_cold worst).
+   * - S1
+     - No offset trim: four separate 0.5 mA sources (IB, I1 of each half) with 0.8 % sigma give a
+       differential I1 − IB error of 24 µA at 3 sigma; with the bad sign the "1" level reaches
+       314 mV at 6.9 kΩ, past cml_buf's 221 mV full switch, and the opening falls to about 55 mV.
+       No eye row ran with mismatch.
+     - major
+     - Not built yet: the offset budget in the output range, and project eye rows on fixed-seed
+       mismatch samples with the worst offset of each sign.
+     - Listed in signoff/pending (``S1-mismatch-eye``).
+   * - S2
+     - A long-L pMOS booster load in moderate inversion carries about 130 fF to vdd, which injects
+       at ``b``; v(in)/v(vdd) ≈ −35 dB where −42.5 dB is needed, so rejection ≈ 22 dB.
+     - blocker
+     - Still open: the first-cut load gives psrr −4.9 dB at worst (ss_cold, mismatch sample 4);
+       the load's capacitance to vdd is to be held near 40 fF, or its ripple cancelled at ``b``.
+     - ``psrr`` bench (``vin_db``), row ``psrr_100mhz``; listed in signoff/pending.
+   * - S3
+     - With no photocurrent both gain2 halves start together, so a stalled or drifting second stage
+       leaves ``lop`` = ``lon`` and each output at its correct level: a short ``startup_ns`` would
+       pass while the stage is not working.
+     - major
+     - Rule for the ``power`` bench (not written yet): print ``startup_ns`` only once ``d1`` and
+       ``x2`` of both halves and the outputs settle near their operating point and a photocurrent
+       step after the ramp gives the expected differential output.
+     - ``power`` bench, row ``startup``; listed in signoff/pending.
