@@ -176,6 +176,46 @@ def noise(c):
     return math.sqrt(white * band_w), math.sqrt(f2_sum * band_f2), math.sqrt(white * band_w + f2_sum * band_f2)
 
 
+# VBB LINE DECOUPLING
+# At 100 MHz the vbb diode (about 4 kOhm) no longer holds the line: its ripple against vdd is the
+# divider of its capacitance to ground (the loads' Cgd to the quiet d2, the replica's drain, the
+# wire) against its decoupling to vdd, and gm_L turns it into a current at d2. The decoupling is a
+# pMOS gate (S, D, B on vdd), about six times denser than cap_cmim.
+VBB_WIRE = 18e-15
+VBB_BUDGET_DB = -52.0                       # v(in)/v(vdd) from the line: P1 leaves room for the I1 and back-end paths
+MOSCAP = dict(l=2.0, wf=10.0)               # decoupling fingers
+
+
+def vbb_decoupling():
+    print("\nvbb line at 100 MHz (decoupling to vdd against capacitance to ground)")
+    need, rows = 0.0, []
+    for c in CORNERS:
+        lv = levels[c]
+        ss = small_signal(c, C_PAD + C_PD)
+        qL = lv["qL"]
+        q_rep = point("nmos", c, M2["l"], lv["i2"] / W2, 0.5)
+        c_gnd = 2 * qL["cgdol_per_um"] * WL + (q_rep["cjd_per_um"] + q_rep["cgdol_per_um"]) * W2 / K_REPLICA + VBB_WIRE
+        a = ss["a_b"] / (1 + ss["a_b"])
+        gm_l = qL["gm_per_um"] * WL
+        ripple = 10 ** (VBB_BUDGET_DB / 20) * ss["gm2"] / (gm_l * a)
+        c_vdd = c_gnd / ripple
+        cap = at_corner("pmos", c, vds=VDS_GRID[0]).at_vgs(qL["vgs"], MOSCAP["l"])
+        per_um = cap["cgg_per_um"] + cap["cgsol_per_um"] + cap["cgdol_per_um"]
+        need = max(need, c_vdd / per_um)
+        rows.append((c, c_gnd, gm_l, ripple, c_vdd, per_um))
+    ng = math.ceil(need / MOSCAP["wf"])
+    w = ng * MOSCAP["wf"]
+    print(f"  XCb pMOS w={w:g}u l={MOSCAP['l']:g}u ng={ng} (gate on vbb, the rest on vdd)")
+    print(f"{'corner':8} {'C_gnd fF':>8} {'gm_L mS':>8} {'ripple dB':>9} {'C_vdd pF':>8} {'drawn pF':>8} {'v(in) dB':>8}")
+    for c, c_gnd, gm_l, ripple, c_vdd, per_um in rows:
+        ss = small_signal(c, C_PAD + C_PD)
+        drawn = per_um * w
+        v_in = 20 * math.log10(c_gnd / drawn * gm_l / ss["gm2"] * ss["a_b"] / (1 + ss["a_b"]))
+        print(f"{c:8} {c_gnd*1e15:8.0f} {gm_l*1e3:8.2f} {20*math.log10(ripple):9.1f} {c_vdd*1e12:8.2f} "
+              f"{drawn*1e12:8.2f} {v_in:8.1f}")
+    return 0
+
+
 # COMMON-MODE LOOP AND LINE FILTERS
 CM_SENSE = dict(w=1.0, l=0.5, i=1e-6)       # four sense devices, weak inversion
 CM_MIRROR = dict(w=2.0, l=1.0)              # push and pull mirrors, 1:1
@@ -271,6 +311,7 @@ def main():
         w, f2, tot = noise(c)
         print(f"{c:8} white {w*1e6:.3f}  f^2 {f2*1e6:.3f}  total {tot*1e6:.3f}")
 
+    misses += vbb_decoupling()
     misses += common_mode_loop()
     print(f"\n{misses} miss(es)")
     return 1 if misses else 0
