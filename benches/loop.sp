@@ -1,4 +1,4 @@
-* loop: loop gain of the R_f loops (x2/fb) and the RGC local loops (b/g1), both halves, by Tian's
+* loop: loop gain of the R_f loops (x2/fb), the common-mode loop and the RGC local loops (b/g1) by Tian's
 * double injection: a series voltage probe and a shunt current probe at each break, each driven in
 * its own AC run; dhara.loop combines them. The probes are 0 V and 0 A at DC.
 .include ../circuits/rgc_tia.spice
@@ -53,6 +53,21 @@ alter Vrfn acmag = 0
 alter Irfn acmag = 1
 ac dec 50 1e6 50e9
 wrdata rf_n_i.dat i(Vrfn)
+alter Irfn acmag = 0
+
+* cm_both: both R_f breaks driven together, which is the common-mode loop through vbi and the
+* R_f loops' common mode; the halves' mean voltages and currents go to the same formulas
+alter Vrfp acmag = 1
+alter Vrfn acmag = 1
+ac dec 50 1e6 50e9
+wrdata cm_both_v.dat (v(x2p)+v(x2n))/2 (v(fbp)+v(fbn))/2
+alter Vrfp acmag = 0
+alter Vrfn acmag = 0
+alter Irfp acmag = 1
+alter Irfn acmag = 1
+ac dec 50 1e6 50e9
+wrdata cm_both_i.dat (i(Vrfp)+i(Vrfn))/2
+alter Irfp acmag = 0
 alter Irfn acmag = 0
 
 * rgc_p

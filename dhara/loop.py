@@ -17,7 +17,7 @@ import numpy as np
 
 from dhara.wrdata import read_columns
 
-BREAKS = {"rf": ("rf_p", "rf_n"), "rgc": ("rgc_p", "rgc_n")}
+BREAKS = {"rf": ("rf_p", "rf_n"), "cm": ("cm_both",), "rgc": ("rgc_p", "rgc_n")}
 
 
 class LoopError(Exception):

@@ -60,16 +60,17 @@ def run_dir(tmp_path, margins):
 
 
 def test_worse_half_both_orders(tmp_path):
-    poles = {"rf_p": 3e8, "rf_n": 3e9, "rgc_p": 3e9, "rgc_n": 3e8}
+    poles = {"rf_p": 3e8, "rf_n": 3e9, "cm_both": 1e9, "rgc_p": 3e9, "rgc_n": 3e8}
     r, out = run_dir(tmp_path, poles)
     assert r.returncode == 0
     assert float(out["pm_rf_deg"]) == pytest.approx(float(out["pm_rf_p_deg"]))
     assert float(out["pm_rgc_deg"]) == pytest.approx(float(out["pm_rgc_n_deg"]))
     assert float(out["pm_rf_p_deg"]) < float(out["pm_rf_n_deg"]) - 10
+    assert float(out["pm_cm_deg"]) == pytest.approx(float(out["pm_cm_both_deg"]))
 
 
 def test_missing_and_garbled(tmp_path):
-    r, _ = run_dir(tmp_path, {"rf_p": 3e8, "rf_n": 3e9, "rgc_p": 3e9})
+    r, _ = run_dir(tmp_path, {"rf_p": 3e8, "rf_n": 3e9, "cm_both": 1e9, "rgc_p": 3e9})
     assert r.returncode != 0 and "rgc_n" in r.stderr
     (tmp_path / "rf_p_i.dat").write_text("1e6 0.1 x\n")
     with pytest.raises(loop.LoopError):
