@@ -15,7 +15,7 @@ XCp  vdd vbp cap_cmim w=20u l=20u
 * vbi: I1's line, its diode current drawn by a replica of IB. The core's common-mode loop trims
 * the line through XRv, whose pole with XCi is that loop's dominant pole.
 XIBr vbid vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XPi  vbid vbid vdd vdd sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u pd=17.88u
+XPi  vbid vbid vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XRv  vbid vbi vss rhigh w=0.5u l=11.02u                                                      ; 36 kOhm
 XCi  vdd vbi cap_cmim w=36.6u l=36.6u
 
@@ -43,7 +43,7 @@ XPb  vbb vbb vdd vdd sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u p
 XCb  vdd vbb vdd vdd sg13_lv_pmos w=330u l=2u ng=33 as=64.2p ad=64.2p ps=352.84u pd=352.84u
 
 * vrb: R_b's quiet level, an nMOS diode at gm/ID 10
-XPr  vrb vbid vdd vdd sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u pd=17.88u
+XPr  vrb vbid vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XMr  vrb vrb vss vss sg13_lv_nmos w=4.9u l=0.5u ng=1 as=1.67p ad=1.67p ps=10.48u pd=10.48u
 XCr  vrb vss cap_cmim w=36.6u l=36.6u
 .ends bias

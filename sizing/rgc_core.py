@@ -33,7 +33,7 @@ F_PSRR = 100e6
 M2 = dict(dev="nmos", l=0.3, gmid=19, ng=12)     # booster: moderate inversion, low Vgs2 for headroom
 M1 = dict(dev="nmos", l=0.2, gmid=18, ng=12)     # common gate: low Vgs1 and Vdsat (vbg headroom, M1 margin)
 ML = dict(dev="pmos", l=1.0, gmid=5, ng=6)      # booster load: strong inversion, short W for little C to vdd
-I1 = dict(dev="pmos", l=1.0, gmid=5, ng=6)      # I1: low gm for noise (P3)
+I1 = dict(dev="pmos", l=0.5, gmid=5, ng=6)      # I1: low gm for noise (P3), L = 0.5 um for little C at d1
 IBD = dict(dev="nmos", l=0.5, ng=6)             # IB: the iref diode's own L and finger, so the mirror is exact
 VBN_DIODE = dict(l=0.5, w=5.0, i=50e-6)         # the iref diode in bias, one 5 um finger
 VRB_DIODE = dict(l=0.5, gmid=10)                # R_b's quiet level
