@@ -39,8 +39,8 @@ XCif ingf vss cap_cmim w=25.8u l=25.8u
 XM2b vbb ingf vss vss sg13_lv_nmos w=22.6u l=0.3u ng=2 as=7.68p ad=4.29p ps=46.56u pd=23.36u
 XPb  vbb vbb vdd vdd sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u pd=17.88u
 * The loads' Cgd ties vbb to the quiet d2, so at 100 MHz the line follows vdd only as well as its
-* decoupling outweighs that: 7 pF of pMOS gate (S, D, B on vdd) holds the ripple near -38 dB.
-XCb  vdd vbb vdd vdd sg13_lv_pmos w=330u l=2u ng=33 as=64.2p ad=64.2p ps=352.84u pd=352.84u
+* decoupling outweighs that: 6.5 pF of pMOS gate (S, D, B on vdd) holds the ripple near -37 dB.
+XCb  vdd vbb vdd vdd sg13_lv_pmos w=300u l=2u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * vrb: R_b's quiet level, an nMOS diode at gm/ID 10
 XPr  vrb vbid vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u

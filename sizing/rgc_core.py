@@ -122,14 +122,61 @@ def corner_levels(c):
 levels = {c: corner_levels(c) for c in CORNERS}
 
 
+# DC SOLVE OF ONE HALF
+def density_at_vgs(dev, c, l, vgs, vds, vsb=0.0):
+    """Drain current density (A/um) at |Vgs|, by bisection on the tables' density axis."""
+    lo, hi = 1e-9, 1e-3
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        try:
+            below = point(dev, c, l, mid, vds, vsb)["vgs"] < vgs
+        except ValueError:              # past the table's end: above its densest point
+            below = False
+        if below:
+            lo = mid
+        else:
+            hi = mid
+    point(dev, c, l, lo, vds, vsb)      # raises when the answer lies outside the table
+    return math.sqrt(lo * hi)
+
+
+def dc_solve(c, i_pd):
+    """in, g1 (= vbg), d2 and the booster's and load's currents of one half, from the replica stack
+    in bias (M2 and M1 copies at their core densities) and the vbb copy of M2 at the replica's in."""
+    lv = levels[c]
+    vdd = lv["vdd"]
+    vsg_w = 0.3
+    for _ in range(30):
+        vsg_w = point("pmos", c, 1.0, IB / K_REPLICA / W_SOURCE_VBG, vsg_w)["vgs"]
+    ing, vbg = 0.35, 0.75
+    for _ in range(30):
+        i_rep = density_at_vgs("pmos", c, 1.0, vsg_w, vdd - vbg) * W_SOURCE_VBG
+        ing = point("nmos", c, M2["l"], i_rep * K_REPLICA / W2, ing)["vgs"]
+        vbg = ing + point("nmos", c, M1["l"], i_rep * K_REPLICA / W1, vbg - ing, ing)["vgs"]
+    vsg_b = 0.7
+    j_b = density_at_vgs("nmos", c, M2["l"], ing, vdd - vsg_b) * W2 / K_REPLICA / (WL / ML["ng"])
+    for _ in range(30):
+        vsg_b = point("pmos", c, ML["l"], j_b, vsg_b)["vgs"]
+        j_b = density_at_vgs("nmos", c, M2["l"], ing, vdd - vsg_b) * W2 / K_REPLICA / (WL / ML["ng"])
+    v_in, d2 = ing, lv["vrb"]
+    for _ in range(40):
+        v_in = vbg - point("nmos", c, M1["l"], (IB - i_pd) / W1, lv["d1"] - v_in, v_in)["vgs"]
+        i2 = density_at_vgs("nmos", c, M2["l"], v_in, d2) * W2
+        i_l = density_at_vgs("pmos", c, ML["l"], vsg_b, vdd - d2) * WL
+        d2 = 0.5 * d2 + 0.5 * (lv["vrb"] + (i_l - i2) * R_B)
+    return dict(ing=ing, vbg=vbg, v_in=v_in, d2=d2, i2=i2, i_l=i_l, vbb=vdd - vsg_b, i_rep=i_rep)
+
+
 # SMALL SIGNAL AT A CORNER
 def small_signal(c, c_source):
     lv = levels[c]
     q1, q2, qL, qIB, qI1 = lv["q1"], lv["q2"], lv["qL"], lv["qIB"], lv["qI1"]
     gm1, gm2 = q1["gm_per_um"] * W1, q2["gm_per_um"] * W2
-    a_b = gm2 * R_B
+    gmb1 = q1["gmb_per_um"] * W1
+    r_d2 = 1 / (1 / R_B + q2["gds_per_um"] * W2 + qL["gds_per_um"] * WL)
     c_gs1 = cgs_total(q1, W1)
     c_gd1 = cgd_total(q1, W1)
+    a_b = gm2 * r_d2 * C_C / (C_C + c_gs1 + c_gd1)   # the swing divides across C_c onto g1
     c_gs2 = cgs_total(q2, W2)
     c_gd2 = cgd_total(q2, W2)
     c_sb1 = q1["cjs_per_um"] * W1
@@ -139,9 +186,9 @@ def small_signal(c, c_source):
     c_d2 = (c_gd2 + q2["cjd_per_um"] * W2 + (qL["cjd_per_um"] + qL["cgdol_per_um"]) * WL
             + C_C * c_g1 / (C_C + c_g1))
     p_in = gm1 / c_in
-    p_b = 1 / (R_B * c_d2)
+    p_b = 1 / (r_d2 * c_d2)
     q_loop = math.sqrt((1 + a_b) * p_in * p_b) / (p_in + p_b)
-    r_in = 1 / (gm1 * (1 + a_b))
+    r_in = 1 / (gm1 * (1 + a_b) + gmb1)
     return dict(gm1=gm1, gm2=gm2, a_b=a_b, c_in=c_in, c_gs1=c_gs1, c_gs2=c_gs2, c_g1=c_g1,
                 c_d2=c_d2, f_in=p_in / 2 / math.pi, f_b=p_b / 2 / math.pi, q=q_loop, r_in=r_in)
 
@@ -170,7 +217,7 @@ def noise(c):
     for c_source in (C_PAD + C_PD, C_PAD):
         ss = small_signal(c, c_source)
         f2_sum += s_d2 / ss["gm2"] ** 2 * ss["c_in"] ** 2
-        f2_sum += lv["q1"]["sid_per_um"] * W1 / ss["gm1"] ** 2 * ss["c_g1"] ** 2
+        f2_sum += lv["q1"]["sid_per_um"] * W1 / ss["gm1"] ** 2 * (ss["c_in"] / (1 + ss["a_b"])) ** 2
     band_w = F2 - F1
     band_f2 = (2 * math.pi) ** 2 * (F2 ** 3 - F1 ** 3) / 3
     return math.sqrt(white * band_w), math.sqrt(f2_sum * band_f2), math.sqrt(white * band_w + f2_sum * band_f2)
@@ -282,7 +329,27 @@ def main():
         print(f"{c:8} {lv['vbn']:6.3f} {lv['ib']*1e3:6.3f} {lv['v_in']:6.3f} {lv['g1']:6.3f} "
               f"{lv['d1']:6.3f} {lv['d2']:6.3f}  " + ", ".join(parts))
     print("g1 carries no device to vdd: its DC comes from vbg through R_g, so the stack sets no margin there.")
-    print("d2 is taken at vrb; in simulation it sits higher by (I_L - I2) R_b, which the ac bench prints.")
+    print("\nDC solve of each half (the booster's current from in, the load's from the vbb copy)")
+    print(f"{'corner':8} {'half':4} {'vbg':>6} {'in':>6} {'vrb':>6} {'d2':>6} {'I2 uA':>6} {'I_L uA':>6} "
+          f"{'I_Rb %':>6} {'XML mV':>6} {'XM2 mV':>6}")
+    for c in CORNERS:
+        lv = levels[c]
+        for half, i_pd in (("p", I_PD), ("n", 0.0)):
+            dc = dc_solve(c, i_pd)
+            q_l = point("pmos", c, ML["l"], dc["i_l"] / WL, lv["vdd"] - dc["d2"])
+            q_2 = point("nmos", c, M2["l"], dc["i2"] / W2, dc["d2"])
+            m_l = lv["vdd"] - dc["d2"] - q_l["vdsat"]
+            m_2 = dc["d2"] - q_2["vdsat"]
+            flags = ""
+            for name, m in (("XML", m_l), ("XM2", m_2)):
+                if m < MARGIN:
+                    flags += f" MISS {name}"
+                    misses += 1
+            print(f"{c:8} {half:4} {dc['vbg']:6.3f} {dc['v_in']:6.3f} {lv['vrb']:6.3f} {dc['d2']:6.3f} "
+                  f"{dc['i2']*1e6:6.0f} {dc['i_l']*1e6:6.0f} {100*(dc['i_l']-dc['i2'])/I2:6.1f} "
+                  f"{m_l*1e3:6.0f} {m_2*1e3:6.0f}{flags}")
+    print("The margins above take d2 at vrb; the solve moves it by (I_L - I2) R_b. The tables hold one")
+    print("finger width, and the kit's density moves with it, so the ac bench's d2 and margins are the figures.")
 
     print("\nRGC loop and input (inp half; C_in from the tables, overlaps included)")
     print(f"{'corner':8} {'gm1 mS':>7} {'gm2 mS':>7} {'A_b':>5} {'C_in pF':>8} {'C_gs2 fF':>8} "
