@@ -50,3 +50,13 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     Fixed in the bench: the expected step is the DC transfer between the two photocurrents.
 14. **A vbn mirror line for cml_buf at L = 0.2 um** lost 20 % of its current at low Vds, and a
     0.1 mA lshift bleed cut one cascode off under the photocurrent offset. Both dropped.
+15. **v(in)/v(vdd) at -39 dB against -42.5 (P1).** The booster load's gate line, vbb, followed vdd
+    only through its 2 pF of decoupling, against about 90 fF to ground (the loads' Cgd to the quiet
+    `d2`, the replica's drain, the wire): -27 dB of ripple at 100 MHz, where the diode's 4 kOhm no
+    longer holds the line. The psrr deck with vdd split into groups, one driven at a time, put
+    -40.4 dB of v(in) on the load and its line and -52 to -65 dB on every other group. Fixed: 6.5 pF
+    of pMOS gate on vbb, sized on the sizing page from that divider; v(in) is -44 dB at tt.
+16. **Bandwidth 562 MHz at ss_hot, 2 % over the row, with the wire loads still estimated.** Adding
+    20 fF on each `d1` and 15 fF on each `x2` cost 29 MHz (scratch deck, ss_hot), so the drawn core
+    would have missed. The x2 node alone reached 613 MHz and d1 carried I1's 43 fF of drain and
+    overlap. Fixed in part: I1 at L = 0.5 um (27 um, same gm/ID), 593 MHz at ss_hot.

@@ -25,7 +25,7 @@ and `g1` would have 0.2 V, and its drain capacitance to vdd would inject inside 
 | XM1 | 96 / 0.2 | 12 | 0.3 mA | 18 | common gate; low Vgs1 under `vbg`, R_in |
 | XML | 51.6 / 1 | 6 | 0.3 mA | 5 | booster load; little drain capacitance to vdd |
 | XIB | 30 / 0.5 | 6 | 0.3 mA | about 10 | six fingers of the iref diode, exact mirror |
-| XI1 | 51.6 / 1 | 6 | 0.3 mA | 5 | d1 source; low gm for noise |
+| XI1 | 27 / 0.5 | 6 | 0.3 mA | 5 | d1 source; low gm for noise, short L for little C at d1 |
 | XRB | rppd 2 / 3.8 | | | | R_b = 526 Ohm, A_b = 3 |
 | XCC, XRG | cap_cmim 25.8 x 25.8, rhigh 0.5 / 4.53 | | | | 1 pF, 15 kOhm |
 
@@ -52,7 +52,11 @@ Vds - Vdsat at each corner (mV; the page prints the bias replicas too):
 | ss_cold | 367 | 132 | 294 | 217 | 129 | 81 |
 | ff_cold | 265 | 119 | 636 | 114 | 485 | 538 |
 
-The page takes `d2` at `vrb`. In simulation `d2` sits higher by (I_L - I2) R_b, and M1's margin
+The page takes `d2` at `vrb` for its margins, and beside them solves each half's DC point from
+the replica stack (the booster's current from `in`, the load's from the vbb copy). The solve
+misses the circuit by up to 180 uA of I2 at ff_cold, because the tables hold one finger width and
+the kit's current density moves with it (failure 7). In simulation `d2` sits off `vrb` by
+(I_L - I2) R_b, and M1's margin
 depends on gain2's `d1`, so the `ac` bench prints every margin from the operating point. At
 ss_hot, `ac` gives M1 81 mV and the load 288 mV (schematic, `signoff sim signoff/rgc_tia.toml ac
 --corner ss_hot`).
@@ -68,12 +72,16 @@ and each line decoupled by 2 pF of cap_cmim:
   gm/ID 20, 280 um) on a line of its own, `vbw`, because `vbg` reaches 0.89 V at ss_cold. The
   source's drain capacitance puts vdd on the stack, so `vbg` and the stack's copy of `in` leave
   through 16 kOhm and 1 pF filters.
-- `vbb`: the booster load's gate, a pMOS diode whose current a copy of M2 draws.
+- `vbb`: the booster load's gate, a pMOS diode whose current a copy of M2 draws. At 100 MHz the
+  diode no longer holds the line, and its ripple against vdd is the divider of its 90 fF to ground
+  (the loads' Cgd to `d2`) against its decoupling. The page sizes that decoupling for -52 dB of
+  v(in)/v(vdd) from this path: 6.5 pF of pMOS gate (300 um at L = 2 um) in place of cap_cmim.
 - `vrb`: R_b's quiet level, an nMOS diode at gm/ID 10.
 
 ### Noise
 
-The page estimates 0.47 uA at tt and 0.52 uA at ss_hot for the RGC input and R_f. The `noise`
+The page estimates 0.47 uA at tt and 0.53 uA at ss_hot for the RGC input and R_f, with M1's
+channel noise referred through C_in/(1 + A_b). The `noise`
 bench gives 0.420 uA at tt and 0.476 uA at ss_hot for the whole amplifier (schematic,
 `signoff sim signoff/rgc_tia.toml noise --corner C`). The five largest contributors to the output
 noise power at tt, over the bench's sweep (1 MHz to 2 GHz): I1 of the inn half 17.6 %, IB of the
