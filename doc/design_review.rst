@@ -163,8 +163,10 @@ that is not built yet, signoff/pending lists it.
        v(in)/v(vdd) near -27 dB.
      - blocker
      - The load has its own line (``vbb``), L = 1 um at gm/ID 5, and 0.41 to 0.96 V of Vsd. The
-       sizing page computes -46 to -48 dB from the load alone; the whole circuit gives -39 dB at tt,
-       the load and its line alone -40 dB (open, see C3).
+       sizing page computes -46 to -48 dB from the load alone. The line's own ripple, the divider of
+       its capacitance to ground against its decoupling, put the whole circuit at -39 dB; 6.5 pF of
+       pMOS gate on ``vbb`` (sized on the page) gives -44.7 to -43.9 dB at tt and -43.1 to -42.0 dB
+       at ss_cold over 12 samples (``psrr``, schematic; failure 15).
      - ``psrr`` (``vin_db``) at every corner, 12 samples.
    * - P2
      - One replica leaves I1 - IB at +10 to +12 % because its drain sits at vbp, not at ``in``.
@@ -200,8 +202,10 @@ that is not built yet, signoff/pending lists it.
      - The common-mode loop's stability is shown by no loop-break; by hand its crossover is 10 to
        15 MHz with about 85 degrees.
      - minor
-     - Not built: a pin for the loop's output and a third break in ``loop``.
-     - Listed in ``signoff/pending`` (``cm-loop-break``); the ``power`` bench's photocurrent step.
+     - Both R_f breaks driven together open the loop where it closes through ``fb``, with the R_f
+       loops' common mode in parallel: 97 to 99 degrees at 414 to 649 MHz, no winding of 1 + T.
+     - ``loop`` (``cm_both``), project row ``pm_cm_loop`` at every corner; the ``power`` bench's
+       photocurrent step.
    * - A3
      - The loop is judged on I1 - IB, which it sets to minus half the photocurrent (2 %) by
        design, and the text claimed 0.5 % and 25 mV.
