@@ -6,13 +6,15 @@
 #   make gmid      gm/ID tables of the kit's sg13_lv devices (build/gmid/), read by sizing/*.py
 #   make sizing    every block's sizing page, printed
 #   make stimuli   regenerate the committed PRBS stimulus files (benches/lib/prbs7_*.sp)
+#   make mismatch  record outside CI: the eye and each stage's offset on 12 mismatch samples (doc/mismatch.md)
+#   make crossings record outside CI: the short benches at the crossings of the ranges (doc/crossings.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all results test pytest signoff gmid sizing stimuli plots clean
+.PHONY: all results test pytest signoff gmid sizing stimuli plots clean mismatch crossings
 
 all: results
 
@@ -44,6 +46,28 @@ results: signoff plots
 	@cat build/signoff/rgc_tia/spec/table.md
 
 test: pytest sizing results
+
+# RECORDS
+# Outside CI, and outside test and results. Three ngspice runs at a time at most; sample k has seed k.
+RECORDS := signoff/records/rgc_tia_records.toml
+RECORD_JOBS ?= 3
+MISMATCH_CORNERS := ss_hot,ff_cold
+CROSSING_CORNERS := tt,ss_cold_bcs,ff_hot_lv,ss_hot_bcs,ff_cold_wcs,sf_tt,fs_tt
+
+# signoff sim exits 1 when a row is missed. The record keeps the miss, so only another exit stops
+# the target; a run that printed nothing stands as "none" in the tables.
+SIM_RECORD = signoff sim $(RECORDS) $(1) -j $(RECORD_JOBS) || test $$? -eq 1
+
+# signoff runs no nominal transfer beside the samples (it has no row), so that takes a run of its own.
+mismatch:
+	$(call SIM_RECORD,eye ac transfer --corner $(MISMATCH_CORNERS) --samples 12 --out build/records/mismatch)
+	$(call SIM_RECORD,transfer --corner $(MISMATCH_CORNERS) --out build/records/mismatch_nominal)
+	$(PYTHON) -m dhara.records mismatch build/records/mismatch build/records/mismatch_nominal \
+	  --corners $(MISMATCH_CORNERS) --doc doc/mismatch.md
+
+crossings:
+	$(call SIM_RECORD,ac noise loop power eye transfer --corner $(CROSSING_CORNERS) --out build/records/crossings)
+	$(PYTHON) -m dhara.records crossings build/records/crossings --corners $(CROSSING_CORNERS) --doc doc/crossings.md
 
 clean:
 	rm -rf build

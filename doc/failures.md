@@ -50,3 +50,19 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     Fixed in the bench: the expected step is the DC transfer between the two photocurrents.
 14. **A vbn mirror line for cml_buf at L = 0.2 um** lost 20 % of its current at low Vds, and a
     0.1 mA lshift bleed cut one cascode off under the photocurrent offset. Both dropped.
+15. **Transimpedance 71.78 dBOhm with slow MOS at 85 C, 1.08 V and fast passives** (crossing
+    ss_hot_bcs, `make crossings`, `ac`, schematic), 4.75 dB under tt. Every gain is gm·R with gm on
+    currents mirrored from the fixed iref, so rppd at bcs and gm at slow and hot fall together:
+    lshift loses 2.48 dB, gain2 1.30 dB and cml_buf 0.89 dB (`transfer`). Open: tt sits at the
+    plan's 76.5 dBOhm, which leaves nothing for this crossing. More gain at tt, or lshift and
+    cml_buf currents that track rppd, would close it (`doc/crossings.md`).
+16. **Eye jitter 203.2 ps with fast MOS at 0 C, 1.32 V and slow passives** (crossing ff_cold_wcs,
+    `eye`), and 190.1 ps on mismatch sample 4 at ss_hot (`make mismatch`). cml_buf compresses the
+    "1" and not the "0": its 1 dB window is ±8 to ±14 uA of photocurrent about the balance point,
+    and the "1" lies 21.5 uA from it with no offset, and up to 7.2 uA further with the amplifier's
+    offset (IB mismatch). The pre-driver's 243 mV swing cannot steer the output pair fully, so the
+    full switch is 140 to 207 mV over the crossings, where the plan has 217. Open, under
+    `eye_jitter` in `signoff/pending` (`doc/mismatch.md`).
+17. **IB at 43 mV of Vds − Vdsat with fast MOS at 85 C and 1.08 V** (crossing ff_hot_lv, `ac`).
+    M2 has its lowest Vgs there, so `in` falls to 0.264 V, under the plan's 0.32 V, while IB's
+    Vdsat rises to 0.217 V. IB stays saturated and no row moves. Open.
