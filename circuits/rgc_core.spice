@@ -21,9 +21,4 @@ XNa  na na vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XNa2 vbi na vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; fb up pulls vbi down
 XPb  cb cb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPb2 vbi cb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; d1 up pushes vbi up
-
-* WIRE LOADS
-* d1 runs about 40 um from M1 to M5 and R_f
-XCwd1p d1p vss cparasitic c=4f
-XCwd1n d1n vss cparasitic c=4f
 .ends rgc_core

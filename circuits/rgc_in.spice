@@ -15,7 +15,4 @@ XRB  d2 vrb vss rppd w=2u l=3.8u                                                
 * stands between vdd and g1 (a follower's source there sat in 0.2 V at ss_cold and put vdd on in).
 XCC  b d2 cap_cmim w=25.8u l=25.8u
 XRG  b vbg vss rhigh w=0.5u l=4.53u 
-
-* WIRE LOADS
-XCwd2 d2 vss cparasitic c=3f
 .ends rgc_in

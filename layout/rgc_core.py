@@ -1,0 +1,440 @@
+import os
+import sys
+
+import pya
+
+# SIZES AND NETS
+# From circuits/rgc_in.spice, gain2.spice and rgc_core.spice. Per-half names take p or n, and {h}
+# in a net becomes that letter. MOS: w (total, um), l, ng, PCells in parallel, (drain, gate, source).
+# Resistors: w, l, segments in series, (end, end). Capacitors: w, l, (top plate, bottom plate).
+HALF = {
+    "M1":  ("nmos", 96,    0.2,  12, 2, ("d1{h}", "g1{h}", "in{h}")),
+    "IB":  ("nmos", 30,    0.5,  6,  2, ("in{h}", "vbn", "vss")),
+    "I1":  ("pmos", 51.6,  1,    6,  2, ("d1{h}", "vbi", "vdd")),
+    "M2":  ("nmos", 135.6, 0.3,  12, 2, ("d2{h}", "in{h}", "vss")),
+    "ML":  ("pmos", 51.6,  1,    6,  2, ("d2{h}", "vbb", "vdd")),
+    "RB":  ("rppd", 2,     3.8,  1,     ("d2{h}", "vrb")),
+    "RG":  ("rhigh", 0.5,  4.53, 1,     ("b{h}", "vbg")),
+    "CC":  ("cmim", 25.8,  25.8,        ("b{h}", "d2{h}")),
+    "M5":  ("nmos", 10.5,  0.13, 2,  2, ("x2{h}", "d1{h}", "vss")),
+    "M7":  ("pmos", 8,     0.3,  1,  2, ("x2{h}", "gt{h}", "vdd")),
+    "M9":  ("nmos", 18.5,  0.3,  2,  2, ("vdd", "x2{h}", "gt{h}")),
+    "M9s": ("nmos", 5,     0.5,  1,  1, ("gt{h}", "vbn", "vss")),
+    "M7c": ("pmos", 37,    0.3,  4,  2, ("x2{h}", "vbl{h}", "vdd")),
+    "Mbp": ("pmos", 5,     0.3,  1,  1, ("vbl{h}", "vbl{h}", "vdd")),
+    "Mbn": ("nmos", 2.5,   0.5,  1,  1, ("vbl{h}", "vbn", "vss")),
+    "Cb":  ("cmim", 18,    18,          ("vdd", "vbl{h}")),
+    "RF":  ("rppd", 1,     14.49, 1,    ("fb{h}", "d1{h}")),
+}
+SHARED = {
+    "Ca1": ("nmos", 1,     0.5,  1,  1, ("ca", "fbp", "tcm")),
+    "Ca2": ("nmos", 1,     0.5,  1,  1, ("ca", "fbn", "tcm")),
+    "Cb1": ("nmos", 1,     0.5,  1,  1, ("cb", "d1p", "tcm")),
+    "Cb2": ("nmos", 1,     0.5,  1,  1, ("cb", "d1n", "tcm")),
+    "Rt":  ("rhigh", 0.5,  23.06, 2,    ("tcm", "vss")),
+    "Pa":  ("pmos", 2,     1,    1,  1, ("ca", "ca", "vdd")),
+    "Pa2": ("pmos", 2,     1,    1,  1, ("na", "ca", "vdd")),
+    "Na":  ("nmos", 2,     1,    1,  1, ("na", "na", "vss")),
+    "Na2": ("nmos", 2,     1,    1,  1, ("vbi", "na", "vss")),
+    "Pb":  ("pmos", 2,     1,    1,  1, ("cb", "cb", "vdd")),
+    "Pb2": ("pmos", 2,     1,    1,  1, ("vbi", "cb", "vdd")),
+}
+
+# FLOORPLAN
+# Rows from the bottom, each centred on the axis between the halves. D is a dummy sized as its
+# neighbour; a name that appears twice takes the device's next PCell (or series segment).
+ROWS = [
+    ("n", "D M2p M2n M2n M2p D"),
+    ("n", "D IBp IBn M1p M1n M1n M1p IBn IBp D"),
+    ("n", "D M9p M9n M5p M5n M5n M5p M9n M9p D"),
+    ("n", "D Na Mbnp M9sp Ca1 Cb1 Cb2 Ca2 M9sn Mbnn Na2 D"),
+    ("r", "D RFp RFn D"),
+    ("p", "D I1p I1n I1n I1p D"),
+    ("p", "D M7p M7n M7cp M7cn M7cn M7cp M7n M7p D"),
+    ("p", "D Mbpp Pa Pb Pb2 Pa2 Mbpn D"),
+    ("p", "D MLp MLn MLn MLp D"),
+    ("r", "RBp RGp Rt Rt RGn RBn"),
+    ("c", "Cbp Cbn"),
+    ("c", "CCp CCn"),
+]
+PORTS = "inp inn bp bn g1p g1n x2p x2n fbp fbn vbn vbi vbb vrb vbg vdd vss".split()
+RAILS = {"n": "vss", "p": "vdd", "r": "vss"}
+WIDE = {"vdd": 1.0, "vss": 1.0}  # spine widths; others 0.3
+LEFT = {"vss", "vbn", "vbi", "vbg", "tcm", "ca"}  # shared nets whose spines stand on the p side
+
+GDS = "build/gds/rgc_core.gds"
+PNG = "doc/img/rgc_core_layout.png"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+
+# PITCHES (um)
+TRACK_W, TRACK_PITCH = 0.3, 0.65
+JUMP_W, JUMP_PITCH = 0.26, 0.5
+SPINE_GAP = 0.5
+RING_W, RING_GAP = 0.4, 1.5
+VIA = 0.19
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("rgc_core")
+        self.tracks = {}  # (row, net): y
+        self.jumps = {}   # (row, net): [x]
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        box = pya.DBox(grid(x0), grid(y0), grid(x1), grid(y1))
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+
+    def square(self, layer, x, y, size):
+        x, y = grid(x), grid(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        number = LAYERS[layer][0]
+        self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, grid(x), grid(y)))
+
+    def via(self, low, high, x, y, pad=0.38):
+        """Vias from metal low up to metal high at one point, with pads on the metals above low."""
+        first, last = STACK.index(low), STACK.index(high)
+        for name in STACK[first + 1:last:2]:
+            self.square(name, x, y, VIA)
+        for name in STACK[first + 2:last + 1:2]:
+            self.square(name, x, y, pad)
+
+    def pcell(self, name, params, x, y):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            sys.exit(f"rgc_core: the kit has no PCell {name}")
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(grid(x), grid(y))))
+        return cell.dbbox()
+
+
+def kit_library():
+    if pya.Library.library_by_name("SG13_dev") is None:
+        base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+        sys.path += [base, os.path.join(base, "pycell4klayout-api/source/python")]
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+
+# UNITS
+# A unit is one PCell: its kind, sizes, terminal nets, and the half it belongs to ("p", "n" or "").
+
+def units_of(text):
+    devices = {}
+    for name, entry in HALF.items():
+        for half in "pn":
+            devices[name + half] = (entry, half)
+    for name, entry in SHARED.items():
+        devices[name] = (entry, "")
+    taken, units = {}, []
+    for word in text.split():
+        if word == "D":
+            units.append(None)
+            continue
+        entry, half = devices[word]
+        kind = entry[0]
+        nets = tuple(net.format(h=half) for net in entry[-1])
+        index = taken.get(word, 0)
+        taken[word] = index + 1
+        if kind in ("nmos", "pmos"):
+            _, w, l, ng, split, _ = entry
+            unit = dict(kind=kind, w=w / split, l=l, ng=max(1, ng // split), nets=nets)
+        elif kind in ("rppd", "rhigh"):
+            _, w, l, segments, _ = entry
+            ends = [nets[0]] + [f"{word}_{n}" for n in range(1, segments)] + [nets[1]]
+            unit = dict(kind=kind, w=w, l=l / segments, nets=(ends[index], ends[index + 1]))
+        else:
+            _, w, l, _ = entry
+            unit = dict(kind=kind, w=w, l=l, nets=nets)
+        unit["half"] = half
+        units.append(unit)
+    for n, unit in enumerate(units):
+        if unit is None:
+            twin = units[n + 1] if n == 0 else units[n - 1]
+            units[n] = dict(twin, w=twin["w"] / twin.get("ng", 1), ng=1, half="p" if n == 0 else "n", dummy=True)
+    return units
+
+
+def width_of(unit):
+    if unit["kind"] in ("nmos", "pmos"):
+        return unit["ng"] * (unit["l"] + 0.38) + 0.3
+    return unit["w"]
+
+
+# DEVICES WITH THEIR LOCAL WIRING
+# Each terminal ends in an M3 (M4 on a capacitor) jumper whose foot is at (x, y); the jumper
+# climbs to the net's track in the channel above (below, for a capacitor).
+
+def bar(d, xs, y):
+    """A Metal2 bar through the points xs, long enough for the minimum area."""
+    low, high = min(xs) - 0.17, max(xs) + 0.17
+    grow = max(0.0, 0.5 - (high - low)) / 2
+    d.rect("Metal2", low - grow, y - 0.15, high + grow, y + 0.15)
+
+
+def draw_mos(d, unit, x0, y0, rail):
+    w, l, ng = unit["w"] / unit["ng"], unit["l"], unit["ng"]
+    pitch = l + 0.38
+    size = {"w": f"{grid(w * ng):.3f}u", "l": f"{l:g}u", "ng": ng}
+    d.pcell(unit["kind"], size, x0, y0)
+    strips = [x0 + 0.15 + i * pitch for i in range(ng + 1)]
+    drain, gate, source = (rail,) * 3 if unit.get("dummy") else unit["nets"]
+    centre = x0 + width_of(unit) / 2
+    side = -1 if unit["half"] == "n" else 1
+    feet = {"source": centre - side * JUMP_PITCH, "gate": centre, "drain": centre + side * JUMP_PITCH}
+
+    # source strips down to a bar below the device
+    ys = y0 - 0.7
+    for x in strips[0::2]:
+        d.rect("Metal1", x - 0.08, ys, x + 0.08, y0)
+        d.rect("Metal1", x - 0.105, ys - 0.155, x + 0.105, ys + 0.155)
+        d.square("Via1", x, ys, VIA)
+    bar(d, strips[0::2] + [feet["source"]], ys)
+
+    # drain strips to a bar across the middle
+    yd = y0 + w / 2
+    for x in strips[1::2]:
+        d.rect("Metal1", x - 0.105, yd - 0.155, x + 0.105, yd + 0.155)
+        d.square("Via1", x, yd, VIA)
+    bar(d, strips[1::2] + [feet["drain"]], yd)
+
+    # gate fingers joined by a poly bar above the device
+    gates = [x0 + 0.34 + i * pitch + l / 2 for i in range(ng)]
+    left, right = min(gates[0] - l / 2, gates[0] - 0.15), max(gates[-1] + l / 2, gates[-1] + 0.15)
+    yg = y0 + w + 0.35
+    d.rect("GatPoly", left, y0 + w + 0.18, right, y0 + w + 0.52)
+    for x in gates:
+        d.square("Cont", x, yg, 0.16)
+    left, right = min(left, feet["gate"] - 0.25), max(right, feet["gate"] + 0.25)
+    d.rect("Metal1", left, yg - 0.13, right, yg + 0.13)
+    d.via("Metal1", "Metal2", feet["gate"], yg)
+    return [(drain, feet["drain"], yd), (gate, feet["gate"], yg), (source, feet["source"], ys)]
+
+
+def draw_resistor(d, unit, x0, y0, rail):
+    w, l = unit["w"], unit["l"]
+    d.pcell(unit["kind"], {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, x0, y0)
+    top, bottom = (rail,) * 2 if unit.get("dummy") else unit["nets"]
+    centre = x0 + w / 2
+    side = 1 if unit["half"] == "n" else -1
+    foot = centre + side * (w / 2 + 0.6)
+    yb, yt = y0 - 0.28, y0 + l + 0.28
+    for y in (yb, yt):
+        d.rect("Metal1", centre - 0.145, y - 0.13, centre + 0.145, y + 0.13)
+    d.square("Via1", centre, yb, VIA)
+    bar(d, [centre, foot], yb)
+    d.via("Metal1", "Metal2", centre, yt)
+    return [(top, centre, yt), (bottom, foot, yb)]
+
+
+def draw_cap(d, unit, x0, y0):
+    w, l = unit["w"], unit["l"]
+    d.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x0, y0)
+    top, bottom = unit["nets"]
+    side = 1 if unit["half"] == "n" else -1
+    xt = x0 + w / 2 - side * (w / 2 - 1.5)
+    xb = x0 + w / 2 - side * (w / 2 - 4.0)
+
+    # bottom plate: a Metal5 tab with Via4 down to Metal4
+    d.rect("Metal5", xb - 0.5, y0 - 1.6, xb + 0.5, y0 - 0.5)
+    d.square("Via4", xb, y0 - 1.2, VIA)
+    d.square("Metal4", xb, y0 - 1.2, 0.38)
+
+    # top plate: a TopMetal1 tab to a Metal5 island below the bottom plate
+    d.rect("TopMetal1", xt - 0.82, y0 + 0.5, xt + 0.82, y0 - 3.2)
+    d.square("TopVia1", xt, y0 - 2.5, 0.42)
+    d.square("Metal5", xt, y0 - 2.5, 1.0)
+    d.square("Via4", xt, y0 - 2.5, VIA)
+    d.square("Metal4", xt, y0 - 2.5, 0.38)
+    return [(top, xt, y0 - 2.5), (bottom, xb, y0 - 1.2)]
+
+
+def tie_ring(d, x0, y0, x1, y1, kind):
+    """Substrate (n rows) or n-well (p rows) ties around a row, on Metal1."""
+    h = RING_W / 2
+    for a, b, c, e in ((x0, y0, x1, y0 + RING_W), (x0, y1 - RING_W, x1, y1),
+                       (x0, y0, x0 + RING_W, y1), (x1 - RING_W, y0, x1, y1)):
+        d.rect("Activ", a, b, c, e)
+        d.rect("Metal1", a, b, c, e)
+        if kind == "n":
+            d.rect("pSD", a - 0.1, b - 0.1, c + 0.1, e + 0.1)
+    n = int((x1 - x0 - 0.5) / 0.5)
+    for i in range(n + 1):
+        x = x0 + 0.25 + i * (x1 - x0 - 0.5) / n
+        d.square("Cont", x, y0 + h, 0.16)
+        d.square("Cont", x, y1 - h, 0.16)
+    n = int((y1 - y0 - 1.2) / 0.5)
+    for i in range(n + 1):
+        y = y0 + 0.6 + i * (y1 - y0 - 1.2) / n
+        d.square("Cont", x0 + h, y, 0.16)
+        d.square("Cont", x1 - h, y, 0.16)
+
+
+# ROWS
+
+def draw_row(d, index, kind, text, base):
+    """Place one row with its bottom at base; returns its box and the top of its channel."""
+    units = units_of(text)
+    rail = RAILS.get(kind)
+    gaps = []
+    for a, b in zip(units, units[1:]):
+        if kind in "np":
+            gaps.append(max(0.7, 1.6 - (width_of(a) + width_of(b)) / 2))
+        elif kind == "r":
+            gaps.append(1.8)
+        else:
+            gaps.append(4.0)
+    total = sum(map(width_of, units)) + sum(gaps)
+    x, feet = grid(-total / 2), []
+    margin = RING_W + RING_GAP if kind in "np" else 0.0
+    if kind == "c":
+        channel = base
+        top_of_devices = base + 4.2 + len(set(net for unit in units for net in unit["nets"])) * TRACK_PITCH
+        y0 = top_of_devices
+    else:
+        y0 = base + margin + 0.9
+    for n, unit in enumerate(units):
+        if unit["kind"] in ("nmos", "pmos"):
+            feet += draw_mos(d, unit, x, y0, rail)
+        elif unit["kind"] in ("rppd", "rhigh"):
+            feet += draw_resistor(d, unit, x, y0, rail)
+        else:
+            feet += draw_cap(d, unit, x, y0)
+        x = grid(x + width_of(unit) + (gaps[n] if n < len(gaps) else 0))
+    left, right = -total / 2, total / 2
+
+    # implants of a pMOS row
+    if kind == "p":
+        tallest = max(unit["w"] / unit["ng"] for unit in units)
+        d.rect("pSD", left - 0.18, y0 - 0.3, right + 0.18, y0 + tallest + 0.6)
+
+    # channel: one Metal2 track a net, above the devices (below the capacitors)
+    nets = list(dict.fromkeys(net for net, _, _ in feet))
+    if kind == "c":
+        first = channel + margin + 0.6
+        ys = {net: first + i * TRACK_PITCH for i, net in enumerate(nets)}
+        jumper = "Metal4"
+    else:
+        tallest = max(unit.get("l", 0) + 0.5 if unit["kind"] in ("rppd", "rhigh") else unit["w"] / unit["ng"] + 0.6 for unit in units)
+        first = y0 + tallest + 0.6
+        ys = {net: first + i * TRACK_PITCH for i, net in enumerate(nets)}
+        jumper = "Metal3"
+    for net, xf, yf in feet:
+        yt = ys[net]
+        d.rect(jumper, xf - JUMP_W / 2, min(yf, yt) - 0.15, xf + JUMP_W / 2, max(yf, yt) + 0.15)
+        if jumper == "Metal3":
+            d.square("Via2", xf, yf, VIA)
+            d.square("Via2", xf, yt, VIA)
+        else:
+            d.via("Metal2", "Metal4", xf, yt)
+        d.jumps.setdefault((index, net), []).append(xf)
+        d.tracks[index, net] = yt
+    top = max(ys.values()) + 0.6
+    if kind == "c":
+        top = y0 + max(unit["l"] for unit in units) + 0.6
+    box = (left - margin, base, right + margin, top + margin)
+    if kind in "np":
+        tie_ring(d, box[0], box[1], box[2], box[3], kind)
+    return box
+
+
+def main():
+    kit_library()
+    d = Drawing()
+    base, boxes = 0.0, []
+    for index, (kind, text) in enumerate(ROWS):
+        box = draw_row(d, index, kind, text, base)
+        boxes.append((kind, box))
+        base = box[3] + (1.2 if kind in "np" else 0.8)
+
+    # n-well over every pMOS row and its ties
+    wells = [box for kind, box in boxes if kind == "p"]
+    d.rect("NWell", min(b[0] for b in wells) - 0.5, wells[0][1] - 0.5, max(b[2] for b in wells) + 0.5, wells[-1][3] + 0.5)
+
+    # ties to the rails where a rail's track crosses its ring
+    for index, (kind, box) in enumerate(boxes):
+        rail = RAILS.get(kind)
+        if kind in "np" and (index, rail) in d.tracks:
+            y = d.tracks[index, rail]
+            for x in (box[0] + RING_W / 2, box[2] - RING_W / 2):
+                d.square("Via1", x, y, VIA)
+                d.jumps[index, rail].append(x)
+
+    # spines: Metal4 columns beside the rows, one a net that spans rows or is a port
+    rows_of = {}
+    for (index, net), y in d.tracks.items():
+        rows_of.setdefault(net, []).append(index)
+    spines, taken = {}, {-1: [], 1: []}
+    order = sorted(rows_of, key=lambda net: (max(rows_of[net]) - min(rows_of[net]), net))
+    for net in order:
+        rows = rows_of[net]
+        if len(rows) < 2 and net not in ("vdd", "vss"):
+            continue
+        low, high = min(rows), max(rows)
+        reach = max(max(-boxes[i][1][0], boxes[i][1][2]) for i in range(low, high + 1))
+        side = -1 if net.endswith("p") or net in LEFT else 1
+        width = WIDE.get(net, 0.3)
+        y0, y1 = d.tracks[low, net], d.tracks[high, net]
+        x = reach + 1.0 + width / 2
+        while any(abs(x - other) < (width + other_width) / 2 + SPINE_GAP and not (y1 < a - 1.2 or y0 > b + 1.2)
+                  for other, other_width, a, b in taken[side]):
+            x += 0.1
+        taken[side].append((x, width, y0, y1))
+        spines[net] = (side * x, width, y0, y1)
+        d.rect("Metal4", side * x - width / 2, y0 - 0.3, side * x + width / 2, y1 + 0.3)
+        for index in rows:
+            y = d.tracks[index, net]
+            d.via("Metal2", "Metal4", side * x, y, pad=0.38)
+            d.jumps[index, net].append(side * x)
+
+    # tracks from their first to their last landing
+    for (index, net), y in d.tracks.items():
+        xs = d.jumps[index, net]
+        d.rect("Metal2", min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
+
+    # port labels
+    for net in PORTS:
+        if net in spines:
+            x, width, y0, y1 = spines[net]
+            d.label("Metal4", net, x, (y0 + y1) / 2)
+        else:
+            index = min(i for i, n in d.tracks if n == net)
+            xs = d.jumps[index, net]
+            d.label("Metal2", net, (min(xs) + max(xs)) / 2, d.tracks[index, net])
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    d.layout.write(GDS)
+    bbox = d.top.dbbox()
+    print(f"rgc_core: {bbox.width():.1f} x {bbox.height():.1f} um, written to {GDS}")
+    picture(GDS)
+
+
+def picture(path):
+    if not hasattr(pya, "LayoutView"):
+        return
+    view = pya.LayoutView()
+    view.load_layout(path, True)
+    props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if os.path.exists(props):
+        view.load_layer_props(props)
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    view.save_image(PNG, 500, 800)
+
+
+main()
