@@ -75,9 +75,14 @@ STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
 
 # PITCHES (um)
 TRACK_W, TRACK_PITCH = 0.3, 0.65
-JUMP_W, JUMP_PITCH = 0.26, 0.5
+JUMP_W, JUMP_PITCH = 0.26, 0.7
 SPINE_GAP = 0.5
-RING_W, RING_GAP = 0.4, 1.5
+RING_W, RING_GAP = 0.4, 1.0
+
+# Nets that set the bandwidth take the tracks next to the devices, the innermost spines and
+# wider gaps to their neighbours.
+FAST = ["d1p", "d1n", "x2p", "x2n", "fbp", "fbn", "gtp", "gtn", "g1p", "g1n", "bp", "bn", "d2p", "d2n"]
+FAST_GAP = 1.5
 VIA = 0.19
 
 
@@ -205,8 +210,8 @@ def draw_mos(d, unit, x0, y0, rail):
         d.square("Via1", x, ys, VIA)
     bar(d, strips[0::2] + [feet["source"]], ys)
 
-    # drain strips to a bar across the middle
-    yd = y0 + w / 2
+    # drain strips to a bar near the top, so that the drain's jumper is short
+    yd = y0 + max(w / 2, w - 0.35)
     for x in strips[1::2]:
         d.rect("Metal1", x - 0.105, yd - 0.155, x + 0.105, yd + 0.155)
         d.square("Via1", x, yd, VIA)
@@ -293,7 +298,7 @@ def draw_row(d, index, kind, text, base):
     gaps = []
     for a, b in zip(units, units[1:]):
         if kind in "np":
-            gaps.append(max(0.7, 1.6 - (width_of(a) + width_of(b)) / 2))
+            gaps.append(max(0.7, 2.2 - (width_of(a) + width_of(b)) / 2))
         elif kind == "r":
             gaps.append(1.8)
         else:
@@ -324,6 +329,7 @@ def draw_row(d, index, kind, text, base):
 
     # channel: one Metal2 track a net, above the devices (below the capacitors)
     nets = list(dict.fromkeys(net for net, _, _ in feet))
+    nets.sort(key=lambda net: FAST.index(net) if net in FAST else len(FAST))
     if kind == "c":
         first = channel + margin + 0.6
         ys = {net: first + i * TRACK_PITCH for i, net in enumerate(nets)}
@@ -379,7 +385,7 @@ def main():
     for (index, net), y in d.tracks.items():
         rows_of.setdefault(net, []).append(index)
     spines, taken = {}, {-1: [], 1: []}
-    order = sorted(rows_of, key=lambda net: (max(rows_of[net]) - min(rows_of[net]), net))
+    order = sorted(rows_of, key=lambda net: (FAST.index(net) if net in FAST else len(FAST), max(rows_of[net]) - min(rows_of[net]), net))
     for net in order:
         rows = rows_of[net]
         if len(rows) < 2 and net not in ("vdd", "vss"):
@@ -390,10 +396,11 @@ def main():
         width = WIDE.get(net, 0.3)
         y0, y1 = d.tracks[low, net], d.tracks[high, net]
         x = reach + 1.0 + width / 2
-        while any(abs(x - other) < (width + other_width) / 2 + SPINE_GAP and not (y1 < a - 1.2 or y0 > b + 1.2)
-                  for other, other_width, a, b in taken[side]):
+        gap = FAST_GAP if net in FAST else SPINE_GAP
+        while any(abs(x - other) < (width + other_width) / 2 + max(gap, other_gap) and not (y1 < a - 1.2 or y0 > b + 1.2)
+                  for other, other_width, other_gap, a, b in taken[side]):
             x += 0.1
-        taken[side].append((x, width, y0, y1))
+        taken[side].append((x, width, gap, y0, y1))
         spines[net] = (side * x, width, y0, y1)
         d.rect("Metal4", side * x - width / 2, y0 - 0.3, side * x + width / 2, y1 + 0.3)
         for index in rows:
