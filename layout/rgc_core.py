@@ -42,14 +42,15 @@ SHARED = {
 
 # FLOORPLAN
 # Rows from the bottom, each centred on the axis between the halves. D is a dummy sized as its
-# neighbour; a name that appears twice takes the device's next PCell (or series segment).
+# neighbour; a name that appears twice takes the device's next PCell (or series segment). A bar
+# (|) opens the axis for the spines of CENTRE.
 ROWS = [
     ("n", "D M2p M2n M2n M2p D"),
-    ("n", "D IBp IBn M1p M1n M1n M1p IBn IBp D"),
-    ("n", "D M9p M9n M5p M5n M5n M5p M9n M9p D"),
-    ("n", "D Na Mbnp M9sp Ca1 Cb1 Cb2 Ca2 M9sn Mbnn Na2 D"),
-    ("r", "D RFp RFn D"),
-    ("p", "D I1p I1n I1n I1p D"),
+    ("n", "D IBp IBn M1p M1n | M1n M1p IBn IBp D"),
+    ("n", "D Na Mbnp M9sp Ca1 Cb1 | Cb2 Ca2 M9sn Mbnn Na2 D"),
+    ("n", "D M9p M9n M5p M5n | M5n M5p M9n M9p D"),
+    ("r", "D RFp | RFn D"),
+    ("p", "D I1p I1n | I1n I1p D"),
     ("p", "D M7p M7n M7cp M7cn M7cn M7cp M7n M7p D"),
     ("p", "D Mbpp Pa Pb Pb2 Pa2 Mbpn D"),
     ("p", "D MLp MLn MLn MLp D"),
@@ -61,6 +62,8 @@ PORTS = "inp inn bp bn g1p g1n x2p x2n fbp fbn vbn vbi vbb vrb vbg vdd vss".spli
 RAILS = {"n": "vss", "p": "vdd", "r": "vss"}
 WIDE = {"vdd": 1.0, "vss": 1.0}  # spine widths; others 0.3
 LEFT = {"vss", "vbn", "vbi", "vbg", "tcm", "ca"}  # shared nets whose spines stand on the p side
+CENTRE = {"d1p": -1.2, "d1n": 1.2}  # spines on the axis, which keeps d1's tracks short
+AXIS = 5.1  # least distance between the centres of the units either side of a bar
 
 GDS = "build/gds/rgc_core.gds"
 PNG = "doc/img/rgc_core_layout.png"
@@ -293,16 +296,20 @@ def tie_ring(d, x0, y0, x1, y1, kind):
 
 def draw_row(d, index, kind, text, base):
     """Place one row with its bottom at base; returns its box and the top of its channel."""
-    units = units_of(text)
+    words = text.split()
+    split = words.index("|") - 1 if "|" in words else None
+    units = units_of(text.replace("|", " "))
     rail = RAILS.get(kind)
     gaps = []
-    for a, b in zip(units, units[1:]):
+    for n, (a, b) in enumerate(zip(units, units[1:])):
         if kind in "np":
             gaps.append(max(0.7, 2.2 - (width_of(a) + width_of(b)) / 2))
         elif kind == "r":
             gaps.append(1.8)
         else:
             gaps.append(4.0)
+        if n == split:
+            gaps[-1] = max(gaps[-1], AXIS - (width_of(a) + width_of(b)) / 2)
     total = sum(map(width_of, units)) + sum(gaps)
     x, feet = grid(-total / 2), []
     margin = RING_W + RING_GAP if kind in "np" else 0.0
@@ -330,6 +337,10 @@ def draw_row(d, index, kind, text, base):
     # channel: one Metal2 track a net, above the devices (below the capacitors)
     nets = list(dict.fromkeys(net for net, _, _ in feet))
     nets.sort(key=lambda net: FAST.index(net) if net in FAST else len(FAST))
+    if {"d1p", "d1n", rail} <= set(nets):
+        # the rail's track runs between the two d1 tracks as a shield
+        nets.remove(rail)
+        nets.insert(nets.index("d1n"), rail)
     if kind == "c":
         first = channel + margin + 0.6
         ys = {net: first + i * TRACK_PITCH for i, net in enumerate(nets)}
@@ -395,9 +406,12 @@ def main():
         side = -1 if net.endswith("p") or net in LEFT else 1
         width = WIDE.get(net, 0.3)
         y0, y1 = d.tracks[low, net], d.tracks[high, net]
-        x = reach + 1.0 + width / 2
+        if net in CENTRE:
+            x, side = abs(CENTRE[net]), -1 if CENTRE[net] < 0 else 1
+        else:
+            x = reach + 1.0 + width / 2
         gap = FAST_GAP if net in FAST else SPINE_GAP
-        while any(abs(x - other) < (width + other_width) / 2 + max(gap, other_gap) and not (y1 < a - 1.2 or y0 > b + 1.2)
+        while net not in CENTRE and any(abs(x - other) < (width + other_width) / 2 + max(gap, other_gap) and not (y1 < a - 1.2 or y0 > b + 1.2)
                   for other, other_width, other_gap, a, b in taken[side]):
             x += 0.1
         taken[side].append((x, width, gap, y0, y1))
