@@ -5,6 +5,7 @@
 #   make test      the tests: the measurements' pytest suite, every sizing page, then the main job
 #   make gmid      gm/ID tables of the kit's sg13_lv devices (build/gmid/), read by sizing/*.py
 #   make sizing    every block's sizing page, printed
+#   make margins   the RGC input's Vds - Vdsat per device at the four locked corners, from the schematic
 #   make stimuli   regenerate the committed PRBS stimulus files (benches/lib/prbs7_*.sp)
 #   make mismatch  record outside CI: the eye and each stage's offset on 12 mismatch samples (doc/mismatch.md)
 #   make crossings record outside CI: the short benches at the crossings of the ranges (doc/crossings.md)
@@ -14,7 +15,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all results test pytest signoff gmid sizing stimuli plots clean mismatch crossings
+.PHONY: all results test pytest signoff gmid sizing margins layout layout-png stimuli plots clean mismatch crossings
 
 all: results
 
@@ -26,6 +27,16 @@ sizing: gmid
 	@for f in sizing/rgc_core.py sizing/back_end.py; do \
 	  echo "== $$f"; (cd sizing && $(PYTHON) $$(basename $$f)) || exit 1; done
 
+margins:
+	signoff sim signoff/records/rgc_tia_records.toml margins --schematic --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS)
+
+# Drawn core (KLayout PCells); the PNG in doc/img is remade only on request
+layout: build/gds/rgc_core.gds
+build/gds/rgc_core.gds: layout/rgc_core.py
+	$(PYTHON) layout/rgc_core.py
+layout-png:
+	$(PYTHON) layout/rgc_core.py --png
+
 stimuli:
 	$(PYTHON) -m dhara.prbs --write-benches
 
@@ -33,7 +44,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff prints its verdict last; it exits 0 on PASS and OPEN (all that fails is pending), 1 on FAIL.
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== pending (signoff/pending)"; cat signoff/pending
 
@@ -45,7 +56,7 @@ plots:
 results: signoff plots
 	@cat build/signoff/rgc_tia/spec/table.md
 
-test: pytest sizing results
+test: pytest sizing margins results
 
 # RECORDS
 # Outside CI, and outside test and results. Three ngspice runs at a time at most; sample k has seed k.

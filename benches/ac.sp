@@ -18,55 +18,20 @@ if length(v(inp)) < 1
   quit 1
 end
 
-* DC LEVELS, P HALF
-let g1 = v(xdut.bp)
-let d1 = v(xdut.xo.xcore.d1p)
-let x2 = v(xdut.x2p)
-let d2 = v(xdut.xo.xcore.xhp.d2)
-let load_vsd = v(vdd) - d2
-let m1_margin = @n.xdut.xo.xcore.xhp.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhp.xm1.nsg13_lv_nmos[vdss]
-let ib_margin = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[vdss]
-let load_margin = abs(@n.xdut.xo.xcore.xhp.xml.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhp.xml.nsg13_lv_pmos[vdss])
-let i1_margin = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[vdss])
-let ib_ua = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[ids] * 1e6
-let i1_ua = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[ids]) * 1e6
-let i1_minus_ib_pct = 100 * (i1_ua - ib_ua) / ib_ua
-echo "g1_p = $&g1"
-echo "d1_p = $&d1"
-echo "x2_p = $&x2"
-echo "d2_p = $&d2"
-echo "load_vsd_p = $&load_vsd"
-echo "m1_margin_p = $&m1_margin"
-echo "ib_margin_p = $&ib_margin"
-echo "load_margin_p = $&load_margin"
-echo "i1_margin_p = $&i1_margin"
-echo "ib_ua_p = $&ib_ua"
-echo "i1_minus_ib_pct_p = $&i1_minus_ib_pct"
-
-* DC LEVELS, N HALF
-let g1 = v(xdut.bn)
-let d1 = v(xdut.xo.xcore.d1n)
-let x2 = v(xdut.x2n)
-let d2 = v(xdut.xo.xcore.xhn.d2)
-let load_vsd = v(vdd) - d2
-let m1_margin = @n.xdut.xo.xcore.xhn.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhn.xm1.nsg13_lv_nmos[vdss]
-let ib_margin = @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[vdss]
-let load_margin = abs(@n.xdut.xo.xcore.xhn.xml.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhn.xml.nsg13_lv_pmos[vdss])
-let i1_margin = abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[vdss])
-let ib_ua = @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[ids] * 1e6
-let i1_ua = abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[ids]) * 1e6
-let i1_minus_ib_pct = 100 * (i1_ua - ib_ua) / ib_ua
-echo "g1_n = $&g1"
-echo "d1_n = $&d1"
-echo "x2_n = $&x2"
-echo "d2_n = $&d2"
-echo "load_vsd_n = $&load_vsd"
-echo "m1_margin_n = $&m1_margin"
-echo "ib_margin_n = $&ib_margin"
-echo "load_margin_n = $&load_margin"
-echo "i1_margin_n = $&i1_margin"
-echo "ib_ua_n = $&ib_ua"
-echo "i1_minus_ib_pct_n = $&i1_minus_ib_pct"
+* DC LEVELS
+* Nets only: the extracted core renumbers its devices (make margins prints their margins).
+let g1_p = v(xdut.bp)
+let d1_p = v(xdut.xo.xcore.d1p)
+let x2_p = v(xdut.x2p)
+let g1_n = v(xdut.bn)
+let d1_n = v(xdut.xo.xcore.d1n)
+let x2_n = v(xdut.x2n)
+echo "g1_p = $&g1_p"
+echo "d1_p = $&d1_p"
+echo "x2_p = $&x2_p"
+echo "g1_n = $&g1_n"
+echo "d1_n = $&d1_n"
+echo "x2_n = $&x2_n"
 
 * BACK END
 let ls_tail_vds = @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vds]

@@ -10,7 +10,7 @@ import pya
 HALF = {
     "M1":  ("nmos", 96,    0.2,  12, 2, ("d1{h}", "g1{h}", "in{h}")),
     "IB":  ("nmos", 30,    0.5,  6,  2, ("in{h}", "vbn", "vss")),
-    "I1":  ("pmos", 51.6,  1,    6,  2, ("d1{h}", "vbi", "vdd")),
+    "I1":  ("pmos", 27,    0.5,  6,  2, ("d1{h}", "vbi", "vdd")),
     "M2":  ("nmos", 135.6, 0.3,  12, 2, ("d2{h}", "in{h}", "vss")),
     "ML":  ("pmos", 51.6,  1,    6,  2, ("d2{h}", "vbb", "vdd")),
     "RB":  ("rppd", 2,     3.8,  1,     ("d2{h}", "vrb")),
@@ -441,7 +441,8 @@ def main():
     d.layout.write(GDS)
     bbox = d.top.dbbox()
     print(f"rgc_core: {bbox.width():.1f} x {bbox.height():.1f} um, written to {GDS}")
-    picture(GDS)
+    if "--png" in sys.argv:
+        picture(GDS)
 
 
 def picture(path):

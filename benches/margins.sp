@@ -1,0 +1,80 @@
+* margins: DC levels and Vds - Vdsat of the RGC input's devices, both halves, from the operating
+* point. Its device probes name the schematic's instances, so it runs with --schematic
+* (make margins); the extraction adds capacitance only and leaves this point as it is.
+.include ../circuits/rgc_tia.spice
+.include lib/photodiode.sp
+Vq vq 0 1.2
+Vfar far 0 1.2
+Iref vq iref dc 50u
+Rref vq iref 1meg
+Xdut inp inn outp outn iref vdd 0 rgc_tia
+Xpd inp j far 0 photodiode
+Xpadn inn 0 pad
+Xload outp outn 0 outload
+Vdd vdd 0 {vdd}
+Ipd far j dc 12u
+.control
+op
+if length(v(inp)) < 1
+  echo "margins: operating point failed"
+  quit 1
+end
+
+* DC LEVELS, P HALF
+let g1 = v(xdut.bp)
+let d1 = v(xdut.xo.xcore.d1p)
+let x2 = v(xdut.x2p)
+let d2 = v(xdut.xo.xcore.xhp.d2)
+let load_vsd = v(vdd) - d2
+let m1_margin = @n.xdut.xo.xcore.xhp.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhp.xm1.nsg13_lv_nmos[vdss]
+let ib_margin = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[vdss]
+let load_margin = abs(@n.xdut.xo.xcore.xhp.xml.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhp.xml.nsg13_lv_pmos[vdss])
+let i1_margin = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[vdss])
+let ib_ua = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[ids] * 1e6
+let i1_ua = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[ids]) * 1e6
+let i1_minus_ib_pct = 100 * (i1_ua - ib_ua) / ib_ua
+echo "g1_p = $&g1"
+echo "d1_p = $&d1"
+echo "x2_p = $&x2"
+echo "d2_p = $&d2"
+echo "load_vsd_p = $&load_vsd"
+echo "m1_margin_p = $&m1_margin"
+echo "ib_margin_p = $&ib_margin"
+echo "load_margin_p = $&load_margin"
+echo "i1_margin_p = $&i1_margin"
+echo "ib_ua_p = $&ib_ua"
+echo "i1_minus_ib_pct_p = $&i1_minus_ib_pct"
+
+* DC LEVELS, N HALF
+let g1 = v(xdut.bn)
+let d1 = v(xdut.xo.xcore.d1n)
+let x2 = v(xdut.x2n)
+let d2 = v(xdut.xo.xcore.xhn.d2)
+let load_vsd = v(vdd) - d2
+let m1_margin = @n.xdut.xo.xcore.xhn.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhn.xm1.nsg13_lv_nmos[vdss]
+let ib_margin = @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[vdss]
+let load_margin = abs(@n.xdut.xo.xcore.xhn.xml.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhn.xml.nsg13_lv_pmos[vdss])
+let i1_margin = abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[vdss])
+let ib_ua = @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[ids] * 1e6
+let i1_ua = abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[ids]) * 1e6
+let i1_minus_ib_pct = 100 * (i1_ua - ib_ua) / ib_ua
+echo "g1_n = $&g1"
+echo "d1_n = $&d1"
+echo "x2_n = $&x2"
+echo "d2_n = $&d2"
+echo "load_vsd_n = $&load_vsd"
+echo "m1_margin_n = $&m1_margin"
+echo "ib_margin_n = $&ib_margin"
+echo "load_margin_n = $&load_margin"
+echo "i1_margin_n = $&i1_margin"
+echo "ib_ua_n = $&ib_ua"
+echo "i1_minus_ib_pct_n = $&i1_minus_ib_pct"
+
+* BACK END
+let ls_tail_vds = @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vds]
+let buf_tail_vds = @n.xdut.xo.xbuf.xmt.nsg13_lv_nmos[vds]
+echo "ls_tail_vds = $&ls_tail_vds"
+echo "buf_tail_vds = $&buf_tail_vds"
+
+.endc
+.end
