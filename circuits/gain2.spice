@@ -18,6 +18,6 @@ XMbp vbl vbl vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.7u pd=1
 XMbn vbl vbn vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XCb  vdd vbl cap_cmim w=18u l=18u
 
-* R_f: 3.8 kOhm
-XRF  fb d1 vss rppd w=1u l=14.49u
+* R_f: 3.3 kOhm, for bandwidth and a lighter "1" level once the core is drawn
+XRF  fb d1 vss rppd w=1u l=12.56u
 .ends gain2

@@ -24,7 +24,7 @@ HALF = {
     "Mbp": ("pmos", 5,     0.3,  1,  1, ("vbl{h}", "vbl{h}", "vdd")),
     "Mbn": ("nmos", 2.5,   0.5,  1,  1, ("vbl{h}", "vbn", "vss")),
     "Cb":  ("cmim", 18,    18,          ("vdd", "vbl{h}")),
-    "RF":  ("rppd", 1,     14.49, 1,    ("fb{h}", "d1{h}")),
+    "RF":  ("rppd", 1,     12.56, 1,    ("fb{h}", "d1{h}")),
 }
 SHARED = {
     "Ca1": ("nmos", 1,     0.5,  1,  1, ("ca", "fbp", "tcm")),

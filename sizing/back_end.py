@@ -41,7 +41,7 @@ SOURCE_SHARE = 0.4              # part of I5 from the fixed source M7c
 L7 = 0.3
 L7C, GMID7C, I_BN = 0.3, 9.0, 25e-6
 L9, GMID9, I9 = 0.3, 18.0, 50e-6
-R_F = 3800.0
+R_F = 3300.0                     # bandwidth with the drawn core (failure 20)
 C_DECOUPLE_SIDE = 18.0          # um, cap_cmim of the M7c gate line
 
 # LSHIFT

@@ -22,7 +22,7 @@ C_PD, R_PD, C_PAD = 1.0e-12, 25.0, 0.7e-12
 A_B = 3.0               # booster gain gm2*R_b, for Q <= 1 (P4)
 C_C = 1.0e-12           # coupling capacitor from the booster's drain to g1
 R_G = 15e3              # g1's DC feed from vbg: R_g (1 + A_b) C_c sets the settling after power-up
-R_F = 4.0e3             # gain2's R_f (back end's page)
+R_F = 3.3e3             # gain2's R_f (back end's page)
 K_REPLICA = 6           # core current / replica current in bias (replicas of one or two fingers)
 W_SOURCE_VBG = 280.0    # XPg and XPw: pMOS L = 1 um at gm/ID 20 for 50 uA, Vdsat 0.12 V under vbg
 MARGIN = 0.05           # least Vds - Vdsat of a saturated device
