@@ -76,3 +76,9 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
 19. **IB at 43 mV of Vds − Vdsat with fast MOS at 85 C and 1.08 V** (crossing ff_hot_lv, `ac`).
     M2 has its lowest Vgs there, so `in` falls to 0.264 V, under the plan's 0.32 V, while IB's
     Vdsat rises to 0.217 V. IB stays saturated and no row moves. Open.
+20. **Bandwidth 520 MHz at ss_hot with the first drawn core** (`signoff sim signoff/rgc_tia.toml ac`,
+    extracted, I1 still at L = 1 um). The drawn core adds 35 to 37 fF on each `d1` (8 fF of it
+    coupling to `inp` inside M1's own Metal1), 28 to 30 fF on each `x2` and 56 to 60 fF on each
+    `d2`, against 4 fF of estimated wire load on `d1`. A first layout gave 477 MHz; drains joined
+    beside the gates and the d1 spines on the axis gave 520. Fixed by the circuit: I1 at
+    L = 0.5 um (551 MHz) and R_f at 3.3 kOhm (581 MHz, 0.7 dB less transimpedance).
