@@ -2,6 +2,7 @@ import math
 import sys
 
 from gmid import CORNERS, Lookup
+from passives import cmim_side, rhigh_length
 
 # BUDGETS
 ZT_TARGET_DBOHM = 76.5          # whole chain at tt; 72 locked at every corner
@@ -14,6 +15,7 @@ F_LSHIFT_MIN = 2.5e9
 F_CML_MIN = 5e9
 MARGIN = 0.05                   # Vds - Vdsat of every saturated device
 POWER_MA = {"gain2 (both halves)": 1.8, "lshift": 2.2, "cml_buf": 6.0}
+ONE_OVER_REACH_MAX = 0.7        # "1" level over each compressing stage's reach (eye jitter)
 
 # CONSTANTS
 VDS_GRID = (0.2, 0.4, 0.6)
@@ -47,16 +49,20 @@ C_DECOUPLE_SIDE = 18.0          # um, cap_cmim of the M7c gate line
 # LSHIFT
 I_LINE, J_TAIL = 25e-6, 1.05e-6     # local tail line from vbp, L = 0.5
 I_TAIL_LS = 0.45e-3
-L_PAIR_LS, GMID_PAIR_LS = 0.2, 16.5
+L_PAIR_LS, GMID_PAIR_LS = 0.2, 17.5
 L_CASC, GMID_CASC = 0.2, 11.0
 I_BLEED = 50e-6
-R_D = 1100.0
+R_D = 1000.0
+R_CASC_FILTER, C_CASC_FILTER = 40e3, 2e-12      # cascode gates on a filtered vdd
+R_TAIL_FILTER, C_TAIL_FILTER = 20e3, 2e-12      # tail line filtered after its diode
 
 # CML_BUF
-I_PD, L_PD, GMID_PD = 0.8e-3, 0.13, 11.0
-R_P = 280.0
-I_TAIL, L_OUT, GMID_OUT = 6e-3, 0.13, 9.0
-R_L = 130.0
+I_PD, L_PD, GMID_PD = 1.2e-3, 0.13, 11.0
+R_P = 200.0
+R_DP, C_DP = 97.0, 2.7e-12      # pre-driver degeneration and its zero
+I_TAIL, L_OUT, GMID_OUT = 8e-3, 0.13, 9.0
+R_L = 97.5
+R_LINE, C_LINE = 10e3, 1e-12    # cml_buf's own tail line, filtered from vbn
 
 
 class Tables:
@@ -142,10 +148,10 @@ def size(t):
     s["XM3_ls"] = ("nmos", width(I_TAIL_LS / 2 - I_BLEED, density(t, "nmos", GMID_CASC, L_CASC)["id_per_um"], 1), L_CASC, 2)
     s["XM5_ls"] = ("pmos", I_BLEED / J_VBP, L_VBP, 2)
 
-    s["XMpt"] = ("nmos", I_PD / J_VBN, L_VBN, round(I_PD / J_VBN / 5))
-    s["XMp1"] = ("nmos", width(I_PD / 2, density(t, "nmos", GMID_PD, L_PD)["id_per_um"], 2), L_PD, 4)
+    s["XMpt"] = ("nmos", I_PD / 2 / J_VBN, L_VBN, round(I_PD / 2 / J_VBN / 5))
+    s["XMp1"] = ("nmos", width(I_PD / 2, density(t, "nmos", GMID_PD, L_PD)["id_per_um"], 5.5), L_PD, 6)
     s["XMt"] = ("nmos", I_TAIL / J_VBN, L_VBN, round(I_TAIL / J_VBN / 5))
-    s["XM1"] = ("nmos", width(I_TAIL / 2, density(t, "nmos", GMID_OUT, L_OUT)["id_per_um"], 5), L_OUT, 18)
+    s["XM1"] = ("nmos", width(I_TAIL / 2, density(t, "nmos", GMID_OUT, L_OUT)["id_per_um"], 5), L_OUT, 24)
     return s
 
 
@@ -231,7 +237,8 @@ def main():
     c_gd5 = s["XM5"][1] * dev["XM5"]["cgdol_per_um"]
     f_g2 = (1 + a) / (2 * math.pi * R_F * (c_d1 + c_gs5 + c_gd5 * (1 + a)))
     g_ls = gm["XM1_ls"] * R_D
-    g_pd = gm["XMp1"] * R_P
+    g_pd = gm["XMp1"] * R_P / (1 + gm["XMp1"] * R_DP / 2)
+    f_zero = 1 / (2 * math.pi * R_DP * C_DP)
     r_out = R_L * R_TERM_HALF / (R_L + R_TERM_HALF)
     g_out = gm["XM1"] * r_out
     c_pd = cap_in(dev["XMp1"], s["XMp1"][1], g_pd)
@@ -244,7 +251,7 @@ def main():
     switch = I_TAIL * r_out
     power = {"gain2 (both halves)": 2e3 * (cur["XM5"] + cur["XM9s"] + cur["XMbn"]),
              "lshift": 1e3 * (cur["XMt_ls"] + cur["XMb"]),
-             "cml_buf": 1e3 * (cur["XMpt"] + cur["XMt"])}
+             "cml_buf": 1e3 * (2 * cur["XMpt"] + cur["XMt"])}
 
     print("Back end of dhara-front: sizes from the gm/ID tables (build/gmid), looked up at tt, Vds 0.4 V")
     print(f"  bias lines: vbn {J_VBN * 1e6:.0f} uA/um, vbp {J_VBP * 1e6:.0f} uA/um, both at L = 0.5 um")
@@ -255,14 +262,20 @@ def main():
             "XMbp": "gain2 M7c gate line (diode)", "XMbn": "gain2 M7c line current", "XM9": "gain2 follower (sink margin)",
             "XM9s": "gain2 follower sink", "XMb": "lshift local tail line (from vbp)", "XMd": "lshift tail line diode",
             "XMt_ls": "lshift tail (Vdsat floor)", "XM1_ls": "lshift pair (gain, x2 load)", "XM3_ls": "lshift cascode (Miller on x2)",
-            "XM5_ls": "lshift bleed (R_D gain)", "XMpt": "pre-driver tail", "XMp1": "pre-driver pair (lshift pole)",
+            "XM5_ls": "lshift bleed (R_D gain)", "XMpt": "pre-driver tail, each side", "XMp1": "pre-driver pair (lshift pole)",
             "XMt": "cml_buf tail, full switch", "XM1": "cml_buf pair (input CM at ss_cold)"}
     for k, (typ, w, l, ng) in s.items():
         a_s, a_d, p_s, p_d = junctions(w, ng)
         print(f"  {k:7s} {typ} W = {w:6.1f} um  L = {l:.2f} um  ng = {ng:3d}  gm/ID = {dev[k]['gm_id']:5.1f}"
               f"  I = {cur[k] * 1e3:6.3f} mA  as {a_s:.3g}p ad {a_d:.3g}p ps {p_s:.3g}u pd {p_d:.3g}u  {role[k]}")
-    for name, r, wr in (("XRF", R_F, 1.0), ("XRd", R_D, 1.0), ("XRp", R_P, 2.0), ("XRL", R_L, 4.0)):
+    for name, r, wr in (("XRF", R_F, 1.0), ("XRd", R_D, 1.0), ("XRp", R_P, 2.0), ("XRdp", R_DP, 2.0), ("XRL", R_L, 4.0)):
         print(f"  {name:7s} rppd {r:6.0f} ohm  w = {wr:.1f} um  l = {rppd_length(r, wr):.2f} um")
+    for name, r, c, role_rc in (("XRf/XCf", R_CASC_FILTER, C_CASC_FILTER, "lshift cascode gates"),
+                                ("XRt/XCt", R_TAIL_FILTER, C_TAIL_FILTER, "lshift tail line"),
+                                ("XRl/XCl", R_LINE, C_LINE, "cml_buf tail line from vbn")):
+        print(f"  {name:7s} rhigh {r / 1e3:.0f} kohm w = 0.5 um l = {rhigh_length(r, 0.5):.2f} um, cap_cmim {cmim_side(c):.1f} um"
+              f" square = {c * 1e12:.1f} pF: {role_rc}, corner {1 / (2 * math.pi * r * c) / 1e6:.1f} MHz")
+    print(f"  XCdp    cap_cmim {cmim_side(C_DP):.1f} um square = {C_DP * 1e12:.1f} pF across XRdp: zero at {f_zero / 1e6:.0f} MHz")
     side = C_DECOUPLE_SIDE
     print(f"  XCb     cap_cmim {side:.0f} x {side:.0f} um = {side * side * C_MIM * 1e12:.2f} pF, "
           f"line pole {gm['XMbp'] / (2 * math.pi * side * side * C_MIM) / 1e6:.0f} MHz")
@@ -270,7 +283,8 @@ def main():
     print("GAIN, POLES AND POWER AT TT")
     print(f"  gain2    A = {a:.2f}  Zt = {zt_g2:.0f} ohm  eq. (1) f = {f_g2 / 1e6:.0f} MHz  (C_gs5 {c_gs5 * 1e15:.0f} fF, C_gd5 {c_gd5 * 1e15:.1f} fF)")
     print(f"  lshift   gain = {g_ls:.2f}  pole = {1 / (2 * math.pi * R_D * c_lop) / 1e9:.2f} GHz (C_lop {c_lop * 1e15:.0f} fF, at least {F_LSHIFT_MIN / 1e9:g})")
-    print(f"  pre-drv  gain = {g_pd:.2f}  pole = {1 / (2 * math.pi * R_P * c_pp) / 1e9:.2f} GHz (C {c_pp * 1e15:.0f} fF)")
+    print(f"  pre-drv  gain = {g_pd:.2f} at DC, {gm['XMp1'] * R_P:.2f} above {(1 + gm['XMp1'] * R_DP / 2) * f_zero / 1e6:.0f} MHz"
+          f"  pole = {1 / (2 * math.pi * R_P * c_pp) / 1e9:.2f} GHz (C {c_pp * 1e15:.0f} fF)")
     print(f"  cml_buf  gain = {g_out:.2f}  pole = {1 / (2 * math.pi * r_out * c_out) / 1e9:.2f} GHz (at least {F_CML_MIN / 1e9:g})")
     print(f"  chain    Zt = {zt_db:.1f} dBohm balanced, small signal (target {ZT_TARGET_DBOHM})")
     one = I_ONE_LEVEL * 10 ** (ZT_TARGET_DBOHM / 20)
@@ -278,6 +292,12 @@ def main():
           f" ({one * 1e3:.0f} mV, at least {SWITCH_OVER_ONE})")
     if switch / one < SWITCH_OVER_ONE:
         print(f"MISS full switch of cml_buf: {switch / one:.2f} x the 1 level")
+    reach = {"pre-driver": (one / g_out, I_PD * R_P), "cml_buf": (one, switch)}
+    for k, (level, full) in reach.items():
+        print(f"  compress {k:10s} 1 level {level * 1e3:.0f} mV of {full * 1e3:.0f} mV reach = {level / full:.2f}"
+              f" (at most {ONE_OVER_REACH_MAX})")
+        if level / full > ONE_OVER_REACH_MAX:
+            print(f"MISS {k} reach: the 1 level is {level / full:.2f} of it")
     print(f"  offset   {I_PHOTO_AVG * 1e6:.0f} uA average moves x2 by {I_PHOTO_AVG * zt_g2 * 1e3:.0f} mV on the photodiode half")
     for k, v in power.items():
         print(f"  power    {k:20s} {v:5.2f} mA (budget {POWER_MA[k]:.1f})")

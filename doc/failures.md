@@ -50,3 +50,17 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     Fixed in the bench: the expected step is the DC transfer between the two photocurrents.
 14. **A vbn mirror line for cml_buf at L = 0.2 um** lost 20 % of its current at low Vds, and a
     0.1 mA lshift bleed cut one cascode off under the photocurrent offset. Both dropped.
+15. **Eye jitter 179 ps at ss_cold.** Splitting the eye by edge showed 153 ps between the mean
+    rising and falling delays at the output against about 25 ps of intersymbol spread. The "1"
+    level steered nearly the whole tail of the pre-driver and of the output stage, so the eye's
+    midline sat low on their transfer. Fixed: an output stage of 8 mA into 97.5 Ohm and a
+    degenerated pre-driver with a zero; 122.9 ps (`eye`, ss_cold).
+16. **cml_buf kicked vbn.** The output tail's Cgd coupled the pre-driver's supply ripple into
+    `vbn` at -29 dB, and `vbn` moved the core's IB and gain2's sinks: `x2` common mode was
+    -6.8 dB of vdd at ss_cold, of which the core's own supply made -22 dB (split-supply scratch
+    deck). Fixed: cml_buf's tails sit on their own copy of `vbn` behind 10 kOhm and 1 pF. Note
+    that `vin_db` rose by 1.5 dB, since the kick had cancelled part of the input's ripple.
+17. **A cascoded pre-driver looked 10 dB better in supply rejection.** Its pair was in triode at
+    every corner (Vds - Vdsat down to -63 mV), and the triode pair's drain conductance cancelled
+    the output stage's conversion. With the pair saturated the gain was gone. Not kept. Margins
+    are now checked on the `ac` operating point before a supply-rejection figure is trusted.
