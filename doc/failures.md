@@ -82,3 +82,17 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     `d2`, against 4 fF of estimated wire load on `d1`. A first layout gave 477 MHz; drains joined
     beside the gates and the d1 spines on the axis gave 520. Fixed by the circuit: I1 at
     L = 0.5 um (551 MHz) and R_f at 3.3 kOhm (581 MHz, 0.7 dB less transimpedance).
+21. **Eye jitter 179 ps at ss_cold.** Splitting the eye by edge showed 153 ps between the mean
+    rising and falling delays at the output against about 25 ps of intersymbol spread. The "1"
+    level steered nearly the whole tail of the pre-driver and of the output stage, so the eye's
+    midline sat low on their transfer. Fixed: an output stage of 8 mA into 97.5 Ohm and a
+    degenerated pre-driver with a zero; 122.9 ps (`eye`, ss_cold).
+22. **cml_buf kicked vbn.** The output tail's Cgd coupled the pre-driver's supply ripple into
+    `vbn` at -29 dB, and `vbn` moved the core's IB and gain2's sinks: `x2` common mode was
+    -6.8 dB of vdd at ss_cold, of which the core's own supply made -22 dB (split-supply scratch
+    deck). Fixed: cml_buf's tails sit on their own copy of `vbn` behind 10 kOhm and 1 pF. Note
+    that `vin_db` rose by 1.5 dB, since the kick had cancelled part of the input's ripple.
+23. **A cascoded pre-driver looked 10 dB better in supply rejection.** Its pair was in triode at
+    every corner (Vds - Vdsat down to -63 mV), and the triode pair's drain conductance cancelled
+    the output stage's conversion. With the pair saturated the gain was gone. Not kept. Margins
+    are now checked on the `ac` operating point before a supply-rejection figure is trusted.
