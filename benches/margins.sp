@@ -75,6 +75,20 @@ let ls_tail_vds = @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vds]
 let buf_tail_vds = @n.xdut.xo.xbuf.xmt.nsg13_lv_nmos[vds]
 echo "ls_tail_vds = $&ls_tail_vds"
 echo "buf_tail_vds = $&buf_tail_vds"
+let m9s_margin_p = @n.xdut.xo.xcore.xgp.xm9s.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xgp.xm9s.nsg13_lv_nmos[vdss]
+let m9s_margin_n = @n.xdut.xo.xcore.xgn.xm9s.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xgn.xm9s.nsg13_lv_nmos[vdss]
+let ls_tail_margin = @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vds] - @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vdss]
+let ls_pair_margin_p = @n.xdut.xo.xls.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xls.xm1.nsg13_lv_nmos[vdss]
+let ls_pair_margin_n = @n.xdut.xo.xls.xm2.nsg13_lv_nmos[vds] - @n.xdut.xo.xls.xm2.nsg13_lv_nmos[vdss]
+let pre_tail_margin = @n.xdut.xo.xbuf.xmpt.nsg13_lv_nmos[vds] - @n.xdut.xo.xbuf.xmpt.nsg13_lv_nmos[vdss]
+let buf_tail_margin = @n.xdut.xo.xbuf.xmt.nsg13_lv_nmos[vds] - @n.xdut.xo.xbuf.xmt.nsg13_lv_nmos[vdss]
+echo "m9s_margin_p = $&m9s_margin_p"
+echo "m9s_margin_n = $&m9s_margin_n"
+echo "ls_tail_margin = $&ls_tail_margin"
+echo "ls_pair_margin_p = $&ls_pair_margin_p"
+echo "ls_pair_margin_n = $&ls_pair_margin_n"
+echo "pre_tail_margin = $&pre_tail_margin"
+echo "buf_tail_margin = $&buf_tail_margin"
 
 .endc
 .end

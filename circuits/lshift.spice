@@ -18,7 +18,8 @@ XMt  tl vbf vss vss sg13_lv_nmos w=432u l=0.5u ng=36 as=85.7p ad=82.1p ps=470u p
 * pair: gm/ID 17.5, 0.24 mA each; W keeps the tail 60 mV over Vdsat at ss_hot
 XM1  sp x2p tl vss sg13_lv_nmos w=64u l=0.2u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
 XM2  sn x2n tl vss sg13_lv_nmos w=64u l=0.2u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
-* cascodes: gm/ID 10, 0.17 mA each; keep the pair's Cgd off Miller on x2
+* cascodes: gm/ID 10, 0.17 mA each. With the bleeds the pair's drain gain is still 1.8 to 2, so
+* each x2 carries about 38 fF of the pair's Cgd in Miller.
 XM3  lop vdf sp vss sg13_lv_nmos w=11u l=0.2u ng=2 as=3.74p ad=2.09p ps=23.4u pd=11.8u
 XM4  lon vdf sn vss sg13_lv_nmos w=11u l=0.2u ng=2 as=3.74p ad=2.09p ps=23.4u pd=11.8u
 * The cascode gates sit on vdd through a 2 MHz filter. At DC the cascode Vds is Vgs3 minus the
