@@ -8,7 +8,8 @@ No limit was eased. A second review of the plan (cases S1 to S3) was read along 
 circuit. Cases C1 to C9 were measured on the first circuit, and P1 to P5 came from a review of the
 revised plan. Cases A1 to A5 come from a review of the changes that the circuits make to the plan
 (``doc/architecture_changes.md``), by a reviewer with the requirements, the plan and the change,
-working by hand calculation. The last column names what in this project covers each case; where
+working by hand calculation, and B1 to B5 from a fresh review of the back end's changes, made
+the same way. The last column names what in this project covers each case; where
 that is not built yet, signoff/pending lists it.
 
 .. list-table::
@@ -109,7 +110,7 @@ that is not built yet, signoff/pending lists it.
      - The stack sized from the tables (M2 L = 0.3 um gm/ID 19, M1 L = 0.2 um gm/ID 18), and ``g1``
        AC-coupled from the booster's drain with its DC from ``vbg`` (see the architecture change
        below), so that no device stands between vdd and ``g1``; the load keeps 0.41 V or more.
-     - ``sizing/rgc_core.py`` (stack and margins at four corners, in ``make sizing``); ``ac`` prints
+     - ``sizing/rgc_core.py`` (stack and margins at four corners, in ``make sizing``); ``make margins`` prints
        ``g1``, the load's Vsd and margin, M1's and IB's margins per half at every corner.
    * - C2
      - tt noise 1.008 uA: per-half replicas, unfiltered and mirrored x5, made 60 % of the noise.
@@ -136,12 +137,12 @@ that is not built yet, signoff/pending lists it.
      - major
      - A common-mode loop trims vbi (architecture change below); the common-mode current in R_f
        is at most 2.3 % of IB and ``x2`` lies within 50 mV of ``d1`` at every corner.
-     - ``ac`` prints ``ib_ua`` and ``i1_minus_ib_pct`` per half from the device currents.
+     - ``make margins`` prints ``ib_ua`` and ``i1_minus_ib_pct`` per half from the device currents.
    * - C6
      - ss_cold: cml_buf tail at 69 mV of Vds; lshift gain 2.3.
      - major
      - Back end resized from the tables (``sizing/back_end.py``).
-     - ``ac`` prints the tail Vds of lshift and cml_buf at every corner.
+     - ``ac`` and ``make margins`` print the tail Vds of lshift and cml_buf at every corner.
    * - C7
      - ``make results`` failed on a fresh clone (``doc/img`` missing).
      - minor
@@ -173,7 +174,7 @@ that is not built yet, signoff/pending lists it.
      - major
      - A replica with its drain at a copy of ``in`` is not possible with I1 at gm/ID 5 (its diode
        sits below ``in`` at ss_cold); the common-mode loop replaces it (architecture change below).
-     - ``ac`` (``i1_minus_ib_pct`` per half).
+     - ``make margins`` (``i1_minus_ib_pct`` per half).
    * - P3
      - ss_hot noise 0.50 to 0.55 uA.
      - major
@@ -188,7 +189,7 @@ that is not built yet, signoff/pending lists it.
      - ss_hot: ``in`` at 0.32 V leaves IB 33 mV of margin.
      - minor
      - IB at the iref diode's density (gm/ID about 10); margin 0.11 V or more at every corner.
-     - ``make sizing`` and ``ac`` (``ib_margin``) at every corner.
+     - ``make sizing`` and ``make margins`` (``ib_margin``) at every corner.
    * - A1
      - Architecture change (AC-coupled ``g1``), every corner, 100 MHz: XPg's drain capacitance puts
        -20 dB of vdd on the replica stack, which reaches ``in`` through ``vbg`` and R_g and through
@@ -212,19 +213,22 @@ that is not built yet, signoff/pending lists it.
      - minor
      - The text now gives the common-mode R_f current (at most 2.3 % of IB) and x2 - d1 (within
        50 mV) from the whole run.
-     - ``ac`` prints ``i1_minus_ib_pct``, ``d1`` and ``x2`` per half.
+     - ``make margins`` prints ``i1_minus_ib_pct``, and ``ac`` ``d1`` and ``x2``, per half.
    * - A4
      - M2's current is set by ``vbg`` - Vgs1 and no longer follows the load: R_b carries up to
        66 uA (22 % of I2, where the plan allowed 5 %) and vrb rises to 0.53 V at ff_cold.
      - minor
-     - Margins hold (the load keeps 0.26 V or more). Not fixed: the vbb mirror's Vds and a DC
-       solve in the sizing page.
-     - ``ac`` prints ``d2`` and the load's margin per half; listed in ``signoff/pending``
+     - Margins hold (the load keeps 0.26 V or more). The sizing page now solves each half's DC
+       point from the replica stack, but its one-finger-width tables leave it up to 180 uA of I2
+       from the circuit at ff_cold, so the bench's figures stand.
+     - ``make margins`` prints ``d2`` and the load's margin per half; listed in ``signoff/pending``
        (``sizing-page-model``).
    * - A5
      - The sizing page's RGC estimates use C_g1 where C_in/(1+A) belongs and leave out M1's body
        effect and the division across C_c: its noise figure (0.52 uA at ss_hot) reads high, and
        its A_b and R_in differ from the circuit.
      - minor
-     - Not fixed: node-equation transfer in the page.
+     - The page takes A_b across C_c, R_in with M1's body effect and M1's noise through
+       C_in/(1 + A_b). Its noise estimate now reads 0.53 uA at ss_hot against the noise bench's
+       figure, so the page stays a guide.
      - ``make sizing``; listed in ``signoff/pending`` (``sizing-page-model``).

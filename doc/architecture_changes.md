@@ -61,13 +61,23 @@ The loop's crossover is 10 to 15 MHz by hand (review case A2); no loop-break sho
 
 ## Back end
 
-Three changes in the back end came out of its sizing (`sizing/back_end.py`). They have had no
-review of their own yet (`signoff/pending`, `review-back-end`).
+The back end departs from the plan in five ways. They came out of its sizing (`sizing/back_end.py`)
+and of the jitter and supply-rejection attempts (`doc/attempts/`), and a fresh review of the first
+three gave cases B1 to B5 of `doc/design_review.rst`.
 
 - lshift is an nMOS pair cascoded into rppd loads to vdd in place of the folded cascode. A folded
   output reaches 0.64 V at most at ss_cold, and the cml_buf pair needs 0.95 V there (review case
   C6). lshift takes only `vbp` of the bias lines (ports `x2p x2n lop lon vbp vdd vss`), and
-  `bias` no longer makes `vbc`.
-- cml_buf has the pre-driver that the plan allowed, so that lshift drives 67 fF.
+  `bias` no longer makes `vbc`. Its cascode gates sit on vdd through a 2 MHz filter and its tail
+  gate behind a 4 MHz filter, so that at 100 MHz the pair's drains and the tail stay still while
+  the loads ripple.
+- cml_buf has the pre-driver that the plan allowed, so that lshift drives a light load. The
+  pre-driver's pair is degenerated (two 0.6 mA tails, 97 Ohm between their sources, bypassed by
+  2.7 pF for a zero near 610 MHz), because the "1" level steered nearly the whole tail of the
+  first pre-driver and of the output stage and made 153 ps of duty-cycle distortion at ss_cold.
+- The output stage runs 8 mA into 97.5 Ohm (264 mV of full switch) in place of 6 mA into 140 Ohm.
+  Power at tt rises to about 14.8 mW, over the plan's 14.5 mW target and under the locked 16 mW.
+- cml_buf's tails sit on their own copy of `vbn` behind 10 kOhm and 1 pF. Their 0.5 pF of Cgd had
+  kicked `vbn` by -29 dB of vdd, which moved IB in the core and gain2's follower sinks.
 - A fixed pMOS source carries 40 % of gain2's current beside the TLC load, because the TLC load
   alone gives A of about 2 at 1.08 V. gain2 still starts on its own (`power`, start-up row).

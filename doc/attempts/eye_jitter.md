@@ -76,3 +76,32 @@ jitter at ss_cold from 113 to 121 ps, so the zero was left near 610 MHz.
 
 The remaining jitter is still mostly duty-cycle distortion (96 of 123 ps at ss_cold), left by the
 pre-driver, whose reach is bounded by the output tail's headroom at ss_hot.
+
+## Attempt 2: bandwidth in the core (kept)
+
+Made on the core in parallel with attempt 1, on the first back end. I1 moved to L = 0.5 um at the
+same gm/ID (27 um in place of 51.6 um), which halves its capacitance at `d1`: the bandwidth at
+ss_hot went from 562 to 593 MHz, and the jitter at ss_cold from 179.4 to 164.6 ps (`signoff sim
+signoff/rgc_tia.toml eye --corner ss_cold`, schematic core). With the core drawn (capacitance-only
+extraction, first back end), the bandwidth at ss_hot fell to 551 MHz and the jitter at ss_cold rose
+to 192.7 ps, so this alone did not hold the row.
+
+## Attempt 3: R_f at 3.3 kOhm (kept)
+
+R_f went from 3.8 to 3.3 kOhm, in the schematic and in the layout. The "1" level sits lower on the
+back end's transfer and the R_f loop is faster. With the drawn core and the first back end:
+jitter 101.5, 115.9, 148.3 and 81.6 ps at tt, ss_hot, ss_cold and ff_cold; opening 100.7 mV or
+more; bandwidth 581 MHz at ss_hot; transimpedance 74.8 dBOhm at ss_hot.
+
+## Combined result
+
+With attempts 1 to 3 and the drawn core, the two R_f values were run side by side (`signoff sim
+signoff/rgc_tia.toml eye --corner tt,ss_hot,ss_cold,ff_cold`, 12 mismatch samples a corner):
+
+| R_f | Jitter, nominal, worst (ps) | Jitter over 48 samples (ps) | Opening over 48 samples (mV) | bw_3db at ss_hot (MHz) | zt_10mhz at ss_hot (dBOhm) |
+|---|---|---|---|---|---|
+| 3.8 kOhm | 132.9 (ss_cold) | 63.9 to 187.2 | 95.4 to 153.6 | 613 | 76.03 |
+| 3.3 kOhm | 101.8 (ss_cold) | 9.5 to 139.6 | 91.5 to 164.5 | 652 | 75.06 |
+
+We kept 3.3 kOhm. The whole run (`signoff run signoff/rgc_tia.toml`) gives 54.4 to 101.8 ps over
+the four corners, worst at ss_cold, and the row is met.

@@ -2,9 +2,9 @@
 
 The locked row asks 30 dB from vdd to the differential output at 100 MHz, at the worst of 12
 fixed-seed mismatch samples at each corner, with 12 uA of DC photocurrent on `inp`. The first
-circuit gave 12.3 dB (ss_cold, sample 9). After three attempts on the back end the row is still
-missed: 13.6 dB at ss_cold, sample 12. This record covers the back end's part. The RGC input's
-supply path (`vin_db`) belongs to the core and bias.
+circuit gave 12.3 dB (ss_cold, sample 9). After three attempts on the back end and one on the
+RGC input's supply path the row is still missed: 14.5 dB at ss_cold, sample 12, in the whole run
+with the drawn core.
 
 ## How the shares were measured
 
@@ -110,6 +110,50 @@ in place of 0.25 V), longer tails (L = 1 um), and separate lines for the two sta
 moved from -14 to -17 dB to -17 to -21 dB. The wide output pair loads the pre-driver, and the
 bandwidth fell to 533 to 542 MHz at ss_hot (`ac`), below the locked 550 MHz, so this was dropped.
 
+## Attempt 4: the input's share, the vbb line (kept)
+
+This attempt worked on the core and bias, before the back end's attempts were merged. A scratch
+copy of the `psrr` deck (tt, no mismatch, schematic) split vdd into four supplies, one for each
+group of devices, and drove one at a time:
+
+| Group on its own supply | v(inp) / v(vdd) at 100 MHz (dB) |
+|---|---|
+| booster load and the vbb line (XML, XPb, vbb's decoupling) | -40.4 |
+| I1, the vbi line, vrb's source, the common-mode loop | -54.1 |
+| gain2, lshift, cml_buf (through `vbn` and `x2`) | -52.0 |
+| the vbp and vbg lines | -65.3 |
+
+The total was -39.0 dB. The vbb line rippled at -27 dB against vdd: at 100 MHz its diode (about
+4 kOhm) no longer holds it, and its 2 pF of decoupling to vdd stands against about 90 fF to ground,
+mostly the loads' Cgd to the quiet `d2`. Sweeps of that decoupling gave -39.0, -42.3 and -44.2 dB
+of v(inp) with 2, 4 and 6 pF of cap_cmim, and -39.8, -43.2 and -46.1 dB with 20, 40 and 80 um of
+pMOS gate at L = 10 um. The sizing page now sizes the line's decoupling from that divider for
+-52 dB from this path: 6.5 pF of pMOS gate (300 um at L = 2 um).
+
+With it, `signoff sim signoff/rgc_tia.toml psrr` (12 samples, schematic core, first back end) gave
+`vin_db` of -44.7 to -43.9 dB at tt and -43.1 to -42.0 dB at ss_cold, and `psrr_db` of 13.7 to
+23.8 dB at tt and 11.8 to 19.9 dB at ss_cold. The row stayed missed, because lshift turned the
+common mode of `x2` into a differential -15 to -32 dB at `lop` (the back end's attempt 1 above
+came after this).
+
+## Combined result
+
+With the back end's attempt 1, this attempt, the drawn core (extracted, capacitance only) and
+R_f at 3.3 kOhm, the whole run (`signoff run signoff/rgc_tia.toml`, 12 samples a corner) gives:
+
+| Corner | psrr_db | vin_db | x2cm_db | lodm_db |
+|---|---|---|---|---|
+| tt | 17.3 to 23.9 | -40.7 to -40.2 | -16.8 to -16.0 | -25.5 to -23.6 |
+| ss_hot | 17.9 to 22.2 | -38.0 to -37.5 | -20.6 to -18.8 | -23.2 to -21.1 |
+| ss_cold | 14.5 to 20.4 | -38.8 to -38.1 | -19.8 to -18.0 | -23.7 to -20.7 |
+| ff_cold | 17.0 to 25.3 | -42.8 to -42.4 | -16.2 to -15.7 | -27.2 to -24.5 |
+
+`vin_db` lost 3 to 4 dB when cml_buf's tails left `vbn`: the kick on `vbn` had cancelled part of
+the input's ripple. The same four-way split on the merged circuit (tt, schematic core, no
+mismatch) now gives -47.7 dB from the vbb line, -49.3 dB from the back end and gain2, -53.1 dB from
+I1 and its lines and -66.8 dB from the vbp and vbg lines, nearly in phase, for -41.3 dB in all.
+No single path is left to fix for the 4 to 8 dB that the row needs on the input side.
+
 ## Why the row is out of reach in the back end
 
 Two experiments with ideal parts in scratch decks (analysis only, never for the IP) bound what is
@@ -138,4 +182,5 @@ Meeting the row therefore needs both of these:
   from an operating point at the "1" level, where a slow loop would hold the wrong offset. The
   loop would need its own review and bench changes before it could be an attempt.
 
-Best figure: 13.6 dB at ss_cold, sample 12 (schematic, `signoff sim signoff/rgc_tia.toml psrr`).
+Best figure: 14.5 dB at ss_cold, sample 12 (whole run, `signoff run signoff/rgc_tia.toml`, drawn
+core extracted, lshift, cml_buf and bias from their schematics).
