@@ -8,16 +8,18 @@ CMOS transimpedance amplifier in multichip on oxide technology for optical inter
 Journal of Solid-State Circuits, 2004) from 2.5 V to 1.2 V.
 
 **Status: not signed off.** Every block is transistors sized from the project's gm/ID tables, and
-the whole amplifier meets 11 of its 13 transistor rows on the schematic at every corner. Jitter and
-supply rejection miss, the core is not drawn yet and the Verilog-A model is not built.
-`signoff/pending` lists each of these with its figure and reason.
+the core (both RGC inputs, both second stages and the common-mode loop) is drawn, DRC-clean and
+LVS-matched (`signoff run signoff/rgc_core.toml` ends SIGNOFF PASS). With the drawn core's
+extraction in every bench, the whole amplifier meets 13 of its 14 transistor rows at every corner.
+Supply rejection misses after four recorded attempts, and the Verilog-A model and the datasheet are
+not built yet. `signoff/pending` lists each of these with its figure and reason.
 
 ## Block diagram
 
 ```
             vdd ─────────────┬──────────────┬──────────────┐
  PD 1 pF+25Ω    ┌────────────┴─────────┐ ┌──┴─────────┐ ┌──┴──────────┐
- pad 0.7 pF ─inp┤ rgc_core             ├─┤ lshift     ├─┤ cml_buf     ├─outp ┐ 0.7 pF pads,
+ pad 0.7 pF ─inp┤ rgc_core (drawn)     ├─┤ lshift     ├─┤ cml_buf     ├─outp ┐ 0.7 pF pads,
  pad 0.7 pF ─inn┤ RGC input + gain2, ×2├─┤ cascoded   ├─┤ pre-driver, ├─outn ┘ 100 Ω differential
                 │ common-mode loop     │ │ pair, rppd │ │ rppd loads  │
                 └─────┬────────────────┘ └──┬─────────┘ └──┬──────────┘
@@ -44,42 +46,60 @@ Inner bias lines of the core (`rgc_core` ports): `vbn` (IB), `vbi` (I1), `vbb` (
 ## Results
 
 Last whole run: `signoff run signoff/rgc_tia.toml` (configuration rgc_tia, kind models, corners
-tt, ss_hot, ss_cold, ff_cold, schematic netlists of every block, 12 mismatch samples a corner for
-supply rejection). Worst over corners:
+tt, ss_hot, ss_cold, ff_cold). The core is simulated from its Magic extraction of the drawn layout
+(capacitance only), and lshift, cml_buf and bias from their schematics; signoff's table calls such a
+mixed run "on the schematic". Supply rejection runs 12 mismatch samples a corner, and the two
+mismatch rows 12 samples at ss_hot and ff_cold. Worst over corners:
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| zt_10mhz | ≥ 72 dBΩ | 75.7 (ss_hot) | met |
-| bw_3db | ≥ 550 MHz | 562 (ss_hot) | met |
-| peaking | ≤ 1.5 dB | 0.03 (ff_cold) | met |
-| noise_in | ≤ 0.5 µA | 0.470 (ss_hot) | met |
-| eye_jitter | ≤ 176 ps | 179.4 (ss_cold) | missed |
-| eye_open | ≥ 50 mV | 110 (ss_hot) | met |
-| eye_1g25 (stretch) | ≥ 25 mV | 91.6 (ss_hot) | met |
+| zt_10mhz | ≥ 72 dBΩ | 75.06 (ss_hot) | met |
+| bw_3db | ≥ 550 MHz | 652 (ss_hot) | met |
+| peaking | ≤ 1.5 dB | 0.64 (ss_cold) | met |
+| noise_in | ≤ 0.5 µA | 0.478 (ss_hot) | met |
+| eye_jitter | ≤ 176 ps | 101.8 (ss_cold) | met |
+| eye_open | ≥ 50 mV | 104.2 (ss_hot) | met |
+| eye_1g25 (stretch) | ≥ 25 mV | 99.3 (ss_hot) | met |
 | function_tt, function | 0 errors | 0 | met |
-| psrr_100mhz | ≥ 30 dB | 12.3 (ss_cold, sample 9) | missed |
-| pm_rf_loop | ≥ 50° | 86.6 (ss_cold) | met |
-| pm_rgc_loop | ≥ 45° | 84.8 (ss_cold) | met |
-| startup | ≤ 1000 ns | 307 (ss_cold) | met |
-| power | ≤ 16 mW | 12.0 (tt) | met |
+| psrr_100mhz | ≥ 30 dB | 14.5 (ss_cold, sample 12) | missed |
+| pm_rf_loop | ≥ 50° | 92.1 (tt) | met |
+| pm_rgc_loop | ≥ 45° | 88.9 (ff_cold) | met |
+| startup | ≤ 1000 ns | 443 (ss_cold) | met |
+| power | ≤ 16 mW | 14.84 (tt) | met |
 | model_bw, model_eye_open, model_eye_jitter | | model not built | open |
+| pm_cm_loop (project row) | ≥ 45° | 96.6 (ss_cold) | met |
+| eye_open_mismatch (project row) | ≥ 50 mV | 91.5 (ss_hot, sample 1) | met |
+| function_mismatch (project row) | 0 errors | 0 | met |
 
-The rows that the specification judges on the extracted core run on the schematic until the core
-is drawn. `doc/img/zt.png` and `doc/img/eye.png` are the transimpedance and the 1 Gb/s eye at tt
-from that run, made by `make results`.
+`signoff run signoff/rgc_core.toml` holds the drawn core to DRC (the kit's KLayout deck), LVS
+(Magic and netgen) and one row of its own: the core's transimpedance from `inp` to `x2p − x2n` at
+10 MHz into lshift, at least 64.5 dBΩ (the plan's core budget less its 4.5 dB crossing allowance).
+`doc/img/zt.png` and `doc/img/eye.png` are the transimpedance and the 1 Gb/s eye at tt from the
+whole run, made by `make results`, and `doc/img/rgc_core_layout.png` is the drawn core
+(`make layout-png`).
+
+![rgc_core layout](doc/img/rgc_core_layout.png)
 
 ## Set-up and commands
 
 Tools the project needs: ngspice, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`),
-Python 3 with the packages of `requirements.txt`, GNU make, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that
+Python 3 with the packages of `requirements.txt` (KLayout's among them, for the layout), GNU make,
+and `signoff`, the project's sign-off command, which runs Magic, netgen and KLayout's DRC itself. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
     make results     # the main job: every bench at every corner through signoff, the table, the PNGs
     make test        # the tests: the measurements' pytest suite, every sizing page, then the main job
 
-`.ci/run` installs what these use and runs `make test`. `make gmid` builds the gm/ID tables that
-the sizing pages read, and `make sizing` prints the pages.
+`.ci/run` installs what these use and runs `make test`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make gmid` | gm/ID tables of the kit's sg13_lv devices, read by the sizing pages |
+| `make sizing` | every block's sizing page, with every device's Vds − Vdsat at the four corners |
+| `make margins` | the device margins at the operating point, four corners, schematic |
+| `make layout` | the drawn core, `build/gds/rgc_core.gds` (KLayout PCells) |
+| `make mismatch` | outside CI: the eye and each stage's offset on 12 samples at ss_hot and ff_cold (`doc/mismatch.md`) |
+| `make crossings` | outside CI: the short benches at the crossings of the ranges (`doc/crossings.md`) |
 
 ## Documents
 
@@ -88,3 +108,6 @@ the sizing pages read, and `make sizing` prints the pages.
 - `doc/design_review.rst`: the reviews of the plan and of the circuits, each case with the test or
   run that covers it.
 - `doc/failures.md`: design failures met, with cause and fix.
+- `doc/layout.md`: the drawn core's floorplan, matching and extraction.
+- `doc/mismatch.md`, `doc/crossings.md`: the records outside CI.
+- `doc/attempts/`: the recorded attempts on rows that were missed.

@@ -66,22 +66,23 @@ SIGNOFF PASS.
 |---|---|
 | drc | no violation in the kit's KLayout decks (main and maximal; density and antennas not run) |
 | lvs | 45 devices and 17 ports match |
-| pex | 633 fF of wiring capacitance, capacitance only |
+| pex | 610 fF of wiring capacitance, capacitance only; 15,186 um² |
 | faults | `tests/faults/core_m5_gate_on_g1.patch` caught by lvs |
 
 The core row, `benches/core_zt.sp`: the extracted core biased by `bias`, the photodiode model on
-`inp`, a pad on `inn`, loaded by `lshift`.
+`inp`, a pad on `inn`, loaded by `lshift`. Figures of the last run, with I1 at L = 0.5 um and R_f
+at 3.3 kOhm:
 
-| Corner | Zt, inp to x2p - x2n at 10 MHz (extracted) | Schematic |
-|---|---|---|
-| tt | 68.22 dBOhm | 68.25 |
-| ss_hot | 68.74 | 68.77 |
-| ss_cold | 68.70 | 68.73 |
-| ff_cold | 67.47 | 67.50 |
+| Corner | Zt, inp to x2p - x2n at 10 MHz (extracted) |
+|---|---|
+| tt | 66.82 dBOhm |
+| ss_hot | 67.28 |
+| ss_cold | 67.22 |
+| ff_cold | 66.12 |
 
 The bar is 64.5 dBOhm (the reason stands beside it in `signoff/rgc_core.toml`). The core sits
-0.4 to 1.6 dB under the plan's typical budget of 69.1 dBOhm on the schematic too, because A is
-about 2.5 and R_f 3.8 kOhm, against 3 and 4 kOhm in the plan.
+under the plan's typical budget of 69.1 dBOhm, because A is about 2.5 and R_f 3.3 kOhm, against
+3 and 4 kOhm in the plan.
 
 ## Wiring capacitance
 
@@ -105,9 +106,11 @@ and XCC's bottom plate adds its Metal5 over the substrate.
 
 ## Bandwidth with the drawn core
 
-The whole amplifier's `ac` bench was run outside the project's configuration, on a scratch copy of
-`signoff/rgc_tia.toml` with the core's layout key and with the deck's per-device margin lines taken
-out (they probe device names that an extracted netlist does not keep).
+The figures below are from the first drawn core (I1 at L = 1 um, R_f at 3.8 kOhm, the first back
+end). The whole amplifier's `ac` bench was run outside the project's configuration, on a scratch
+copy of `signoff/rgc_tia.toml` with the core's layout key and with the deck's per-device margin
+lines taken out (they probe device names that an extracted netlist does not keep; they now stand in
+`benches/margins.sp`, run on the schematic by `make margins`).
 
 | Corner | bw, extracted core (MHz) | bw, schematic core (MHz) | Zt (dBOhm) |
 |---|---|---|---|
@@ -123,3 +126,7 @@ at most. We then took the drains to bars beside the gates, put d1's tracks next 
 moved d1's spines onto the axis and ran the rail's track between d1p and d1n, which gave 520 MHz.
 With no wiring capacitance on d1 at all, the drawn core still reaches only 557 MHz at ss_hot, so
 the margin must come from the circuit rather than from the wiring.
+
+The circuit then gave it: I1 at L = 0.5 um, R_f at 3.3 kOhm and the back end's degenerated
+pre-driver (failures 16, 20 and 21). The whole run (`signoff run signoff/rgc_tia.toml`, extracted
+core) gives 652 MHz at ss_hot and 904 MHz at best.
