@@ -77,8 +77,9 @@ mismatch:
 	  --corners $(MISMATCH_CORNERS) --doc doc/mismatch.md
 
 crossings:
-	$(call SIM_RECORD,ac noise loop power eye transfer --corner $(CROSSING_CORNERS) --out build/records/crossings)
-	$(PYTHON) -m dhara.records crossings build/records/crossings --corners $(CROSSING_CORNERS) --doc doc/crossings.md
+	$(call SIM_RECORD,ac noise loop power eye transfer --corner $(CROSSING_CORNERS) --samples 0 --out build/records/crossings)
+	$(call SIM_RECORD,margins --corner $(CROSSING_CORNERS) --samples 0 --schematic --out build/records/crossings_margins)
+	$(PYTHON) -m dhara.records crossings build/records/crossings build/records/crossings_margins --corners $(CROSSING_CORNERS) --doc doc/crossings.md
 
 clean:
 	rm -rf build

@@ -291,7 +291,7 @@ def stage_gains(f):
 
 def crossing_tables(outs, corners, rows, reference="tt"):
     figures = {(c, b): read_figures(run_folders(outs, b, c)["nominal"])
-               for c in corners for b in ("ac", "noise", "loop", "power", "eye", "transfer")}
+               for c in corners for b in ("ac", "noise", "loop", "power", "eye", "transfer", "margins")}
 
     judged = []
     for name, bench, key, digits in CROSSING_ROWS:
@@ -327,10 +327,10 @@ def crossing_tables(outs, corners, rows, reference="tt"):
     levels = []
     for label, key, scale, digits in CROSSING_LEVELS:
         for half in ("p", "n"):
-            values = [figures[c, "ac"].get(f"{key}_{half}") for c in corners]
+            values = [figures[c, "margins"].get(f"{key}_{half}") for c in corners]
             levels.append([label, half] + [fmt(None if v is None else v * scale, digits) for v in values])
     for label, key in (("lshift tail Vds (mV)", "ls_tail_vds"), ("cml_buf tail Vds (mV)", "buf_tail_vds")):
-        values = [figures[c, "ac"].get(key) for c in corners]
+        values = [figures[c, "margins"].get(key) for c in corners]
         levels.append([label, ""] + [fmt(None if v is None else v * 1e3, 0) for v in values])
 
     loops = [[label] + [fmt(figures[c, "loop"].get(key), digits) for c in corners]
@@ -339,7 +339,7 @@ def crossing_tables(outs, corners, rows, reference="tt"):
     return {
         "rows": table(["Row", "Limit"] + list(corners), judged),
         "stages": table(["Stage (transfer)"] + list(corners), stages),
-        "levels": table(["Level (ac)", "Half"] + list(corners), levels),
+        "levels": table(["Level (margins, schematic)", "Half"] + list(corners), levels),
         "loops": table(["Loop (loop)"] + list(corners), loops),
     }
 

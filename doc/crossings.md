@@ -9,10 +9,13 @@ crossings`, and the text describes the run of the commit that holds them.
 ## Runs
 
 Every figure comes from configuration `rgc_tia_records` (`signoff/records/rgc_tia_records.toml`,
-which includes the locked configuration whole and adds the corners below), on the schematic netlists
-of every block, with no mismatch. The benches are the locked decks `ac`, `noise`, `loop`, `power`
-and `eye`, and `transfer` (`signoff/records/transfer.sp`, the DC sweep of the photocurrent described
-in the mismatch record), each run named by bench and crossing.
+which includes the locked configuration whole and adds the corners below), with no mismatch. The
+core is the drawn core's extraction (capacitance only), and lshift, cml_buf and bias are their
+schematics. The benches are the locked decks `ac`, `noise`, `loop`, `power` and `eye`, and
+`transfer` (`signoff/records/transfer.sp`, the DC sweep of the photocurrent described in the
+mismatch record), each run named by bench and crossing. The levels and device margins come from
+`margins` (`benches/margins.sp`) on the schematic, because the extraction renumbers the core's
+devices and adds capacitance only.
 
 | Crossing | MOS | vdd (V) | Temperature (C) | rppd and cap_cmim |
 |---|---|---|---|---|
@@ -24,134 +27,127 @@ in the mismatch record), each run named by bench and crossing.
 | fs_tt | fs | 1.2 | 27 | typ |
 
 The HBT corner stays typical, since the circuit has no HBT. The eye is not a short bench, but it
-takes about 30 s a run, so it runs too. The `psrr` and `eye1g25` benches were not run here.
+takes about 1.5 min a run, so it runs too. The `psrr` and `eye1g25` benches were not run here.
 
 ## Rows
 
 <!-- records:rows -->
 | Row | Limit | tt | ss_cold_bcs | ff_hot_lv | ss_hot_bcs | ff_cold_wcs | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
-| zt_10mhz | >= 72 dBohm | 76.53 | 73.77 | 75.34 | **71.78, missed** | 78.06 | 76.39 | 76.80 |
-| bw_3db | >= 550 MHz | 677 | 661 | 583 | 563 | 744 | 682 | 677 |
-| peaking | <= 1.5 dB | 0.02 | 0.01 | 0.01 | 0.01 | 0.06 | 0.02 | 0.02 |
-| noise_in | <= 0.5 uA | 0.419 | 0.419 | 0.461 | 0.480 | 0.393 | 0.420 | 0.418 |
-| pm_rf_loop | >= 50 deg | 89.9 | 92.3 | 94.6 | 94.4 | 84.7 | 90.8 | 89.1 |
-| pm_rgc_loop | >= 45 deg | 88.1 | 91.8 | 96.4 | 99.2 | 80.1 | 88.0 | 87.9 |
-| startup | <= 1000 ns | 201 | 201 | 192 | 188 | 208 | 198 | 204 |
-| power | <= 16 mW (at tt) | 11.99 | 9.39 | 10.83 | 9.71 | 14.86 | 11.86 | 12.14 |
-| eye_open | >= 50 mV | 124.1 | 89.4 | 105.3 | 69.0 | 160.1 | 121.9 | 128.2 |
-| eye_jitter | <= 176 ps | 124.4 | 94.7 | 111.8 | 72.7 | **203.2, missed** | 122.7 | 130.7 |
+| zt_10mhz | >= 72 dBohm | 76.28 | 72.94 | 74.64 | **70.64, missed** | 79.85 | 76.15 | 76.62 |
+| bw_3db | >= 550 MHz | 790 | 741 | 688 | 632 | 887 | 798 | 788 |
+| peaking | <= 1.5 dB | 0.38 | 0.32 | 0.22 | 0.18 | 0.57 | 0.38 | 0.39 |
+| noise_in | <= 0.5 uA | 0.422 | 0.425 | 0.468 | 0.492 | 0.393 | 0.423 | 0.421 |
+| pm_rf_loop | >= 50 deg | 92.1 | 92.4 | 94.0 | 92.8 | 93.2 | 93.1 | 91.1 |
+| pm_rgc_loop | >= 45 deg | 91.3 | 92.8 | 96.8 | 98.4 | 86.7 | 91.0 | 91.3 |
+| startup | <= 1000 ns | 339 | 280 | 305 | 248 | 455 | 337 | 342 |
+| power | <= 16 mW (at tt) | 14.84 | 11.71 | 13.42 | 12.10 | 18.23 | 14.65 | 15.05 |
+| eye_open | >= 50 mV | 120.0 | 82.0 | 99.9 | 63.5 | 180.5 | 118.1 | 124.7 |
+| eye_jitter | <= 176 ps | 69.0 | 57.4 | 66.7 | 51.9 | 110.8 | 67.7 | 72.0 |
 | function | <= 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 <!-- records:end -->
 
-Two rows are missed, each at one crossing:
+One row is missed, at one crossing:
 
-- `zt_10mhz` gives 71.78 dBOhm at ss_hot_bcs against 72. The plan expected slow MOS at 85 C with
-  fast passives to lose about 4.5 dB from tt; the `ac` bench measures 4.75 dB (76.53 at tt), and the
-  DC transfer at 12 uA 4.66 dB.
-- `eye_jitter` gives 203.2 ps at ff_cold_wcs against 176.
+- `zt_10mhz` gives 70.64 dBOhm at ss_hot_bcs against 72. The plan expected slow MOS at 85 C with
+  fast passives to lose about 4.5 dB from tt; the `ac` bench measures 5.64 dB (76.28 at tt), and
+  the DC transfer at 12 uA 5.55 dB.
 
 Every other row holds at every crossing. Power is a row at tt alone, so the other columns are
-printed and not judged. The least bandwidth is 563 MHz (ss_hot_bcs, 2.4 % above the row), and the
-largest noise 0.480 uA (ss_hot_bcs).
+printed and not judged; ff_cold_wcs draws 18.2 mW. The least bandwidth is 632 MHz (ss_hot_bcs),
+the largest noise 0.492 uA (ss_hot_bcs) and the largest jitter 110.8 ps (ff_cold_wcs).
 
 ## Gain of each stage
 
 <!-- records:stages -->
 | Stage (transfer) | tt | ss_cold_bcs | ff_hot_lv | ss_hot_bcs | ff_cold_wcs | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|
-| gain2 (kOhm) | 2.54 | 2.18 | 2.49 | 2.19 | 2.86 | 2.53 | 2.55 |
-| gain2, change from tt (dB) | 0.00 | -1.32 | -0.18 | -1.30 | 1.04 | -0.03 | 0.03 |
-| lshift (V/V) | 3.53 | 2.95 | 3.35 | 2.66 | 4.53 | 3.49 | 3.61 |
-| lshift, change from tt (dB) | 0.00 | -1.56 | -0.46 | -2.48 | 2.16 | -0.09 | 0.18 |
-| cml_buf (V/V) | 0.73 | 0.75 | 0.69 | 0.66 | 0.60 | 0.73 | 0.74 |
-| cml_buf, change from tt (dB) | 0.00 | 0.19 | -0.56 | -0.89 | -1.73 | -0.01 | 0.05 |
-| whole (kOhm) | 6.58 | 4.83 | 5.73 | 3.85 | 7.79 | 6.48 | 6.79 |
-| whole, change from tt (dB) | 0.00 | -2.69 | -1.21 | -4.66 | 1.46 | -0.14 | 0.26 |
-| lop 1 dB window (uA) | -41.3 to 40.7 | -40.7 to 40.9 | -47.6 to 47.2 | -50.7 to 51.1 | -35.9 to 35.4 | -40.8 to 40.3 | -41.3 to 40.5 |
-| out 1 dB window (uA) | -12.6 to 12.6 | -16.1 to 16.2 | -14.8 to 14.9 | -21.1 to 21.4 | -8.0 to 8.0 | -12.6 to 12.6 | -12.2 to 12.2 |
-| out at "0" / "1" (mV) | 22.7 / 145.8 | 14.7 / 104.5 | 18.1 / 124.6 | 10.8 / 82.7 | 41.0 / 198.2 | 22.3 / 143.4 | 23.8 / 150.9 |
-| out full switch (mV) | 176.0 | 146.4 | 165.4 | 139.5 | 207.3 | 172.7 | 180.0 |
-| out margin (uA) | -8.9 | -5.3 | -6.6 | -0.1 | -13.5 | -8.9 | -9.3 |
+| gain2 (kOhm) | 2.16 | 1.83 | 2.11 | 1.84 | 2.44 | 2.15 | 2.17 |
+| gain2, change from tt (dB) | 0.00 | -1.42 | -0.20 | -1.38 | 1.08 | -0.04 | 0.04 |
+| lshift (V/V) | 3.47 | 2.90 | 3.28 | 2.60 | 4.48 | 3.44 | 3.55 |
+| lshift, change from tt (dB) | 0.00 | -1.55 | -0.50 | -2.52 | 2.21 | -0.09 | 0.19 |
+| cml_buf (V/V) | 0.86 | 0.82 | 0.77 | 0.71 | 0.88 | 0.86 | 0.87 |
+| cml_buf, change from tt (dB) | 0.00 | -0.32 | -0.96 | -1.65 | 0.20 | 0.00 | 0.11 |
+| whole (kOhm) | 6.41 | 4.39 | 5.30 | 3.38 | 9.58 | 6.32 | 6.66 |
+| whole, change from tt (dB) | 0.00 | -3.28 | -1.65 | -5.55 | 3.49 | -0.13 | 0.33 |
+| lop 1 dB window (uA) | -45.9 to 45.5 | -45.6 to 46.4 | -53.2 to 53.3 | -56.7 to 58.2 | -39.7 to 39.3 | -45.4 to 45.1 | -45.8 to 45.3 |
+| out 1 dB window (uA) | -20.0 to 20.0 | -24.9 to 25.3 | -23.1 to 23.3 | -31.9 to 32.7 | -13.1 to 13.1 | -20.0 to 20.1 | -19.5 to 19.5 |
+| out at "0" / "1" (mV) | 18.2 / 137.8 | 11.9 / 94.2 | 14.6 / 113.8 | 8.9 / 72.5 | 32.3 / 210.9 | 18.0 / 135.8 | 19.1 / 143.2 |
+| out full switch (mV) | 220.6 | 178.3 | 205.5 | 167.4 | 258.4 | 216.9 | 225.2 |
+| out margin (uA) | -1.5 | 3.8 | 1.8 | 11.2 | -8.4 | -1.4 | -2.0 |
 <!-- records:end -->
 
 The stage gains are incremental, at the 12 uA average, from `transfer`: gain2 from the photocurrent
 to `x2`, lshift from `x2` to `lop`, cml_buf from `lop` to the outputs.
 
-**Transimpedance at ss_hot_bcs.** Every margin that `ac` prints holds at this crossing (levels
-below), so the loss is the gm·R budget of the plan, and it falls on every stage:
+**Transimpedance at ss_hot_bcs.** Every margin that `margins` prints holds at this crossing, so
+the loss is the gm·R budget of the plan, and it falls on every stage: gain2 loses 1.38 dB (R_f at
+bcs, and the self-biased M5 at lower current), lshift 2.52 dB (its pair's gm on a tail mirrored
+from iref, times R_d at bcs) and cml_buf 1.65 dB (the degenerated pre-driver and the output pair,
+both gm·R). None of these currents follows rppd, so the gains move as gm·R with gm at slow MOS and
+85 C and R at bcs. The back end's linear range, which the jitter row needed, costs gain here, and
+R_f at 3.3 kOhm (bandwidth with the drawn core) leaves tt at 76.28 dBOhm, so the crossing misses
+by 1.36 dB. Tail currents that follow a V/R_ppd reference would take the passive share out of
+lshift and cml_buf (review case B3); this is not built, and the miss is listed in
+`signoff/pending`.
 
-- lshift loses 2.48 dB. Its gain is the pair's gm times R_d. rppd at bcs takes 0.92 dB, and a
-  scratch copy of the `ac` deck at the crossing gives the pair (lshift `XM1`) 2.73 mS on 172 uA,
-  against 3.15 mS on 181 uA at tt, with the tail at 414 uA against 462 uA.
-- gain2 loses 1.30 dB: R_f at bcs takes 0.92 dB, and the self-biased stage runs M5 at 307 uA against
-  466 uA at tt (same scratch copy), so A = gm5/gL and A/(1 + A) fall.
-- cml_buf loses 0.89 dB: its tail carries 5.59 mA against 6.00 mA at tt, and the output pair's gm
-  falls from 32.0 to 26.3 mS, while R_L ∥ 50 Ohm follows rppd only in part.
-
-None of these currents follows rppd, so the gains move as gm·R with gm at slow MOS and 85 C and R at
-bcs. The row misses by 0.22 dB because tt sits at 76.53 dBOhm, at the plan's 76.5 dB target, and the
-crossing takes 0.25 dB more than the plan's 4.5.
-
-**Jitter at ff_cold_wcs.** This crossing has the most gain (78.06 dBOhm, rppd at wcs and M5 at
-688 uA), so the "1" level reaches 198 mV of cml_buf's 207 mV full switch, and the output's 1 dB
-window shrinks to ±8 uA about the balance point. The back end compresses the "1" and not the "0",
-and the duty-cycle distortion that follows moves the midline crossings. This is the mechanism of the
-`eye_jitter` row in `signoff/pending`, at its worst here; the least-gain crossing (ss_hot_bcs) has
-the least jitter, 72.7 ps. The opening holds at every crossing, 69.0 mV at least.
+**Jitter at ff_cold_wcs.** This crossing has the most gain (79.85 dBOhm), so the "1" level reaches
+211 mV of cml_buf's 258 mV full switch and the output's 1 dB window shrinks to ±13 uA about the
+balance point. The jitter is 110.8 ps, inside the row. The least-gain crossing (ss_hot_bcs) has
+the least opening, 63.5 mV.
 
 ## Levels and margins
 
 <!-- records:levels -->
-| Level (ac) | Half | tt | ss_cold_bcs | ff_hot_lv | ss_hot_bcs | ff_cold_wcs | sf_tt | fs_tt |
+| Level (margins, schematic) | Half | tt | ss_cold_bcs | ff_hot_lv | ss_hot_bcs | ff_cold_wcs | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|---|
 | g1 (V) | p | 0.757 | 0.881 | 0.583 | 0.778 | 0.699 | 0.809 | 0.707 |
 | g1 (V) | n | 0.757 | 0.881 | 0.583 | 0.778 | 0.699 | 0.809 | 0.707 |
-| d1 (V) | p | 0.660 | 0.675 | 0.570 | 0.641 | 0.666 | 0.691 | 0.629 |
-| d1 (V) | n | 0.647 | 0.664 | 0.558 | 0.629 | 0.653 | 0.678 | 0.616 |
-| x2 (V) | p | 0.623 | 0.663 | 0.530 | 0.626 | 0.615 | 0.655 | 0.592 |
-| x2 (V) | n | 0.654 | 0.689 | 0.560 | 0.652 | 0.649 | 0.685 | 0.623 |
-| d2 (V) | p | 0.381 | 0.476 | 0.225 | 0.368 | 0.348 | 0.425 | 0.339 |
-| d2 (V) | n | 0.389 | 0.483 | 0.233 | 0.374 | 0.359 | 0.434 | 0.347 |
-| Booster load Vsd (V) | p | 0.819 | 0.604 | 0.855 | 0.712 | 0.972 | 0.775 | 0.861 |
-| Booster load Vsd (V) | n | 0.811 | 0.597 | 0.847 | 0.706 | 0.961 | 0.766 | 0.853 |
-| M1 Vds - Vdsat (mV) | p | 191 | 172 | 155 | 154 | 223 | 202 | 181 |
-| M1 Vds - Vdsat (mV) | n | 180 | 162 | 144 | 145 | 212 | 191 | 170 |
+| d1 (V) | p | 0.659 | 0.674 | 0.569 | 0.639 | 0.665 | 0.690 | 0.628 |
+| d1 (V) | n | 0.648 | 0.663 | 0.558 | 0.629 | 0.653 | 0.679 | 0.617 |
+| x2 (V) | p | 0.627 | 0.666 | 0.534 | 0.629 | 0.619 | 0.659 | 0.596 |
+| x2 (V) | n | 0.653 | 0.688 | 0.559 | 0.651 | 0.648 | 0.684 | 0.622 |
+| d2 (V) | p | 0.382 | 0.477 | 0.225 | 0.368 | 0.349 | 0.426 | 0.340 |
+| d2 (V) | n | 0.390 | 0.483 | 0.233 | 0.375 | 0.359 | 0.434 | 0.348 |
+| Booster load Vsd (V) | p | 0.818 | 0.603 | 0.855 | 0.712 | 0.971 | 0.774 | 0.860 |
+| Booster load Vsd (V) | n | 0.810 | 0.597 | 0.847 | 0.705 | 0.961 | 0.766 | 0.852 |
+| M1 Vds - Vdsat (mV) | p | 190 | 170 | 154 | 153 | 222 | 201 | 180 |
+| M1 Vds - Vdsat (mV) | n | 181 | 162 | 145 | 144 | 213 | 192 | 170 |
 | IB Vds - Vdsat (mV) | p | 151 | 212 | 46 | 124 | 145 | 174 | 129 |
 | IB Vds - Vdsat (mV) | n | 148 | 210 | 43 | 121 | 142 | 172 | 126 |
-| Load Vsd - Vsdsat (mV) | p | 467 | 308 | 468 | 354 | 607 | 426 | 508 |
-| Load Vsd - Vsdsat (mV) | n | 459 | 302 | 460 | 348 | 597 | 418 | 499 |
-| I1 Vsd - Vsdsat (mV) | p | 227 | 107 | 168 | 91 | 359 | 197 | 257 |
-| I1 Vsd - Vsdsat (mV) | n | 239 | 118 | 181 | 103 | 372 | 209 | 269 |
+| Load Vsd - Vsdsat (mV) | p | 467 | 308 | 468 | 354 | 606 | 425 | 507 |
+| Load Vsd - Vsdsat (mV) | n | 459 | 302 | 460 | 347 | 597 | 418 | 499 |
+| I1 Vsd - Vsdsat (mV) | p | 231 | 110 | 174 | 96 | 363 | 201 | 261 |
+| I1 Vsd - Vsdsat (mV) | n | 242 | 120 | 185 | 107 | 374 | 212 | 272 |
 | IB (uA) | p | 290 | 289 | 287 | 287 | 292 | 290 | 290 |
 | IB (uA) | n | 289 | 288 | 286 | 286 | 292 | 289 | 289 |
-| I1 - IB (%) | p | -0.8 | -2.9 | -0.5 | -2.7 | 0.1 | -0.9 | -0.8 |
-| I1 - IB (%) | n | -0.6 | -2.6 | -0.2 | -2.3 | 0.3 | -0.6 | -0.6 |
-| lshift tail Vds (mV) |  | 211 | 184 | 199 | 193 | 236 | 214 | 207 |
-| cml_buf tail Vds (mV) |  | 408 | 270 | 361 | 291 | 535 | 389 | 427 |
+| I1 - IB (%) | p | -0.8 | -3.3 | -0.5 | -3.0 | 0.2 | -0.9 | -0.8 |
+| I1 - IB (%) | n | -0.5 | -3.0 | -0.1 | -2.6 | 0.5 | -0.6 | -0.5 |
+| lshift tail Vds (mV) |  | 226 | 199 | 215 | 209 | 251 | 229 | 222 |
+| cml_buf tail Vds (mV) |  | 396 | 261 | 352 | 283 | 520 | 378 | 416 |
 <!-- records:end -->
 
-Every device that `ac` reports keeps the plan's 50 mV of Vds − Vdsat except IB at ff_hot_lv, with
-46 mV (`inp` half) and 43 mV (`inn` half). Fast MOS at 85 C gives the booster M2 its lowest Vgs at
-its fixed 0.3 mA, so `in` falls to 0.264 V (scratch copy of the `ac` deck at the crossing), under
-the plan's window of 0.32 to 0.42 V, while IB's Vdsat rises to 0.217 V. IB stays saturated, so no
-row moves, but the plan's margin rule is missed there. The booster load keeps at least 0.60 V of Vsd
-(ss_cold_bcs), and I1 − IB stays within 2.9 % of IB.
+Every device that `margins` reports keeps the plan's 50 mV of Vds − Vdsat except IB at ff_hot_lv,
+with 46 mV (`inp` half) and 43 mV (`inn` half). Fast MOS at 85 C gives the booster M2 its lowest
+Vgs at its fixed 0.3 mA, so `in` falls near 0.26 V, under the plan's window of 0.32 to 0.42 V,
+while IB's Vdsat rises. IB stays saturated, so no row moves, but the plan's margin rule is missed
+there (listed in `signoff/pending`). The booster load keeps at least 0.60 V of Vsd (ss_cold_bcs),
+and I1 − IB stays within 3.3 % of IB.
 
 ## Loops
 
 <!-- records:loops -->
 | Loop (loop) | tt | ss_cold_bcs | ff_hot_lv | ss_hot_bcs | ff_cold_wcs | sf_tt | fs_tt |
 |---|---|---|---|---|---|---|---|
-| R_f, inp half (deg) | 98.3 | 98.8 | 102.3 | 101.0 | 94.9 | 99.4 | 97.2 |
-| R_f, inn half (deg) | 89.9 | 92.3 | 94.6 | 94.4 | 84.7 | 90.8 | 89.1 |
-| R_f crossover, inp half (MHz) | 530 | 479 | 440 | 415 | 627 | 530 | 533 |
-| R_f crossover, inn half (MHz) | 491 | 486 | 461 | 464 | 489 | 492 | 490 |
-| RGC, inp half (deg) | 88.1 | 91.8 | 96.4 | 99.2 | 80.1 | 88.0 | 87.9 |
-| RGC, inn half (deg) | 103.0 | 104.5 | 106.9 | 109.1 | 95.9 | 102.5 | 103.1 |
-| RGC crossover, inp half (MHz) | 524 | 470 | 410 | 356 | 667 | 531 | 524 |
-| RGC crossover, inn half (MHz) | 763 | 662 | 592 | 499 | 1091 | 778 | 760 |
+| R_f, inp half (deg) | 94.8 | 95.3 | 98.1 | 97.5 | 94.2 | 95.8 | 93.9 |
+| R_f, inn half (deg) | 92.1 | 92.4 | 94.0 | 92.8 | 93.2 | 93.1 | 91.1 |
+| R_f crossover, inp half (MHz) | 455 | 428 | 407 | 389 | 498 | 456 | 456 |
+| R_f crossover, inn half (MHz) | 540 | 507 | 488 | 470 | 580 | 542 | 541 |
+| RGC, inp half (deg) | 91.3 | 92.8 | 96.8 | 98.4 | 86.7 | 91.0 | 91.3 |
+| RGC, inn half (deg) | 94.4 | 98.2 | 100.9 | 104.7 | 87.7 | 94.0 | 94.5 |
+| RGC crossover, inp half (MHz) | 456 | 413 | 366 | 321 | 588 | 462 | 456 |
+| RGC crossover, inn half (MHz) | 683 | 594 | 545 | 452 | 892 | 693 | 682 |
 <!-- records:end -->
 
-The R_f and RGC loops keep at least 80 degrees at every crossing; the least margins are at
-ff_cold_wcs, the crossing with the most gain.
+The R_f and RGC loops keep at least 86 degrees at every crossing; the least margins are at
+ff_cold_wcs, the crossing with the most gain, and fs_tt.
