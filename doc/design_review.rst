@@ -47,7 +47,8 @@ that is not built yet, signoff/pending lists it.
        ≈ 4.5 dB.
      - major
      - tt target ≥ 76.5 dBΩ; the crossings run before the corners close.
-     - ``ac`` bench, row ``zt_10mhz`` at four corners; the crossing runs (pending).
+     - ``ac`` bench, row ``zt_10mhz`` at four corners; ``make crossings`` (``doc/crossings.md``):
+       70.64 dBΩ at slow MOS, 85 °C, fast passives, listed in ``signoff/pending`` (``crossings-zt``).
    * - R5
      - An rppd IB follows V(in) and the res corner while I1 follows iref: up to 176 µA of
        difference saturates gain2.
@@ -84,9 +85,10 @@ that is not built yet, signoff/pending lists it.
        314 mV at 6.9 kΩ, past cml_buf's 221 mV full switch, and the opening falls to about 55 mV.
        No eye row ran with mismatch.
      - major
-     - Not built yet: the offset budget in the output range, and project eye rows on fixed-seed
-       mismatch samples with the worst offset of each sign.
-     - Listed in signoff/pending (``S1-mismatch-eye``).
+     - The offset budget per stage and the eye per sample are in ``doc/mismatch.md``; the back end
+       gained linear range (cases B2, attempt 1 of the jitter record).
+     - Project rows ``eye_open_mismatch`` and ``function_mismatch`` (12 samples at ss_hot and
+       ff_cold, every whole run); ``make mismatch`` records opening, jitter, errors and offsets.
    * - S2
      - A long-L pMOS booster load in moderate inversion carries about 130 fF to vdd, which injects
        at ``b``; v(in)/v(vdd) ≈ −35 dB where −42.5 dB is needed, so rejection ≈ 22 dB.
@@ -157,8 +159,10 @@ that is not built yet, signoff/pending lists it.
    * - C9
      - The crossings had not run.
      - major
-     - Not run yet.
-     - Listed in ``signoff/pending`` (``crossings``).
+     - Run on the drawn core: every row holds at every crossing except the transimpedance at slow
+       MOS, 85 °C, fast passives (70.64 dBΩ), and IB keeps 43 mV at fast MOS, 85 °C, 1.08 V.
+     - ``make crossings`` (``doc/crossings.md``); the misses in ``signoff/pending``
+       (``crossings-zt``, ``crossings-ib-margin``).
    * - P1
      - ss_cold and ss_hot: the booster load on I1's gate line with 0.18 V of Vsd gives
        v(in)/v(vdd) near -27 dB.
@@ -232,3 +236,43 @@ that is not built yet, signoff/pending lists it.
        C_in/(1 + A_b). Its noise estimate now reads 0.53 uA at ss_hot against the noise bench's
        figure, so the page stays a guide.
      - ``make sizing``; listed in ``signoff/pending`` (``sizing-page-model``).
+   * - B1
+     - lshift, tt, 100 MHz: its tail line had no decoupling, so the tail rippled by 0.74 mA/V, and
+       the 12 uA offset (pair split 159/255 uA) turned about 0.11 mA/V of it differential:
+       ``lodm_db`` of -16 to -31 dB over 48 samples, where the plan held the conversion to -45 dB.
+     - blocker
+     - The tail gate sits behind a 4 MHz filter and the cascode gates on a 2 MHz filter from vdd:
+       lshift's own share at ``lop`` is -42 to -50 dB (split decks, ss_cold). The row stays
+       missed through cml_buf's tails and the input's share; the offset-cancellation loop is
+       later work.
+     - ``psrr`` (``lodm_db`` per sample); row ``psrr_100mhz`` in ``signoff/pending`` with four
+       recorded attempts (``doc/attempts/psrr_100mhz.md``).
+   * - B2
+     - The 90 um output pair needs 255 to 286 mV for a 95/5 split and the pre-driver gave 202 to
+       246 mV: a full switch of 140 to 207 mV against the plan's 217, and 203 ps of jitter at
+       fast MOS, 0 °C, 1.32 V with slow passives.
+     - major
+     - Degenerated pre-driver with a zero and an output stage of 8 mA into 97.5 Ohm (258 mV of
+       full switch at that crossing); R_f at 3.3 kOhm lowers the "1". Jitter 54 to 102 ps at the
+       corners and 110.8 ps at that crossing.
+     - ``eye`` at four corners (``eye_jitter``); ``make crossings``; ``make mismatch``.
+   * - B3
+     - Slow MOS at 85 °C with fast passives: every gain is gm·R with gm on iref currents, and R_f at
+       3.3 kOhm takes 0.7 dB more: about 71 dBΩ by hand against 72.
+     - major
+     - Not fixed: tail currents from a V/rppd reference are not built. Measured 70.64 dBΩ.
+     - ``make crossings``; ``crossings-zt`` in ``signoff/pending``.
+   * - B4
+     - gain2's follower sink XM9s keeps 54 mV at ss_hot when balanced and about 23 mV at the "1"
+       level, under the 50 mV rule, and no bench printed the back end's margins.
+     - minor
+     - None needed: the device stays saturated and no row moves. The margins are now printed.
+     - ``make margins`` prints XM9s per half, lshift's pair and tail and cml_buf's tails (53 mV
+       for XM9s at ss_hot at the 12 uA average).
+   * - B5
+     - The bleeds leave lshift's pair with a drain gain of 1.8 to 2, so each ``x2`` carries about
+       38 fF of Miller capacitance, and the back end's sizing page leaves C_x2 out of gain2's pole.
+     - minor
+     - The circuit's comment now gives the real gain; the page still leaves C_x2 out, so its gain2
+       pole reads high.
+     - ``ac`` (``bw_3db``) at four corners with the drawn core: 652 MHz at ss_hot.
