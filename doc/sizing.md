@@ -97,21 +97,26 @@ L = 0.13 um and W = 10.5 um, which puts `d1` at 0.64 V at tt, 0.63 V at ss_hot, 
 and 0.64 V at ff_cold. The follower M9 runs 46 uA at gm/ID 18.5 and holds M7's gate at 0.26 to
 0.32 V. A TLC load alone gave A of only 2 at 1.08 V, so the load M7 (gm/ID 3.4, 0.27 mA) shares
 I5 with a fixed source M7c (0.2 mA) on a filtered line of each half's own, and A = gm5/gL = 3.4.
-Equation (1) of the original gives 969 MHz with R_f = 3.8 kOhm and C_d1 = 152 fF, short of the
-plan's 1.2 GHz.
+Equation (1) of the original gives 1116 MHz with R_f = 3.3 kOhm (969 MHz at the first 3.8 kOhm),
+short of the plan's 1.2 GHz. R_f went to 3.3 kOhm for the bandwidth that the drawn core took
+(failure 20).
 
-lshift is an nMOS pair (gm/ID 16, 0.24 mA each) cascoded straight into 1.1 kOhm loads to vdd, with
-the cascode gates on vdd and 50 uA bleeds at the cascode sources. Its gain is 4.2 and its pole
-2.16 GHz on 67 fF at `lop`. cml_buf has a pre-driver (0.8 mA, 280 Ohm loads, gain 1.3, pole
-2.6 GHz) that holds the output pair's input near vdd, and an output stage of 6 mA into R_L =
-130 Ohm (gm/ID 8.8, gain 0.94 into R_L in parallel with 50 Ohm, pole 5.5 GHz). Its full switch is
-217 mV, 1.5 times the "1" level at 76.5 dBOhm.
+lshift is an nMOS pair (64 um, gm/ID 17.2, 0.24 mA each) cascoded straight into 1.0 kOhm loads to
+vdd, with 50 uA bleeds at the cascode sources. The cascode gates sit on vdd through a 2 MHz filter
+and the tail gate behind a 4 MHz filter, for supply rejection. Its gain is 4.1 and its pole
+1.82 GHz on 88 fF at `lop`. cml_buf has a pre-driver (two 0.6 mA tails with 97 Ohm between the
+pair's sources, bypassed by 2.7 pF for a zero at 608 MHz, 200 Ohm loads, gain 1.16) and an output
+stage of 8 mA into R_L = 97.5 Ohm (gm/ID 8.8). The full switch is 264 mV, 1.84 times the "1"
+level at 76.5 dBOhm, and the "1" uses 0.52 of the pre-driver's reach and 0.54 of the output's.
+Both cml_buf tails sit on their own copy of `vbn` behind 10 kOhm and 1 pF.
 
 The page prints every device's Vds - Vdsat at the four corners; the tightest are the lshift tail
-and the follower sink at ss_hot (56 and 54 mV). It prints as SHORT the budgets it misses: gain2's
-bandwidth by equation (1), lshift's pole (2.16 against 2.5 GHz) and cml_buf's current (6.8 against
-6.0 mA, with the pre-driver). The whole chain meets its bandwidth row, so these stay budgets.
+and the follower sink at ss_hot. It prints as SHORT the budgets it misses: gain2's bandwidth by
+equation (1) (1.12 against 1.2 GHz), lshift's pole (1.82 against 2.5 GHz) and cml_buf's current
+(9.2 against 6.0 mA, with the pre-driver). The whole chain meets its bandwidth row with the drawn
+core (652 MHz at ss_hot), so these stay budgets.
 
-Note that the 12 uA average on `inp` puts the output at 110 mV of its 170 mV of reach at ss_cold
-(DC sweep of the photocurrent, scratch deck), so the "1" level sits where the pre-driver and the
-output stage compress. The eye's jitter (`signoff/pending`) comes from that compression.
+Note that the 12 uA average on `inp` alone shifts the output by 12 uA times the transimpedance, so
+the "1" level sits off the balance point of every back-end stage. The first back end compressed
+there (110 mV of 170 mV of reach at ss_cold) and made 179 ps of jitter; the linear range above was
+sized for it (`doc/attempts/eye_jitter.md`).
