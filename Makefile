@@ -2,7 +2,7 @@
 #
 #   make results   the main job: every bench at every corner through signoff, the results table
 #                  (build/signoff/rgc_tia/spec/table.md) and the datasheet PNGs in doc/img/
-#   make test      the tests: the measurements' pytest suite, every sizing page, then the main job
+#   make test      the tests: the measurements' pytest suite, every sizing page, the margins, then the main job
 #   make gmid      gm/ID tables of the kit's sg13_lv devices (build/gmid/), read by sizing/*.py
 #   make sizing    every block's sizing page, printed
 #   make margins   the RGC input's Vds - Vdsat per device at the four locked corners, from the schematic

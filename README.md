@@ -88,7 +88,7 @@ and `signoff`, the project's sign-off command, which runs Magic, netgen and KLay
 everything that failed stands in `signoff/pending`.
 
     make results     # the main job: every bench at every corner through signoff, the table, the PNGs
-    make test        # the tests: the measurements' pytest suite, every sizing page, then the main job
+    make test        # the tests: the measurements' pytest suite, every sizing page, the margins, then the main job
 
 `.ci/run` installs what these use and runs `make test`. Other targets:
 
