@@ -10,8 +10,8 @@ Journal of Solid-State Circuits, 2004) from 2.5 V to 1.2 V.
 **Status: not signed off.** Every block is transistors sized from the project's gm/ID tables, and
 the core (both RGC inputs, both second stages and the common-mode loop) is drawn, DRC-clean and
 LVS-matched (`signoff run signoff/rgc_core.toml` ends SIGNOFF PASS). With the drawn core's
-extraction in every bench, the whole amplifier meets 13 of its 14 transistor rows at every corner.
-Supply rejection misses after four recorded attempts, and the Verilog-A model and the datasheet are
+extraction in every bench, the whole amplifier meets 12 of its 13 binding transistor rows at every
+corner. Supply rejection misses after four recorded attempts, and the Verilog-A model and the datasheet are
 not built yet. `signoff/pending` lists each of these with its figure and reason.
 
 ## Block diagram
