@@ -208,7 +208,7 @@ that is not built yet, signoff/pending lists it.
        15 MHz with about 85 degrees.
      - minor
      - Both R_f breaks driven together open the loop where it closes through ``fb``, with the R_f
-       loops' common mode in parallel: 97 to 99 degrees at 414 to 649 MHz, no winding of 1 + T.
+       loops' common mode in parallel: 96.6 to 97.6 degrees in the whole run, no winding of 1 + T.
      - ``loop`` (``cm_both``), project row ``pm_cm_loop`` at every corner; the ``power`` bench's
        photocurrent step.
    * - A3

@@ -55,7 +55,7 @@ nets innermost. Every port is labelled on its spine (Metal4) or, for a net of on
 - All PCells keep one orientation.
 
 R_f is one rppd a half. Two segments in series would add a second pair of contact heads, about 70
-Ohm (1.8 %) on 3.8 kOhm, which the LVS length check would not see.
+Ohm (1.8 %) on 3.3 kOhm, which the LVS length check would not see.
 
 ## Results
 
