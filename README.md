@@ -49,27 +49,33 @@ Last whole run: `signoff run signoff/rgc_tia.toml` (configuration rgc_tia, kind 
 tt, ss_hot, ss_cold, ff_cold). The core is simulated from its Magic extraction of the drawn layout
 (capacitance only), and lshift, cml_buf and bias from their schematics; signoff's table calls such a
 mixed run "on the schematic". Supply rejection runs 12 mismatch samples a corner, and the two
-mismatch rows 12 samples at ss_hot and ff_cold. Worst over corners:
+mismatch rows 12 samples at ss_hot and ff_cold. The model's three rows are not measured until the
+model is built, and the last three rows are the project's own.
 
-| Row | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| zt_10mhz | ≥ 72 dBΩ | 75.06 (ss_hot) | met |
-| bw_3db | ≥ 550 MHz | 652 (ss_hot) | met |
-| peaking | ≤ 1.5 dB | 0.64 (ss_cold) | met |
-| noise_in | ≤ 0.5 µA | 0.478 (ss_hot) | met |
-| eye_jitter | ≤ 176 ps | 101.8 (ss_cold) | met |
-| eye_open | ≥ 50 mV | 104.2 (ss_hot) | met |
-| eye_1g25 (stretch) | ≥ 25 mV | 99.3 (ss_hot) | met |
-| function_tt, function | 0 errors | 0 | met |
-| psrr_100mhz | ≥ 30 dB | 14.5 (ss_cold, sample 12) | missed |
-| pm_rf_loop | ≥ 50° | 92.1 (tt) | met |
-| pm_rgc_loop | ≥ 45° | 88.9 (ff_cold) | met |
-| startup | ≤ 1000 ns | 443 (ss_cold) | met |
-| power | ≤ 16 mW | 14.84 (tt) | met |
-| model_bw, model_eye_open, model_eye_jitter | | model not built | open |
-| pm_cm_loop (project row) | ≥ 45° | 96.6 (ss_cold) | met |
-| eye_open_mismatch (project row) | ≥ 50 mV | 91.5 (ss_hot, sample 1) | met |
-| function_mismatch (project row) | 0 errors | 0 | met |
+The table is signoff's own (`build/signoff/rgc_tia/spec/table.md` of that run, copied here):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential transimpedance at 10 MHz | at least 72 | 75.061 | dBohm | ss_hot | 75.061 | 76.985 | met on the schematic |
+| -3 dB bandwidth of the transimpedance | at least 550 | 651.59 | MHz | ss_hot | 651.59 | 903.99 | met on the schematic |
+| Transimpedance peaking above its 10 MHz value | at most 1.5 | 0.64103 | dB | ss_cold | 0.3066 | 0.64103 | met on the schematic |
+| Input-referred noise current, 10 to 700 MHz, rms | at most 0.5 | 0.4776 | uA | ss_hot | 0.3985 | 0.4776 | met on the schematic |
+| Peak-to-peak jitter at the eye's own midline, 1 Gb/s PRBS-7 | at most 176 | 101.8 | ps | ss_cold | 54.42 | 101.8 | met on the schematic |
+| Vertical eye opening, differential, 1 Gb/s PRBS-7 | at least 50 | 104.2 | mV | ss_hot | 104.2 | 128.8 | met on the schematic |
+| Vertical eye opening, differential, 1.25 Gb/s PRBS-7 (stretch) | at least 25 | 99.28 | mV | ss_hot | 99.28 | 125.9 | met on the schematic (stretch) |
+| Bit errors over the PRBS-7 record at typical | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| Bit errors over the PRBS-7 record | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| Supply-to-differential-output rejection at 100 MHz, worst mismatch sample | at least 30 | 14.518 | dB | ss_cold sample 12 | 14.518 | 25.273 | missed on the schematic |
+| Phase margin of the R_f loop, worse half | at least 50 | 92.07 | deg | tt | 92.07 | 93 | met on the schematic |
+| Phase margin of the RGC local loop, worse half | at least 45 | 88.91 | deg | ff_cold | 88.91 | 96.13 | met on the schematic |
+| Time for the outputs to settle after vdd ramps up from 0 V | at most 1000 | 443.2 | ns | ss_cold | 290.9 | 443.2 | met on the schematic |
+| Supply power at typical | at most 16 | 14.84 | mW | tt | 14.84 | 14.84 | met on the schematic |
+| Model bandwidth against the transistors, relative error | at most 10 |  | % |  |  |  | not measured |
+| Vertical eye opening of the model, 1 Gb/s PRBS-15 | at least 50 |  | mV |  |  |  | not measured |
+| Peak-to-peak jitter of the model's eye, 1 Gb/s PRBS-15 | at most 176 |  | ps |  |  |  | not measured |
+| Phase margin of the common-mode loop (both R_f breaks driven together) | at least 45 | 96.55 | deg | ss_cold | 96.55 | 97.55 | met on the schematic |
+| Vertical eye opening, 1 Gb/s PRBS-7, worst of 12 mismatch samples | at least 50 | 91.54 | mV | ss_hot sample 1 | 91.54 | 153.3 | met on the schematic |
+| Bit errors over the PRBS-7 record, worst of 12 mismatch samples | at most 0 | 0 | errors | ss_hot sample 1 | 0 | 0 | met on the schematic |
 
 `signoff run signoff/rgc_core.toml` holds the drawn core to DRC (the kit's KLayout deck), LVS
 (Magic and netgen) and one row of its own: the core's transimpedance from `inp` to `x2p − x2n` at
