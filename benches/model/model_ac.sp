@@ -1,0 +1,25 @@
+* model bench, AC: the fitted model in the bench of the ac and noise rows
+.include header.spice
+.include model.spice
+.include lib/photodiode.sp
+Vfar far 0 1.2
+Ndut inp inn outp outn vdd 0 rgc_fit
+Xpd inp j far 0 photodiode
+Xpadn inn 0 pad
+Xload outp outn 0 outload
+Vdd vdd 0 {vdd}
+Ipd far j dc 12u ac 1
+.control
+op
+if length(v(inp)) < 1
+  echo "model_ac: operating point failed"
+  quit 1
+end
+ac dec 40 1e6 20e9
+let zt = v(outp) - v(outn)
+wrdata model_zt.dat zt
+noise v(outp,outn) Ipd dec 40 1e6 2e9 1
+setplot previous
+wrdata model_noise.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,28 @@
+* model bench, eye: the fitted model alone, PRBS-15 at 1 Gb/s (19 uA p-p on 12 uA)
+.include header.spice
+.include model.spice
+.include lib/photodiode.sp
+.include prbs15_1g.sp
+Vfar far 0 1.2
+Ndut inp inn outp outn vdd 0 rgc_fit
+Xpd inp j far 0 photodiode
+Xsrc far j prbs15_1g
+Xpadn inn 0 pad
+Xload outp outn 0 outload
+Vdd vdd 0 {vdd}
+.save v(outp) v(outn)
+.options interp
+.control
+tran 20p 32861n 0 20p
+if length(time) < 2
+  echo "model_eye: tran did not finish"
+  quit 1
+end
+let tend = time[length(time)-1]
+if tend < 32861n*0.999
+  echo "model_eye: tran stopped early"
+  quit 1
+end
+wrdata eye15.dat v(outp)-v(outn)
+.endc
+.end
