@@ -1,45 +1,85 @@
-"""PRBS-7 (x^7 + x^6 + 1) pattern and the photocurrent stimulus files for the eye benches.
+"""PRBS-7 (x^7 + x^6 + 1) and PRBS-15 (x^15 + x^14 + 1) patterns and the photocurrent stimulus files
+for the eye benches.
 
-Seed: all ones (0b1111111). The sequence is the output bit of a 7-bit Fibonacci LFSR,
-period 127, 64 ones and 63 zeros.
+Both are the output bit of a Fibonacci LFSR seeded with all ones: PRBS-7 has period 127 with 64 ones,
+PRBS-15 period 32,767 with 16,384 ones.
 """
 import argparse
+import itertools
+import math
 import pathlib
+import sys
 
 I0, I1 = 2.5e-6, 21.5e-6      # "0" and "1" photocurrent: 19 uA p-p on a 12 uA average
 EDGE = 80e-12                 # linear 0-100 % edge
 SETTLE = 30e-9                # judged window starts after this
 PERIOD = 127
+PERIOD15 = 32767
 RATES = {"prbs7_1g": 1e9, "prbs7_1g25": 1.25e9}
+POLYNOMIALS = {"prbs7": (7, 6), "prbs15": (15, 14)}   # x^degree + x^tap + 1
+
+# Bits after one whole PRBS-15 period. They keep a whole period of bit centres in the judged window
+# whatever the eye's phase and the record's first and last time steps; at 1 Gb/s the stop is 32.8 us.
+TAIL15 = 3
+
+
+def lfsr(degree, tap, seed):
+    """Endless Fibonacci LFSR for x^degree + x^tap + 1: yields (output bit, state after the shift)."""
+    mask = (1 << degree) - 1
+    state = seed & mask
+    if state == 0:
+        raise ValueError(f"LFSR seed must be non-zero in its {degree} bits")
+    while True:
+        new = ((state >> (degree - 1)) ^ (state >> (tap - 1))) & 1
+        bit = (state >> (degree - 1)) & 1
+        state = ((state << 1) | new) & mask
+        yield bit, state
+
+
+def sequence(name, n=None, seed=None):
+    """n bits of the named pattern (one period by default), from seed (all ones by default)."""
+    degree, tap = POLYNOMIALS[name]
+    if n is None:
+        n = (1 << degree) - 1
+    if seed is None:
+        seed = (1 << degree) - 1
+    return [bit for bit, _ in itertools.islice(lfsr(degree, tap, seed), n)]
 
 
 def prbs7(n=PERIOD, seed=0x7F):
     """n bits of PRBS-7, x^7 + x^6 + 1, starting from seed (7 bits, not zero)."""
-    state = seed & 0x7F
-    if state == 0:
+    if seed & 0x7F == 0:
         raise ValueError("PRBS-7 seed must be non-zero")
-    bits = []
-    for _ in range(n):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | new) & 0x7F
-    return bits
+    return sequence("prbs7", n, seed)
 
 
-def pwl_points(rate, t_end):
-    """(time, current) corners of the repeating pattern from t = 0 to t_end."""
+def prbs15(n=PERIOD15, seed=0x7FFF):
+    """n bits of PRBS-15, x^15 + x^14 + 1, starting from seed (15 bits, not zero)."""
+    if seed & 0x7FFF == 0:
+        raise ValueError("PRBS-15 seed must be non-zero")
+    return sequence("prbs15", n, seed)
+
+
+def pwl_points(rate, t_end, pat=None):
+    """(time, current) corners of the repeating pattern (PRBS-7 by default) from t = 0 to t_end."""
     ui = 1.0 / rate
-    pat = prbs7()
+    if pat is None:
+        pat = prbs7()
+    period = len(pat)
     nbits = int(round(t_end * rate))
-    level = lambda k: I1 if pat[k % PERIOD] else I0
+    level = lambda k: I1 if pat[k % period] else I0
     pts = [(0.0, level(0))]
     for k in range(1, nbits):
-        if pat[k % PERIOD] != pat[(k - 1) % PERIOD]:
+        if pat[k % period] != pat[(k - 1) % period]:
             t = k * ui - EDGE / 2
             pts.append((t, level(k - 1)))
             pts.append((t + EDGE, level(k)))
     pts.append((nbits * ui, level(nbits - 1)))
     return pts
+
+
+def pwl_lines(points):
+    return [f"+ {t*1e12:.1f}p {i*1e6:g}u" for t, i in points]
 
 
 def subckt_text(name, rate):
@@ -54,8 +94,7 @@ def subckt_text(name, rate):
         f".subckt {name} a b",
         "Ipd a b pwl(",
     ]
-    for t, i in pwl_points(rate, t_end):
-        lines.append(f"+ {t*1e12:.1f}p {i*1e6:g}u")
+    lines += pwl_lines(pwl_points(rate, t_end))
     lines += ["+ )", f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -67,13 +106,56 @@ def write_benches(root):
         print(f"wrote {p}")
 
 
+# PRBS-15 STIMULUS
+
+def prbs15_bits(rate=1e9):
+    """Bits of the PRBS-15 stimulus: the settling time, one whole period and TAIL15 bits."""
+    return math.ceil(SETTLE * rate - 1e-9) + PERIOD15 + TAIL15
+
+
+def prbs15_stop(rate=1e9):
+    """Transient stop time (s) that the PRBS-15 stimulus needs, equal to its length."""
+    return prbs15_bits(rate) / rate
+
+
+def prbs15_text(rate=1e9, name="prbs15_1g"):
+    nbits = prbs15_bits(rate)
+    t_end = nbits / rate
+    lines = [
+        f"* {name}: PRBS-15 photocurrent stimulus. GENERATED at run time by dhara.prbs",
+        "* (`python3 -m dhara.prbs --prbs15 FILE`); not committed, do not edit by hand.",
+        f"* bit rate {rate:g} b/s, PRBS-15 x^15+x^14+1 seed all ones, period {PERIOD15}, from t = 0",
+        f"* \"0\" = {I0*1e6:g} uA, \"1\" = {I1*1e6:g} uA (19 uA p-p, 12 uA average), {EDGE*1e12:g} ps linear edges",
+        f"* centred on the bit boundaries; length {nbits} bits = {t_end*1e9:.10g} ns ({SETTLE*1e9:g} ns settling,",
+        f"* one period and {TAIL15} bits), so the transient stops at {t_end*1e9:.10g} ns. Current flows from a to b.",
+        f".subckt {name} a b",
+        "Ipd a b pwl(",
+    ]
+    lines += pwl_lines(pwl_points(rate, t_end, prbs15()))
+    lines += ["+ )", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def write_prbs15(path, rate=1e9, name="prbs15_1g"):
+    """Write the PRBS-15 stimulus subcircuit to path; returns the transient stop time (s)."""
+    pathlib.Path(path).write_text(prbs15_text(rate, name))
+    return prbs15_stop(rate)
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="PRBS-7 and PRBS-15 patterns and photocurrent stimuli.")
     ap.add_argument("--write-benches", action="store_true", help="regenerate benches/lib/prbs7_*.sp")
     ap.add_argument("--root", default=".", help="project root")
+    ap.add_argument("--prbs15", metavar="FILE", help="write the PRBS-15 stimulus subcircuit to FILE")
+    ap.add_argument("--rate", type=float, default=1e9, help="PRBS-15 bit rate, b/s")
+    ap.add_argument("--name", default="prbs15_1g", help="PRBS-15 subcircuit name")
     a = ap.parse_args(argv)
     if a.write_benches:
         write_benches(a.root)
+    elif a.prbs15:
+        stop = write_prbs15(a.prbs15, a.rate, a.name)
+        print(f"wrote {a.prbs15}", file=sys.stderr)
+        print(f"tstop = {stop:.10g}")
     else:
         print("".join(map(str, prbs7())))
 
