@@ -1,20 +1,21 @@
-"""Eye of a PRBS-7 record: vertical opening, midline-crossing jitter and bit errors.
+"""Eye of a PRBS-7 or PRBS-15 record: vertical opening, midline-crossing jitter and bit errors.
 
 Input: two columns (time s, differential output V), as ngspice `wrdata eye.dat v(outp)-v(outn)`.
 The first 30 ns (settling) are dropped. The midline is the mean of the two data levels: the
 mean of the samples above the record's mean and the mean of those below, averaged. Midline
 crossings are found by linear interpolation and folded on the bit period; jitter_ps is their
 peak-to-peak spread about their circular mean phase. The eye centre is that mean phase + UI/2.
-Each bit is sampled there; bits read back (sample > midline = 1) are aligned with the PRBS-7
-pattern by the latency (whole bits, searched over one period) giving the fewest errors; the
-opening is the lowest "1" sample minus the highest "0" sample (negative when closed).
+Each bit is sampled there; bits read back (sample > midline = 1) are aligned with the pattern
+by the latency (whole bits, over one period, by circular cross-correlation) giving the fewest
+errors; the opening is the lowest "1" sample minus the highest "0" sample (negative when closed).
 """
 import argparse
 import sys
+import warnings
 
 import numpy as np
 
-from dhara.prbs import PERIOD, SETTLE, prbs7
+from dhara.prbs import POLYNOMIALS, SETTLE, sequence
 from dhara.wrdata import read_columns
 
 
@@ -23,7 +24,18 @@ class EyeError(Exception):
 
 
 def read_record(path):
-    a = read_columns(path, EyeError, min_rows=10)
+    # numpy parses a clean record in a fraction of a second. Any file that it refuses goes through
+    # the strict line reader, which names the fault and its line.
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            a = np.loadtxt(path, ndmin=2, comments=None)
+    except (OSError, ValueError):
+        a = read_columns(path, EyeError, min_rows=10)
+    if len(a) < 10:
+        raise EyeError(f"{path}: too few points ({len(a)})")
+    if not np.all(np.isfinite(a)):
+        raise EyeError(f"{path}: nan or inf in the data")
     if a.shape[1] < 2:
         raise EyeError(f"{path}: need two columns (time, value)")
     if np.any(np.diff(a[:, 0]) < 0):
@@ -31,13 +43,28 @@ def read_record(path):
     return a[:, 0], a[:, 1]
 
 
-def measure(t, v, rate, settle=SETTLE):
+def latency(nbit, read, pat):
+    """Latency (whole bits) that aligns the bits read in slots nbit with the repeating pattern
+    with the fewest errors, the first such when several tie."""
+    period = len(pat)
+    score = np.bincount(nbit % period, weights=np.where(read, 1.0, -1.0), minlength=period)
+    ref = np.where(pat, 1.0, -1.0)
+    agree = np.fft.irfft(np.fft.rfft(score) * np.conj(np.fft.rfft(ref)), n=period)
+    return int(np.argmax(np.rint(agree)))
+
+
+def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
+    if pattern not in POLYNOMIALS:
+        raise EyeError(f"unknown pattern {pattern!r}")
     ui = 1.0 / rate
+    pat = np.array(sequence(pattern), dtype=bool)
+    period = len(pat)
     keep = t >= settle
     t, v = t[keep], v[keep]
-    if len(t) < 10 or t[-1] - t[0] < PERIOD * ui:
-        raise EyeError(f"record after {settle*1e9:g} ns is shorter than one PRBS-7 period "
-                       f"({PERIOD * ui * 1e9:g} ns)")
+    if len(t) < 10 or t[-1] - t[0] < period * ui:
+        label = pattern.upper().replace("PRBS", "PRBS-")
+        raise EyeError(f"record after {settle*1e9:g} ns is shorter than one {label} period "
+                       f"({period * ui * 1e9:g} ns)")
     avg = v.mean()
     hi, lo = v[v > avg], v[v <= avg]
     if len(hi) == 0 or len(lo) == 0:
@@ -60,14 +87,9 @@ def measure(t, v, rate, settle=SETTLE):
     vs = np.interp(ts, t, v)
     nbit = np.floor(ts / ui + 1e-9).astype(int)           # absolute bit slot of each sample
     read = vs > mid
-    pat = np.array(prbs7(), dtype=bool)
-    best = None
-    for lat in range(PERIOD):
-        exp = pat[(nbit - lat) % PERIOD]
-        err = int(np.count_nonzero(read != exp))
-        if best is None or err < best[0]:
-            best = (err, lat, exp)
-    errors, lat, exp = best
+    lat = latency(nbit, read, pat)
+    exp = pat[(nbit - lat) % period]
+    errors = int(np.count_nonzero(read != exp))
     if not exp.any() or exp.all():
         raise EyeError("pattern holds one level only")
     open_v = vs[exp].min() - vs[~exp].max()
@@ -75,9 +97,9 @@ def measure(t, v, rate, settle=SETTLE):
             "latency_bits": lat, "midline_mv": mid * 1e3, "centre_ps": centre * 1e12}
 
 
-def fold(t, v, rate, settle=SETTLE):
+def fold(t, v, rate, settle=SETTLE, pattern="prbs7"):
     """Time folded on two UI about the eye centre, for plots: (phase s, value, midline)."""
-    m = measure(t, v, rate, settle)
+    m = measure(t, v, rate, settle, pattern)
     ui = 1.0 / rate
     keep = t >= settle
     ph = (t[keep] - m["centre_ps"] * 1e-12 + ui) % (2 * ui) - ui
@@ -85,13 +107,14 @@ def fold(t, v, rate, settle=SETTLE):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Eye opening, jitter and bit errors of a PRBS-7 record.")
+    ap = argparse.ArgumentParser(description="Eye opening, jitter and bit errors of a PRBS record.")
     ap.add_argument("file")
     ap.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
     ap.add_argument("--settle", type=float, default=SETTLE, help="time dropped at the start, s")
+    ap.add_argument("--pattern", choices=sorted(POLYNOMIALS), default="prbs7", help="stimulus pattern")
     a = ap.parse_args(argv)
     try:
-        m = measure(*read_record(a.file), a.rate, a.settle)
+        m = measure(*read_record(a.file), a.rate, a.settle, a.pattern)
     except EyeError as e:
         print(f"dhara.eye: error: {e}", file=sys.stderr)
         return 1
