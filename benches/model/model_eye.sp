@@ -13,13 +13,13 @@ Vdd vdd 0 {vdd}
 .save v(outp) v(outn)
 .options interp
 .control
-tran 20p 32861n 0 20p
+tran 20p 32800n 0 20p
 if length(time) < 2
   echo "model_eye: tran did not finish"
   quit 1
 end
 let tend = time[length(time)-1]
-if tend < 32861n*0.999
+if tend < 32800n*0.999
   echo "model_eye: tran stopped early"
   quit 1
 end

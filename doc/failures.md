@@ -96,3 +96,10 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     every corner (Vds - Vdsat down to -63 mV), and the triode pair's drain conductance cancelled
     the output stage's conversion. With the pair saturated the gain was gone. Not kept. Margins
     are now checked on the `ac` operating point before a supply-rejection figure is trusted.
+24. **The model's f² noise read 5.3 times low, or 1.45 times high.** The first model carried the f²
+    term as a white noise voltage on an internal node, driven into `inp` through a capacitor
+    (`ddt`). In ngspice's `.noise` the term came out 5.3 times under the fitted density with the
+    noise lines last in the analog block, and 1.45 times over with them first; the white term
+    beside it was right, and the same lines in a two-node test module were right too. Fixed: the
+    f² term is a `flicker_noise` of exponent -2 on the input branch, which reads within 2 % of the
+    fitted density up to 700 MHz (`model` bench, tt).
