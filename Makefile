@@ -6,6 +6,7 @@
 #   make gmid      gm/ID tables of the kit's sg13_lv devices (build/gmid/), read by sizing/*.py
 #   make sizing    every block's sizing page, printed
 #   make margins   the RGC input's Vds - Vdsat per device at the four locked corners, from the schematic
+#   make datasheet the datasheet's curves in doc/img/ from the last whole run (make results) and the layout PNG
 #   make stimuli   regenerate the committed PRBS stimulus files (benches/lib/prbs7_*.sp)
 #   make mismatch  record outside CI: the eye and each stage's offset on 12 mismatch samples (doc/mismatch.md)
 #   make crossings record outside CI: the short benches at the crossings of the ranges (doc/crossings.md)
@@ -52,6 +53,12 @@ plots:
 	mkdir -p doc/img
 	$(PYTHON) -m dhara.plots zt build/signoff/rgc_tia/spec/ac/tt -o doc/img/zt.png
 	$(PYTHON) -m dhara.plots eye build/signoff/rgc_tia/spec/eye/tt -o doc/img/eye.png
+
+# The model's PRBS-15 eye comes last, and the target fails there until the model bench has run.
+.PHONY: datasheet
+datasheet: layout-png
+	mkdir -p doc/img
+	$(PYTHON) -m dhara.plots datasheet build/signoff/rgc_tia -o doc/img
 
 results: signoff plots
 	@cat build/signoff/rgc_tia/spec/table.md
