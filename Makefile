@@ -6,7 +6,8 @@
 #   make gmid      gm/ID tables of the kit's sg13_lv devices (build/gmid/), read by sizing/*.py
 #   make sizing    every block's sizing page, printed
 #   make margins   the RGC input's Vds - Vdsat per device at the four locked corners, from the schematic
-#   make datasheet the datasheet's curves in doc/img/ from the last whole run (make results) and the layout PNG
+#   make datasheet the datasheet's curves (doc/img/) and tables (doc/datasheet.md, README.md) from the
+#                  last whole run, and the layout PNG
 #   make stimuli   regenerate the committed PRBS stimulus files (benches/lib/prbs7_*.sp)
 #   make mismatch  record outside CI: the eye and each stage's offset on 12 mismatch samples (doc/mismatch.md)
 #   make crossings record outside CI: the short benches at the crossings of the ranges (doc/crossings.md)
@@ -16,7 +17,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all results test pytest signoff gmid sizing margins layout layout-png stimuli plots clean mismatch crossings
+.PHONY: all results test pytest signoff gmid sizing margins layout layout-png stimuli datasheet clean mismatch crossings
 
 all: results
 
@@ -49,18 +50,14 @@ signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== pending (signoff/pending)"; cat signoff/pending
 
-plots:
-	mkdir -p doc/img
-	$(PYTHON) -m dhara.plots zt build/signoff/rgc_tia/spec/ac/tt -o doc/img/zt.png
-	$(PYTHON) -m dhara.plots eye build/signoff/rgc_tia/spec/eye/tt -o doc/img/eye.png
-
-# The model's PRBS-15 eye comes last, and the target fails there until the model bench has run.
-.PHONY: datasheet
+# The curves, the results table (datasheet and README) and the model's parameters, from the last
+# whole run
 datasheet: layout-png
 	mkdir -p doc/img
 	$(PYTHON) -m dhara.plots datasheet build/signoff/rgc_tia -o doc/img
+	$(PYTHON) -m dhara.sheet build/signoff/rgc_tia --doc README.md --datasheet doc/datasheet.md
 
-results: signoff plots
+results: signoff datasheet
 	@cat build/signoff/rgc_tia/spec/table.md
 
 test: pytest sizing margins results

@@ -53,18 +53,8 @@ def latency(nbit, read, pat):
     return int(np.argmax(np.rint(agree)))
 
 
-def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
-    if pattern not in POLYNOMIALS:
-        raise EyeError(f"unknown pattern {pattern!r}")
-    ui = 1.0 / rate
-    pat = np.array(sequence(pattern), dtype=bool)
-    period = len(pat)
-    keep = t >= settle
-    t, v = t[keep], v[keep]
-    if len(t) < 10 or t[-1] - t[0] < period * ui:
-        label = pattern.upper().replace("PRBS", "PRBS-")
-        raise EyeError(f"record after {settle*1e9:g} ns is shorter than one {label} period "
-                       f"({period * ui * 1e9:g} ns)")
+def midline_and_phase(t, v, ui):
+    """Midline, eye centre (s, within one UI) and peak-to-peak spread of the midline crossings."""
     avg = v.mean()
     hi, lo = v[v > avg], v[v <= avg]
     if len(hi) == 0 or len(lo) == 0:
@@ -80,6 +70,22 @@ def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
     dev = (tc - mean_ph + ui / 2) % ui - ui / 2          # each crossing about the mean phase
     jitter = dev.max() - dev.min()
     centre = (mean_ph + ui / 2) % ui
+    return mid, centre, jitter
+
+
+def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
+    if pattern not in POLYNOMIALS:
+        raise EyeError(f"unknown pattern {pattern!r}")
+    ui = 1.0 / rate
+    pat = np.array(sequence(pattern), dtype=bool)
+    period = len(pat)
+    keep = t >= settle
+    t, v = t[keep], v[keep]
+    if len(t) < 10 or t[-1] - t[0] < period * ui:
+        label = pattern.upper().replace("PRBS", "PRBS-")
+        raise EyeError(f"record after {settle*1e9:g} ns is shorter than one {label} period "
+                       f"({period * ui * 1e9:g} ns)")
+    mid, centre, jitter = midline_and_phase(t, v, ui)
     k0 = int(np.ceil((t[0] - centre) / ui))
     k1 = int(np.floor((t[-1] - centre) / ui))
     ks = np.arange(k0, k1 + 1)

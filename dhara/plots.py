@@ -14,7 +14,7 @@ import matplotlib.ticker
 import numpy as np
 from PIL import Image
 
-from dhara.eye import EyeError, fold, read_record
+from dhara.eye import EyeError, fold, midline_and_phase, read_record
 from dhara.noise import NoiseError, read_spectrum
 from dhara.prbs import SETTLE
 from dhara.wrdata import read_columns
@@ -275,37 +275,16 @@ def plot_eye(d, out, rate):
 
 
 def fold_any(t, v, rate, settle=SETTLE):
-    """Fold a record of any pattern on two UI about its eye centre: (phase s, value, figures).
-
-    The midline and crossing phase follow dhara.eye; each bit is sampled at the centre, and the
-    opening is the lowest sample above the midline less the highest below it."""
+    """Fold a record of any pattern on two UI about its eye centre (dhara.eye's midline and
+    crossing phase): (phase s, value, figures). The opening is left to the bench's own figure."""
     ui = 1.0 / rate
     keep = t >= settle
     t, v = t[keep], v[keep]
     if len(t) < 10 or t[-1] - t[0] < 100 * ui:
         raise PlotError(f"record after {settle*1e9:g} ns is shorter than 100 bits")
-    avg = v.mean()
-    hi, lo = v[v > avg], v[v <= avg]
-    if len(hi) == 0 or len(lo) == 0:
-        raise PlotError("the record is flat")
-    mid = 0.5 * (hi.mean() + lo.mean())
-    d = v - mid
-    idx = np.nonzero(np.signbit(d[:-1]) != np.signbit(d[1:]))[0]
-    if len(idx) == 0:
-        raise PlotError("no crossings of the midline")
-    tc = t[idx] - d[idx] * (t[idx + 1] - t[idx]) / (d[idx + 1] - d[idx])
-    ang = 2 * np.pi * (tc % ui) / ui
-    mean_ph = (np.angle(np.mean(np.exp(1j * ang))) % (2 * np.pi)) * ui / (2 * np.pi)
-    dev = (tc - mean_ph + ui / 2) % ui - ui / 2
-    centre = (mean_ph + ui / 2) % ui
-    ks = np.arange(np.ceil((t[0] - centre) / ui), np.floor((t[-1] - centre) / ui) + 1)
-    vs = np.interp(centre + ks * ui, t, v)
-    ones, zeros = vs[vs > mid], vs[vs <= mid]
-    if len(ones) == 0 or len(zeros) == 0:
-        raise PlotError("every bit reads one level")
+    mid, centre, jitter = midline_and_phase(t, v, ui)
     ph = (t - centre + ui) % (2 * ui) - ui
-    return ph, v, {"midline_mv": mid * 1e3, "centre_ps": centre * 1e12,
-                   "open_mv": (ones.min() - zeros.max()) * 1e3, "jitter_ps": (dev.max() - dev.min()) * 1e12}
+    return ph, v, {"midline_mv": mid * 1e3, "centre_ps": centre * 1e12, "jitter_ps": jitter * 1e12}
 
 
 def plot_eye15(d, out, rate=1e9):

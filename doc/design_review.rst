@@ -9,7 +9,7 @@ circuit. Cases C1 to C9 were measured on the first circuit, and P1 to P5 came fr
 revised plan. Cases A1 to A5 come from a review of the changes that the circuits make to the plan
 (``doc/architecture_changes.md``), by a reviewer with the requirements, the plan and the change,
 working by hand calculation, and B1 to B5 from a fresh review of the back end's changes, made
-the same way. The last column names what in this project covers each case; where
+the same way. Cases M1 to M3 are the model's own, measured while it was built. The last column names what in this project covers each case; where
 that is not built yet, signoff/pending lists it.
 
 .. list-table::
@@ -276,3 +276,40 @@ that is not built yet, signoff/pending lists it.
      - The circuit's comment now gives the real gain; the page still leaves C_x2 out, so its gain2
        pole reads high.
      - ``ac`` (``bw_3db``) at four corners with the drawn core: 652 MHz at ss_hot.
+   * - M1
+     - Model bandwidth: the model is composed from blocks fitted in runs of their own, so a block
+       run whose source, load or operating point differs from the whole amplifier's gives a model
+       that agrees with its blocks and not with the transistors. cml_buf's gain at the 12 uA
+       average is 0.859 against 0.955 balanced (tt), so a balanced run would put the model 0.9 dB
+       high.
+     - major
+     - The core's run is the whole amplifier, so its pins see the photodiode and lshift. lshift
+       runs at the core's ``x2`` levels through the core's output resistance, and cml_buf at
+       lshift's output levels through lshift's; cml_buf's linear gain is its gain at that point
+       over the tanh's slope there. The model reads 3.2 to 3.8 % under the transistors'
+       bandwidth at the four corners (``model``, extracted core).
+     - Row ``model_bw`` at four corners (``model`` bench); ``tests/test_fit.py`` (a known two-pole
+       response with a zero recovered within 2 %, pole order and gain checked, the compiled model
+       against the product of its blocks, missing and garbled outputs).
+   * - M2
+     - The eye on the model: PRBS-15 holds runs of 15 bits, so its spectrum reaches 30 kHz, far
+       under the 5 MHz where the fit starts; the model leaves out the common-mode loop that lifts
+       R_in to 117 Ohm at 1 MHz (59 Ohm at 10 MHz), and the transistors' transimpedance is
+       0.12 dB lower at 1 MHz than at 10 MHz (tt). A model eye could also pass with a circuit
+       whose own eye fails.
+     - minor
+     - None needed for the eye: 0.12 dB is 1.4 % of the "1" level. The model carries the circuit's
+       own bandwidth, so a slower circuit shows in the model's jitter: an R_f length slip to
+       8.5 kOhm reads 250 to 332 ps of model jitter at the four corners (extracted core).
+     - Rows ``model_eye_open`` and ``model_eye_jitter`` at four corners; the planted fault
+       ``rf_length_slip`` (caught by ``model_eye_jitter``); ``tests/test_prbs.py`` and
+       ``tests/test_eye.py`` (PRBS-15 period and run lengths, the PRBS-15 eye's known answers).
+   * - M3
+     - Model noise: the f² term first written as a noise voltage on an internal node, carried to
+       ``inp`` through ``ddt``, read 5.3 times low in ngspice's ``.noise`` ("Design failures",
+       item 24).
+     - minor
+     - Written as a flicker term of exponent -2 on the input branch. The model's rms noise from
+       10 to 700 MHz reads 3 to 4 % over the transistors' at the four corners.
+     - The ``model`` bench prints ``noise_model_ua`` beside ``noise_transistor_ua`` at every
+       corner; no row judges the model's noise.

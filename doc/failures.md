@@ -101,5 +101,5 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     (`ddt`). In ngspice's `.noise` the term came out 5.3 times under the fitted density with the
     noise lines last in the analog block, and 1.45 times over with them first; the white term
     beside it was right, and the same lines in a two-node test module were right too. Fixed: the
-    f² term is a `flicker_noise` of exponent -2 on the input branch, which reads within 2 % of the
-    fitted density up to 700 MHz (`model` bench, tt).
+    f² term is a `flicker_noise` of exponent -2 on the input branch, which reads 1.3 % over the
+    fitted density at 631 MHz (`model` bench, tt; the output termination adds its own noise).
