@@ -63,7 +63,8 @@ def results_table(run, config):
     out = [lines[0] + " Netlist |", lines[1] + "---|"]
     for line in lines[2:]:
         about = line.split("|")[1].strip()
-        about = re.sub(r" \(stretch\)$", "", about)
+        if about not in rows:
+            about = re.sub(r" \(stretch\)$", "", about)
         if about not in rows:
             raise SheetError(f"table.md row {about!r} is in no configuration")
         bench = rows[about][1]
@@ -96,6 +97,11 @@ def _hz(values):
     return ", ".join(words) or "none"
 
 
+def _worst(errors, exclude):
+    name = max((k for k in errors if k != exclude), key=errors.get)
+    return f"{errors[name]:.1f} ({name})"
+
+
 def model_table(models):
     corners = list(models)
     p = {c: models[c]["parameters"] for c in corners}
@@ -119,8 +125,8 @@ def model_table(models):
         ("r_l (Ω), i_t (mA)", lambda c: f"{p[c]['r_l']:.1f}, {p[c]['i_t'] * 1e3:.2f}"),
         ("white noise (pA/√Hz)", lambda c: f"{np.sqrt(p[c]['s_white']) * 1e12:.2f}"),
         ("f² noise at 1 GHz (pA/√Hz)", lambda c: f"{np.sqrt(p[c]['s_f2']) * 1e9 * 1e12:.2f}"),
-        ("worst fit error (%)", lambda c: f"{max(r[c]['fit_error_pct'].values()):.1f} "
-                                          f"({max(r[c]['fit_error_pct'], key=r[c]['fit_error_pct'].get)})"),
+        ("worst transfer fit error (%)", lambda c: _worst(r[c]["fit_error_pct"], exclude="noise")),
+        ("noise density fit error (%)", lambda c: f"{r[c]['fit_error_pct']['noise']:.1f}"),
     ]
     out = ["| Parameter | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name, cell in rows:

@@ -14,11 +14,17 @@ about = "Differential transimpedance at 10 MHz"
 name = "model_bw"
 figure = "model.bw_error_pct"
 about = "Model bandwidth against the transistors, relative error"
+
+[[spec]]
+name = "eye_1g25"
+figure = "eye1g25.open_mv"
+about = "Eye at 1.25 Gb/s (stretch)"
 """
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Differential transimpedance at 10 MHz | at least 72 | 75.06 | dBohm | ss_hot | 75.06 | 76.99 | met |
 | Model bandwidth against the transistors, relative error | at most 10 | 3.8 | % | ss_hot | 3.2 | 3.8 | met |
+| Eye at 1.25 Gb/s (stretch) | at least 25 | 99 | mV | ss_hot | 99 | 126 | met (stretch) |
 """
 
 
@@ -40,6 +46,7 @@ def test_results_name_each_netlist(tmp_path):
     assert lines[0].endswith("Status | Netlist |")
     assert lines[2].endswith("| rgc_core extracted; bias, lshift schematic |")
     assert lines[3].endswith("| model, fitted to the run's blocks |")
+    assert lines[4].endswith("| met (stretch) | rgc_core extracted; bias, lshift schematic |")
 
 
 def test_results_refuse_unknown_rows_and_missing_tables(tmp_path):

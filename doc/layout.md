@@ -14,7 +14,7 @@ device is a line in the table and its name in a row.
 
 ## Floorplan
 
-The core is 62 x 251 um (15,560 um²). Twelve rows are stacked from the bottom, each centred on the
+The core is 62.1 x 244.5 um (15,186 um², `make layout`). Twelve rows are stacked from the bottom, each centred on the
 vertical axis between the halves:
 
 | Row | Devices | Kind |
