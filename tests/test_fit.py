@@ -1,5 +1,4 @@
 import pathlib
-import shutil
 import subprocess
 
 import numpy as np
@@ -124,8 +123,6 @@ def test_bad_outputs(tmp_path):
         fit.fit_corner(tmp_path, ROOT)
 
 
-@pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
-                    reason="needs openvaf and ngspice")
 def test_model_reads_like_its_equations(tmp_path):
     """The compiled model's AC from an ideal current into inp is the product of its blocks."""
     params = {"v_in0": 0.3, "c_in": 0.3e-12, "r_hf": 130, "r_b": 110, "l_b": 70e-9,

@@ -96,10 +96,11 @@ The datasheet's curves (`doc/img/`) come from the same run through `make datashe
 
 ## Set-up and commands
 
-Tools the project needs: ngspice, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`),
-Python 3 with the packages of `requirements.txt` (KLayout's among them, for the layout), GNU make,
-and `signoff`, the project's sign-off command, which runs Magic, netgen and KLayout's DRC itself. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+Tools the project needs: ngspice, OpenVAF (it compiles the model), the IHP SG13G2 kit under
+`PDK_ROOT` (default `/opt/pdk`), Python 3 with the packages of `requirements.txt` (KLayout's among
+them, for the layout), GNU make, and `signoff`, the project's sign-off command, which runs Magic,
+netgen and KLayout's DRC itself. Only a last line of `SIGNOFF PASS` from `signoff` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
     make results     # the main job: every bench at every corner through signoff, the table, the PNGs
     make test        # the tests: the measurements' pytest suite, every sizing page, the margins, then the main job
