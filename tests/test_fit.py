@@ -1,5 +1,7 @@
+import os
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -154,3 +156,16 @@ wrdata out.dat v(outp)-v(outn)
     f, (out,) = fit.read_complex(tmp_path / "out.dat", 1)
     expect = blocks["core"](f) * blocks["ls"](f) * blocks["buf"](f)
     assert np.max(np.abs(out / expect - 1)) < 0.005
+
+
+def test_failed_simulation_stops_the_bench(tmp_path):
+    root = tmp_path / "root"
+    (root / "benches" / "model").mkdir(parents=True)
+    (root / "benches" / "model" / "bad.sp").write_text("* bad\nR1 a 0 1k\n.control\nop\nquit 1\n.endc\n.end\n")
+    work = tmp_path / "work"
+    work.mkdir()
+    with pytest.raises(fit.FitError, match="ngspice failed"):
+        fit.run_deck(work, root, "bad")
+    r = subprocess.run([sys.executable, "-m", "dhara.model"], cwd=ROOT, capture_output=True, text=True,
+                       env={**os.environ, "SIGNOFF_DIR": str(work)})
+    assert r.returncode == 1 and "header.spice is missing" in r.stderr
