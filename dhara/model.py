@@ -1,6 +1,7 @@
 """The model bench: fit at the corner, the model's AC against the transistors, PRBS-15 eye."""
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -19,6 +20,15 @@ def compile_model(work, root):
     if r.returncode != 0 or not out.is_file():
         raise fit.FitError(f"openvaf failed on {source}: {(r.stdout + r.stderr).strip()[-300:]}")
     return out
+
+
+def eye_deck_stop(root):
+    """The transient stop time written in benches/model/model_eye.sp, s."""
+    deck = pathlib.Path(root) / "benches" / "model" / "model_eye.sp"
+    m = re.search(r"^tran\s+\S+\s+([\d.]+)n\b", deck.read_text(), re.M)
+    if not m:
+        raise fit.FitError(f"{deck}: no tran line with a stop time in ns")
+    return float(m.group(1)) * 1e-9
 
 
 def run(work, root):
@@ -46,7 +56,10 @@ def run(work, root):
             raise fit.FitError(str(e))
 
     # PRBS-15 EYE
-    prbs.write_prbs15(work / "prbs15_1g.sp", RATE)
+    stop = prbs.write_prbs15(work / "prbs15_1g.sp", RATE)
+    deck_stop = eye_deck_stop(root)
+    if abs(deck_stop - stop) > 1e-12:
+        raise fit.FitError(f"model_eye.sp stops at {deck_stop * 1e9:g} ns, the stimulus at {stop * 1e9:g} ns")
     fit.run_deck(work, root, "model_eye")
     try:
         t, v = eye.read_record(work / "eye15.dat")

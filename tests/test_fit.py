@@ -169,3 +169,8 @@ def test_failed_simulation_stops_the_bench(tmp_path):
     r = subprocess.run([sys.executable, "-m", "dhara.model"], cwd=ROOT, capture_output=True, text=True,
                        env={**os.environ, "SIGNOFF_DIR": str(work)})
     assert r.returncode == 1 and "header.spice is missing" in r.stderr
+
+
+def test_eye_deck_runs_the_whole_stimulus():
+    from dhara import model, prbs
+    assert model.eye_deck_stop(ROOT) == pytest.approx(prbs.prbs15_stop(model.RATE), abs=1e-12)
