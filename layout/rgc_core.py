@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import pya
 
@@ -133,6 +136,11 @@ class Drawing:
 
 def kit_library():
     if pya.Library.library_by_name("SG13_dev") is None:
+        # The kit's library writes its preprocessed modules to fixed names in the temporary folder
+        # and deletes them, so two builds at once (signoff's faults) broke each other: give each
+        # build a folder of its own.
+        tempfile.tempdir = tempfile.mkdtemp(prefix="rgc_core_pcells_")
+        atexit.register(shutil.rmtree, tempfile.tempdir, True)
         base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
         sys.path += [base, os.path.join(base, "pycell4klayout-api/source/python")]
         import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
