@@ -103,3 +103,9 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     beside it was right, and the same lines in a two-node test module were right too. Fixed: the
     f² term is a `flicker_noise` of exponent -2 on the input branch, which reads 1.3 % over the
     fitted density at 631 MHz (`model` bench, tt; the output termination adds its own noise).
+25. **A fault's layout build failed in CI** (`signoff run signoff/rgc_tia.toml`, faults): with two
+    faults that rebuild the core, signoff ran `python3 layout/rgc_core.py` twice at once. The kit's
+    PCell library writes its preprocessed modules to fixed names in the temporary folder and deletes
+    them after loading, so one build deleted the other's file (`/tmp/via_stack_code_pre.py`). Fixed:
+    each build gives the library a temporary folder of its own; two builds at once then give the
+    same layout as one (KLayout's layout comparison).
