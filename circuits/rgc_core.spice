@@ -1,9 +1,16 @@
 * rgc_core: both halves of the RGC input and the second stage (the drawn leaf)
-.subckt rgc_core inp inn bp bn g1p g1n x2p x2n fbp fbn vbn vbi vbb vrb vbg vdd vss
+.subckt rgc_core inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdd vss
 XHp inp d1p bp g1p vbn vbi vbb vrb vbg vdd vss rgc_in
 XGp d1p x2p fbp vbn vdd vss gain2
 XHn inn d1n bn g1n vbn vbi vbb vrb vbg vdd vss rgc_in
 XGn d1n x2n fbn vbn vdd vss gain2
+
+* OFFSET SINKS
+* The offset-cancellation loop steers these at d1, where a current acts as input current.
+XMSp d1p ocp sp vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XRSp sp vss vss rppd w=0.5u l=14.49u                                                          ; R_s 7.5 kOhm
+XMSn d1n ocn sn vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XRSn sn vss vss rppd w=0.5u l=14.49u
 
 * COMMON-MODE LOOP
 * I1 and IB meet at d1 from unlike Vds, so no replica holds them within 2 % over the corners. This
@@ -18,7 +25,7 @@ XRt  tcm vss vss rhigh w=0.5u l=23.06u                                          
 XPa  ca ca vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPa2 na ca vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNa  na na vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa2 vbi na vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; fb up pulls vbi down
+XNa2 cmo na vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; fb up pulls vbi down
 XPb  cb cb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPb2 vbi cb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; d1 up pushes vbi up
+XPb2 cmo cb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; d1 up pushes vbi up
 .ends rgc_core

@@ -1,6 +1,6 @@
 * rgc_tia: the whole amplifier, top level (signoff supplies the leaves; decks include this file)
 .subckt rgc_tia_open inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn vdd vss
-Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn vbn vbi vbb vrb vbg vdd vss rgc_core
+Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn vbi vss vss vbn vbi vbb vrb vbg vdd vss rgc_core
 Xls   x2p x2n lop lon vbp vdd vss lshift
 Xbuf  lop lon outp outn vbn vdd vss cml_buf
 Xbias iref vbn vbp vbi vbb vrb vbg vdd vss bias
