@@ -60,6 +60,11 @@ def prbs15(n=PERIOD15, seed=0x7FFF):
     return sequence("prbs15", n, seed)
 
 
+def average(pat):
+    """Mean photocurrent of one period of the pattern."""
+    return I0 + (I1 - I0) * sum(pat) / len(pat)
+
+
 def pwl_points(rate, t_end, pat=None):
     """(time, current) corners of the repeating pattern (PRBS-7 by default) from t = 0 to t_end."""
     ui = 1.0 / rate
@@ -68,7 +73,10 @@ def pwl_points(rate, t_end, pat=None):
     period = len(pat)
     nbits = int(round(t_end * rate))
     level = lambda k: I1 if pat[k % period] else I0
-    pts = [(0.0, level(0))]
+
+    # The record starts at the pattern's average, so that the operating point leaves the offset
+    # loop settled; the first bit is reached over one edge.
+    pts = [(0.0, average(pat)), (EDGE, level(0))]
     for k in range(1, nbits):
         if pat[k % period] != pat[(k - 1) % period]:
             t = k * ui - EDGE / 2
@@ -89,7 +97,8 @@ def subckt_text(name, rate):
         "* do not edit by hand.",
         f"* bit rate {rate:g} b/s, PRBS-7 x^7+x^6+1 seed all ones, period 127, repeating from t = 0",
         f"* \"0\" = {I0*1e6:g} uA, \"1\" = {I1*1e6:g} uA (19 uA p-p, 12 uA average), {EDGE*1e12:g} ps linear edges",
-        f"* centred on the bit boundaries; length {SETTLE*1e9:g} ns + 2 periods = {t_end*1e9:g} ns;",
+        f"* centred on the bit boundaries, from the pattern's average ({average(prbs7())*1e6:.4g} uA) at t = 0;",
+        f"* length {SETTLE*1e9:g} ns + 2 periods = {t_end*1e9:g} ns;",
         f"* the judged window starts at {SETTLE*1e9:g} ns. Current flows from a to b.",
         f".subckt {name} a b",
         "Ipd a b pwl(",
@@ -126,7 +135,8 @@ def prbs15_text(rate=1e9, name="prbs15_1g"):
         "* (`python3 -m dhara.prbs --prbs15 FILE`); not committed, do not edit by hand.",
         f"* bit rate {rate:g} b/s, PRBS-15 x^15+x^14+1 seed all ones, period {PERIOD15}, from t = 0",
         f"* \"0\" = {I0*1e6:g} uA, \"1\" = {I1*1e6:g} uA (19 uA p-p, 12 uA average), {EDGE*1e12:g} ps linear edges",
-        f"* centred on the bit boundaries; length {nbits} bits = {t_end*1e9:.10g} ns ({SETTLE*1e9:g} ns settling,",
+        f"* centred on the bit boundaries, from the pattern's average ({average(prbs15())*1e6:.6g} uA) at t = 0;",
+        f"* length {nbits} bits = {t_end*1e9:.10g} ns ({SETTLE*1e9:g} ns settling,",
         f"* one period and {TAIL15} bits), so the transient stops at {t_end*1e9:.10g} ns. Current flows from a to b.",
         f".subckt {name} a b",
         "Ipd a b pwl(",

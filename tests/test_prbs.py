@@ -38,11 +38,16 @@ def read_pwl(path):
 
 
 def check_pwl(points, pat, rate, nbits):
-    """Levels, 80 ps edges centred on the bit boundaries, the bits at each centre, and the length."""
+    """The average at t = 0, then levels, 80 ps edges centred on the bit boundaries, the bits at each
+    centre, and the length."""
     ui = 1 / rate
+    assert points[0, 0] == 0 and points[0, 1] == pytest.approx(prbs.average(pat), rel=1e-5)
+    first = prbs.I1 if pat[0] else prbs.I0
+    assert points[1, 0] == pytest.approx(80e-12, abs=0.05e-12) and points[1, 1] == pytest.approx(first)
+    points = points[1:]
     t, i = points[:, 0], points[:, 1]
     assert set(np.round(i * 1e7) / 1e7) == {prbs.I0, prbs.I1}
-    assert t[0] == 0 and np.all(np.diff(t) >= 0)
+    assert np.all(np.diff(t) >= 0)
     assert t[-1] == pytest.approx(nbits * ui, abs=0.05e-12)
     step = np.nonzero(np.diff(i))[0]
     assert len(step) > 0
@@ -54,6 +59,13 @@ def check_pwl(points, pat, rate, nbits):
 
 
 # SEQUENCES
+
+def test_average():
+    assert prbs.average(prbs.prbs7()) == pytest.approx(2.5e-6 + 19e-6 * 64 / 127, rel=1e-12)
+    assert prbs.average(prbs.prbs15()) == pytest.approx(2.5e-6 + 19e-6 * 16384 / 32767, rel=1e-12)
+    assert prbs.average([1, 0, 0, 0]) == pytest.approx(prbs.I0 + (prbs.I1 - prbs.I0) / 4)
+    assert prbs.average([0, 1, 1, 1]) == pytest.approx(prbs.I1 - (prbs.I1 - prbs.I0) / 4)
+
 
 def test_prbs7():
     b = prbs.prbs7()
