@@ -15,6 +15,7 @@ T0 = 1 / (2 * np.pi * 1e9)          # time unit of the model's transfer polynomi
 ORDERS = [(0, 1), (1, 1), (0, 2), (1, 2), (1, 3), (2, 3)]
 BLOCK_BAND = (5e6, 4e9)
 INPUT_BAND = (50e6, 5e9)             # below 50 MHz the common-mode loop lifts R_in; not modelled
+LOOP_BAND = (1e3, 3e6)               # the offset loop's high-pass, well under the chain's poles
 NOISE_BAND = (10e6, 1e9)              # the noise row integrates to 700 MHz
 LIMIT_SPAN = 0.3                     # V of cml_buf's differential input, about twice the "1" level
 TOLERANCE = 0.02
@@ -141,6 +142,27 @@ def input_impedance(p, f):
     return 1 / (s * p["c_in"] + 1 / p["r_hf"] + 1 / (p["r_b"] + s * p["l_b"]))
 
 
+# OFFSET LOOP
+
+def fit_highpass(f, z, lo=LOOP_BAND[0], hi=LOOP_BAND[1]):
+    """Z = K (1 + s tz) / (1 + T0 + s tz), the chain closed by a lossy integrator of DC gain T0 and
+    pole 1/tz, from a one-zero, one-pole fit of the transimpedance under the chain's poles."""
+    f, z = band(f, z, lo=lo, hi=hi)
+    r = sk_fit(f, z, 1, 1)
+    err = relative_error(r, f, z)
+    b0, b1, a1 = r.b[0], r.b[1] * T0, r.a[1] * T0
+    k = b1 / a1
+    if not (a1 > 0 and b1 / b0 > a1 and k / b0 > 1):
+        raise FitError(f"no high-pass below {hi:g} Hz: zero {b1 / b0:g} s, pole {a1:g} s")
+    return {"k": float(k), "t0": float(k / b0 - 1), "tz": float(b1 / b0)}, err
+
+
+def highpass(p, f):
+    """The loop's share of the response, 1 / (1 + T)."""
+    s = 2j * np.pi * np.asarray(f)
+    return (1 + s * p["tz"]) / (1 + p["t0"] + s * p["tz"])
+
+
 # NOISE AND LIMITING
 
 def fit_noise(f, density, lo=NOISE_BAND[0], hi=NOISE_BAND[1]):
@@ -199,6 +221,19 @@ def bandwidth(f, h, f_ref=F_REF):
         raise FitError("the response never falls 3 dB")
     i = cross[-1]
     t = (db[i] - ref) / (db[i] - db[i + 1])
+    return float(np.exp(np.log(f[i]) + t * (np.log(f[i + 1]) - np.log(f[i]))))
+
+
+def low_cutoff(f, h, f_ref=F_REF):
+    """Frequency of the first rise through |H(f_ref)| - 3 dB, interpolated in log f."""
+    db = 20 * np.log10(np.abs(h))
+    ref = np.interp(np.log(f_ref), np.log(f), db) - 3
+    below = db < ref
+    cross = np.nonzero(below[:-1] & ~below[1:])[0]
+    if len(cross) == 0 or cross[0] > np.searchsorted(f, f_ref):
+        raise FitError("the response never rises through 3 dB under its reference")
+    i = cross[0]
+    t = (ref - db[i]) / (db[i + 1] - db[i])
     return float(np.exp(np.log(f[i]) + t * (np.log(f[i + 1]) - np.log(f[i]))))
 
 
@@ -299,7 +334,10 @@ def fit_corner(work, root):
     params["v_in0"] = op["vinn"]
     report["fit_error_pct"]["input"] = 100 * err
 
-    core, err = fit_block(f, x2 / i_p)
+    # The offset loop closes around the whole chain, so the core's own transfer is x2 without it.
+    loop, err = fit_highpass(f, out / i_p)
+    report["fit_error_pct"]["highpass"] = 100 * err
+    core, err = fit_block(f, x2 / i_p / highpass(loop, f))
     params.update(core.params("core"))
     report["fit_error_pct"]["core"] = 100 * err
     ls, err = fit_block(fl, lo_ls / x2_ls)
@@ -319,6 +357,12 @@ def fit_corner(work, root):
     params.update(buf_params)
     params["v_lim"] = limit["v_lim"]
 
+    # loop gain T0 over the chain's own DC gain, from u to the differential output
+    params["oc_g"] = loop["t0"] / (core.gain * ls.gain * params["buf_k"])
+    params["oc_tz"] = loop["tz"]
+    if params["oc_g"] <= 0:
+        raise FitError(f"the offset loop's gain {params['oc_g']:g} S would feed back positively")
+
     z_od = z_out[0].real
     if not 0 < z_od < R_TERM:
         raise FitError(f"output resistance {z_od:g} ohm with the {R_TERM:g} ohm termination")
@@ -333,6 +377,8 @@ def fit_corner(work, root):
 
     report["transistor_zt_dbohm"] = float(20 * np.log10(abs(np.interp(F_REF, f, np.abs(out)))))
     report["transistor_bw_hz"] = bandwidth(f, out)
+    report["transistor_fhp_hz"] = low_cutoff(f, out)
+    report["loop"] = loop
     report["poles_hz"] = {n: [complex(p) for p in r.poles_hz()] for n, r in
                           (("core", core), ("lshift", ls), ("cml_buf", buf))}
     report["zeros_hz"] = {n: [complex(z) for z in r.zeros_hz()] for n, r in

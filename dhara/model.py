@@ -47,6 +47,8 @@ def run(work, root):
     figures["bw_transistor_mhz"] = bw_transistor / 1e6
     figures["bw_error_pct"] = 100 * abs(bw_model - bw_transistor) / bw_transistor
     figures["zt_model_dbohm"] = 20 * np.log10(np.interp(fit.F_REF, f, np.abs(zt)))
+    figures["fhp_model_khz"] = fit.low_cutoff(f, zt) / 1e3
+    figures["fhp_transistor_khz"] = report["transistor_fhp_hz"] / 1e3
     figures["zt_transistor_dbohm"] = report["transistor_zt_dbohm"]
     for name, path in (("model", "model_noise.dat"), ("transistor", "core_noise.dat")):
         try:

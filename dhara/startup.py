@@ -1,11 +1,15 @@
 """Start-up time and supply power from the power bench's record.
 
 startup.dat holds, each with its time column: d1p, d1n, x2p, x2n, outp, outn and the supply
-power. expected.txt holds the DC step of outp - outn from 12 to 21.5 uA of photocurrent. The
-settled value of each node is its mean over the window before the photocurrent step, across which
-it may drift by 1 mV at most. startup_ns is the last time that any node lies outside +-TOL of it,
-counted from the start of the ramp. It is printed only when every node settles before the window
-and the step then moves outp - outn by the expected amount (within 10 %).
+power. expected.txt, written by the deck, holds the DC step of outp - outn from 12 to 21.5 uA with
+the offset loop held (step_v), the loop's low cutoff (fhp_hz) and the share of the transimpedance
+that it leaves at DC (floor), the photocurrent ramp's start and end (step) and the window in which
+the step is judged (judge). The settled value of each node is its mean over the window before the
+photocurrent step, across which it may drift by 1 mV at most. startup_ns is the last time that any
+node lies outside +-TOL of it, counted from the start of the ramp. It is printed only when every
+node settles before the window and the step then moves outp - outn by the expected amount (within
+10 %), where the expected amount is step_v times the high-pass's computed response to the ramp,
+averaged over the judged window.
 """
 import argparse
 import pathlib
@@ -19,33 +23,59 @@ NODES = ("d1p", "d1n", "x2p", "x2n", "outp", "outn")
 TOL = 5e-3                  # V
 DRIFT = 1e-3                # V, across the settled window
 WINDOW = (2.5e-6, 2.95e-6)  # settled, before the step
-STEP_AT = 3.0e-6
-AFTER = (3.3e-6, 3.45e-6)
+EXPECTED = {"step_v": 1, "fhp_hz": 1, "floor": 1, "step": 2, "judge": 2}
 
 
 class StartupError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, end):
     a = read_columns(path, StartupError, columns=2 * (len(NODES) + 1), min_rows=100)
     t = a[:, 0]
     if np.any(np.diff(t) < 0):
         raise StartupError(f"{path}: time is not increasing")
-    if t[-1] < AFTER[1]:
-        raise StartupError(f"{path}: the record ends at {t[-1] * 1e9:.0f} ns, before {AFTER[1] * 1e9:.0f} ns")
+    if t[-1] < end:
+        raise StartupError(f"{path}: the record ends at {t[-1] * 1e9:.0f} ns, before {end * 1e9:.0f} ns")
     nodes = {name: a[:, 2 * k + 1] for k, name in enumerate(NODES)}
     return t, nodes, a[:, -1]
 
 
 def read_expected(path):
+    """The deck's lines: a key of EXPECTED and its numbers, each key once."""
     try:
-        key, value = pathlib.Path(path).read_text().split()
-        if key != "step_v":
-            raise ValueError
-        return float(value)
-    except (OSError, ValueError):
-        raise StartupError(f"{path}: no step_v line")
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError:
+        raise StartupError(f"{path}: missing")
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0] not in EXPECTED or words[0] in found or len(words) != 1 + EXPECTED[words[0]]:
+            raise StartupError(f"{path}: unexpected line {line!r}")
+        try:
+            values = [float(w) for w in words[1:]]
+        except ValueError:
+            raise StartupError(f"{path}: garbled line {line!r}")
+        if not all(np.isfinite(values)):
+            raise StartupError(f"{path}: garbled line {line!r}")
+        found[words[0]] = values if len(values) > 1 else values[0]
+    missing = [k for k in EXPECTED if k not in found]
+    if missing:
+        raise StartupError(f"{path}: no {', '.join(missing)} line")
+    e = found
+    if not (e["fhp_hz"] > 0 and 0 <= e["floor"] < 1 and WINDOW[1] <= e["step"][0] < e["step"][1]
+            <= e["judge"][0] < e["judge"][1]):
+        raise StartupError(f"{path}: inconsistent values {e}")
+    return e
+
+
+def droop(t, fhp, floor, ramp):
+    """Response of 1 / (1 + T) to a unit ramp from ramp[0] to ramp[1], at times t after it: the
+    loop's floor plus the first-order high-pass of corner fhp."""
+    tau = 1 / (2 * np.pi * fhp)
+    width = ramp[1] - ramp[0]
+    high = tau / width * (1 - np.exp(-width / tau)) * np.exp(-(np.asarray(t) - ramp[1]) / tau)
+    return floor + (1 - floor) * high
 
 
 def window_mean(t, v, window):
@@ -56,25 +86,29 @@ def window_mean(t, v, window):
 
 
 def measure(t, nodes, supply, expected):
+    step_at = expected["step"][0]
     last = 0.0
     for name, v in nodes.items():
         final = window_mean(t, v, WINDOW)
         drift = abs(np.interp(WINDOW[1], t, v) - np.interp(WINDOW[0], t, v))
         if drift > DRIFT:
             raise StartupError(f"{name} still drifts by {drift * 1e3:.1f} mV across the settled window")
-        before = t < STEP_AT
+        before = t < step_at
         out = np.nonzero(before & (np.abs(v - final) > TOL))[0]
         if len(out):
             last = max(last, t[min(out[-1] + 1, len(t) - 1)])
     if last >= WINDOW[0]:
         raise StartupError(f"the outputs have not settled by {WINDOW[0] * 1e9:.0f} ns")
     diff = nodes["outp"] - nodes["outn"]
-    step = window_mean(t, diff, AFTER) - window_mean(t, diff, WINDOW)
-    if not (expected > 0 and 0.9 * expected <= step <= 1.1 * expected):
+    judge = expected["judge"]
+    step = window_mean(t, diff, judge) - window_mean(t, diff, WINDOW)
+    kept = window_mean(t, droop(t, expected["fhp_hz"], expected["floor"], expected["step"]), judge)
+    want = expected["step_v"] * kept
+    if not (want > 0 and 0.9 * want <= step <= 1.1 * want):
         raise StartupError(f"the photocurrent step moved the output by {step * 1e3:.1f} mV, "
-                           f"not {expected * 1e3:.1f} mV")
+                           f"not {want * 1e3:.1f} mV")
     return {"startup_ns": last * 1e9, "power_mw": window_mean(t, supply, WINDOW) * 1e3,
-            "step_mv": step * 1e3}
+            "step_mv": step * 1e3, "step_expected_mv": want * 1e3}
 
 
 def main(argv=None):
@@ -83,14 +117,16 @@ def main(argv=None):
     a = ap.parse_args(argv)
     d = pathlib.Path(a.dir)
     try:
-        t, nodes, supply = read_record(d / "startup.dat")
-        m = measure(t, nodes, supply, read_expected(d / "expected.txt"))
+        expected = read_expected(d / "expected.txt")
+        t, nodes, supply = read_record(d / "startup.dat", expected["judge"][1])
+        m = measure(t, nodes, supply, expected)
     except StartupError as e:
         print(f"dhara.startup: error: {e}", file=sys.stderr)
         return 1
     print(f"power_mw = {m['power_mw']:.4g}")
     print(f"startup_ns = {m['startup_ns']:.4g}")
     print(f"step_mv = {m['step_mv']:.4g}")
+    print(f"step_expected_mv = {m['step_expected_mv']:.4g}")
     return 0
 
 

@@ -12,6 +12,7 @@ module rgc_tia(inp, inn, outp, outn, vdd, vss);
     electrical c0, c1, c2;
     electrical l0, l1, l2;
     electrical b0, b1, b2;
+    electrical oc;                                // offset loop's current times r_unit
 
     // INPUT
     parameter real v_in0 = 0.34;                 // input DC level
@@ -33,6 +34,10 @@ module rgc_tia(inp, inn, outp, outn, vdd, vss);
     parameter real i_t = 10e-3 from [0:inf);      // output tail, sets the common mode
     parameter real r_term = 100 from (0:inf);     // termination the output current is scaled for
 
+    // OFFSET LOOP: a lossy integrator from the output back to the input current
+    parameter real oc_g = 0 from [0:inf);         // DC gain, output volts to input amperes
+    parameter real oc_tz = 1e-6 from (0:inf);     // its pole's time constant
+
     // NOISE, input-referred at inp: s_white + s_f2 f^2 (A^2/Hz)
     parameter real s_white = 0 from [0:inf);
     parameter real s_f2 = 0 from [0:inf);
@@ -49,7 +54,7 @@ module rgc_tia(inp, inn, outp, outn, vdd, vss);
         i_n = c_in * ddt(v_n) + v_n / r_hf + V(ibn) / r_unit;
         I(inp, vss) <+ i_p;
         I(inn, vss) <+ i_n;
-        u = i_p - i_n;
+        u = i_p - i_n - V(oc) / r_unit;
 
         // CORE: pin current to x2
         I(c1) <+ V(c1) - t0 * ddt(V(c0));
@@ -69,6 +74,9 @@ module rgc_tia(inp, inn, outp, outn, vdd, vss);
         I(b0) <+ buf_a3 * t0 * ddt(V(b2)) + buf_a2 * V(b2) + buf_a1 * V(b1) + V(b0) - lo;
         lin = buf_k * (V(b0) + buf_b1 * V(b1) + buf_b2 * V(b2));
         v_o = v_lim * tanh(lin / v_lim);
+
+        // OFFSET LOOP
+        I(oc) <+ V(oc) + oc_tz * ddt(V(oc)) - oc_g * r_unit * v_o;
 
         // OUTPUT: loads to vdd and a tail whose split puts v_o across 2 r_l || r_term
         i_o = v_o * (0.5 / r_l + 1 / r_term);

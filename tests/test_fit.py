@@ -104,6 +104,38 @@ def test_bandwidth():
         fit.bandwidth(f, np.ones_like(f))
 
 
+def loop_response(f, k=6000.0, t0=60.0, tz=20e-6, fp=700e6):
+    """A chain of gain k and one pole, closed by a lossy integrator of gain t0 and pole 1/tz."""
+    s = 2j * np.pi * f
+    return k / (1 + s / (2 * np.pi * fp)) * (1 + s * tz) / (1 + t0 + s * tz)
+
+
+def test_highpass_recovers_loop_gain_and_pole():
+    f = np.logspace(3, 9, 301)
+    p, err = fit.fit_highpass(f, loop_response(f))
+    assert err < 0.01
+    assert p["k"] == pytest.approx(6000, rel=0.01)
+    assert p["t0"] == pytest.approx(60, rel=0.02)
+    assert p["tz"] == pytest.approx(20e-6, rel=0.02)
+    # a loop of twice the gain, or its pole and the closed-loop pole swapped, reads back so
+    q, _ = fit.fit_highpass(f, loop_response(f, t0=120))
+    assert q["t0"] == pytest.approx(120, rel=0.02)
+    with pytest.raises(fit.FitError, match="no high-pass"):
+        fit.fit_highpass(f, 6000 * (1 + 0.61j * f / 1e3) / (1 + 1j * f / 1e3) / (1 + 1j * f / 700e6))
+    with pytest.raises(fit.FitError, match="no high-pass"):
+        fit.fit_highpass(f, 6000 / (1 + 1j * f / 700e6))
+
+
+def test_low_cutoff():
+    f = np.logspace(3, 10, 701)
+    h = loop_response(f)
+    fhp = 61 / (2 * np.pi * 20e-6)            # (1 + T0) / (2 pi tz)
+    assert fit.low_cutoff(f, h) == pytest.approx(fhp, rel=0.01)
+    assert fit.low_cutoff(f, loop_response(f, t0=120)) == pytest.approx(121 / 61 * fhp, rel=0.01)
+    with pytest.raises(fit.FitError):
+        fit.low_cutoff(f, 6000 / (1 + 1j * f / 700e6))
+
+
 def test_bad_outputs(tmp_path):
     with pytest.raises(fit.FitError, match="cannot read"):
         fit.read_complex(tmp_path / "none.dat", 1)
@@ -125,15 +157,20 @@ def test_bad_outputs(tmp_path):
         fit.fit_corner(tmp_path, ROOT)
 
 
-def test_model_reads_like_its_equations(tmp_path):
-    """The compiled model's AC from an ideal current into inp is the product of its blocks."""
+@pytest.mark.parametrize("t0", [0.0, 40.0])
+def test_model_reads_like_its_equations(tmp_path, t0):
+    """The compiled model's AC from an ideal current into inp is the product of its blocks, closed by
+    the offset loop where it has one."""
+    tz = 10e-6
     params = {"v_in0": 0.3, "c_in": 0.3e-12, "r_hf": 130, "r_b": 110, "l_b": 70e-9,
-              "v_lim": 0.25, "r_l": 80, "i_t": 0.01, "r_term": 100, "s_white": 1e-22, "s_f2": 0}
+              "v_lim": 0.25, "r_l": 80, "i_t": 0.01, "r_term": 100, "s_white": 1e-22, "s_f2": 0,
+              "oc_tz": tz}
     blocks = {}
     for name, h in (("core", two_poles_and_zero(F)), ("ls", -3.4 / (1 + 1j * F / 2e9)),
                     ("buf", 0.95 * (1 + 1j * F / 600e6) / (1 + 1j * F / 700e6) / (1 + 1j * F / 3e9))):
         blocks[name], _ = fit.fit_block(F, h)
         params.update(blocks[name].params(name))
+    params["oc_g"] = t0 / (blocks["core"].gain * blocks["ls"].gain * blocks["buf"].gain)
     (tmp_path / "model.spice").write_text(fit.model_card(params))
     r = subprocess.run(["openvaf", str(ROOT / "model/rgc_tia.va"), "-o", str(tmp_path / "m.osdi")],
                        capture_output=True, text=True)
@@ -146,7 +183,7 @@ Rt outp outn 100
 Vdd vdd 0 1.2
 .control
 pre_osdi {tmp_path / 'm.osdi'}
-ac dec 20 1e7 3e9
+ac dec 20 1e3 3e9
 wrdata out.dat v(outp)-v(outn)
 .endc
 .end
@@ -155,6 +192,7 @@ wrdata out.dat v(outp)-v(outn)
     assert r.returncode == 0, r.stdout[-2000:]
     f, (out,) = fit.read_complex(tmp_path / "out.dat", 1)
     expect = blocks["core"](f) * blocks["ls"](f) * blocks["buf"](f)
+    expect = expect * fit.highpass({"t0": t0, "tz": tz}, f)
     assert np.max(np.abs(out / expect - 1)) < 0.005
 
 

@@ -36,7 +36,7 @@ echo "vx2p = $&vx2p"
 echo "vx2n = $&vx2n"
 
 * PHOTOCURRENT DRIVE
-ac dec 40 1e6 20e9
+ac dec 40 1e3 20e9
 let ip = i(vsp)
 let in = i(vsn)
 let x2d = v(x2p) - v(x2n)

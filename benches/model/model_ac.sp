@@ -15,7 +15,7 @@ if length(v(inp)) < 1
   echo "model_ac: operating point failed"
   quit 1
 end
-ac dec 40 1e6 20e9
+ac dec 40 1e3 20e9
 let zt = v(outp) - v(outn)
 wrdata model_zt.dat zt
 noise v(outp,outn) Ipd dec 40 1e6 2e9 1
