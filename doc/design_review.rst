@@ -239,7 +239,7 @@ that is not built yet, signoff/pending lists it.
    * - B1
      - lshift, tt, 100 MHz: its tail line had no decoupling, so the tail rippled by 0.74 mA/V, and
        the 12 uA offset (pair split 159/255 uA) turned about 0.11 mA/V of it differential:
-       ``lodm_db`` of -16 to -31 dB over 48 samples, where the plan held the conversion to -45 dB.
+       ``lodm_db`` of -16 to -31 dB over 12 seeds at each of four corners, where the plan held the conversion to -45 dB.
      - blocker
      - The tail gate sits behind a 4 MHz filter and the cascode gates on a 2 MHz filter from vdd:
        lshift's own share at ``lop`` is -42 to -50 dB (split decks, ss_cold). The row stays

@@ -32,8 +32,9 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
 9. **I1 - IB off by +5 %, -4.8 % and +14 % (tt, ss_cold, ff_cold).** A replica whose drain must sit
    at a copy of `in` cannot feed I1's diode, which sits below `in` at ss_cold with I1 at gm/ID 5,
    and with its drain on the diode the two sinks see different Vds (`ac`, first run of the new
-   core). Fixed: a common-mode loop trims vbi; I1 - IB is now minus half the photocurrent within
-   0.5 % at every corner.
+   core). Fixed in part: a common-mode loop trims vbi. It sets I1 - IB to minus half the
+   photocurrent by design, and its finite gain leaves the rest: -2.3 to -3.0 % of IB at ss_hot and
+   ss_cold (`make margins`, schematic), over the plan's 2 %, listed as `i1-ib` in `signoff/pending`.
 10. **The R_f loop-break read 450 degrees at ff_cold.** The common-mode loop first sensed `x2`, on
     the driving side of the break, and closed through the open stage; the return ratio rang near
     245 MHz. Fixed: the loop senses `fb`, and `dhara.loop` refuses a 1 + T that winds about the
@@ -71,8 +72,9 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     "1" and not the "0": its 1 dB window is ±8 to ±14 uA of photocurrent about the balance point,
     and the "1" lies 21.5 uA from it with no offset, and up to 7.2 uA further with the amplifier's
     offset (IB mismatch). The pre-driver's 243 mV swing cannot steer the output pair fully, so the
-    full switch is 140 to 207 mV over the crossings, where the plan has 217. Open, under
-    `eye_jitter` in `signoff/pending` (`doc/mismatch.md`).
+    full switch is 140 to 207 mV over the crossings, where the plan has 217. Fixed by the back end
+    of item 21 (review case B2): 110.8 ps at that crossing (`make crossings`) and 111.2 ps at worst
+    over the mismatch samples at ss_hot (`make mismatch`), both inside the row.
 19. **IB at 43 mV of Vds − Vdsat with fast MOS at 85 C and 1.08 V** (crossing ff_hot_lv, `ac`).
     M2 has its lowest Vgs there, so `in` falls to 0.264 V, under the plan's 0.32 V, while IB's
     Vdsat rises to 0.217 V. IB stays saturated and no row moves. Open.

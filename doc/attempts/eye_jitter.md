@@ -98,7 +98,7 @@ more; bandwidth 581 MHz at ss_hot; transimpedance 74.8 dBOhm at ss_hot.
 With attempts 1 to 3 and the drawn core, the two R_f values were run side by side (`signoff sim
 signoff/rgc_tia.toml eye --corner tt,ss_hot,ss_cold,ff_cold`, 12 mismatch samples a corner):
 
-| R_f | Jitter, nominal, worst (ps) | Jitter over 48 samples (ps) | Opening over 48 samples (mV) | bw_3db at ss_hot (MHz) | zt_10mhz at ss_hot (dBOhm) |
+| R_f | Jitter, nominal, worst (ps) | Jitter, 12 seeds at each of four corners (ps) | Opening, 12 seeds at each of four corners (mV) | bw_3db at ss_hot (MHz) | zt_10mhz at ss_hot (dBOhm) |
 |---|---|---|---|---|---|
 | 3.8 kOhm | 132.9 (ss_cold) | 63.9 to 187.2 | 95.4 to 153.6 | 613 | 76.03 |
 | 3.3 kOhm | 101.8 (ss_cold) | 9.5 to 139.6 | 91.5 to 164.5 | 652 | 75.06 |
