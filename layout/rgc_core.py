@@ -11,6 +11,8 @@ import pya
 # in a net becomes that letter. MOS: w (total, um), l, ng, PCells in parallel, (drain, gate, source).
 # Resistors: w, l, segments in series, (end, end). Capacitors: w, l, (top plate, bottom plate).
 HALF = {
+    "MS":  ("nmos", 4,     1,    2,  1, ("d1{h}", "oc{h}", "s{h}")),  # offset sink
+    "RS":  ("rppd", 0.5,   14.49, 1,    ("s{h}", "vss")),
     "M1":  ("nmos", 96,    0.2,  12, 2, ("d1{h}", "g1{h}", "in{h}")),
     "IB":  ("nmos", 30,    0.5,  6,  2, ("in{h}", "vbn", "vss")),
     "I1":  ("pmos", 27,    0.5,  6,  2, ("d1{h}", "vbi", "vdd")),
@@ -38,35 +40,44 @@ SHARED = {
     "Pa":  ("pmos", 2,     1,    1,  1, ("ca", "ca", "vdd")),
     "Pa2": ("pmos", 2,     1,    1,  1, ("na", "ca", "vdd")),
     "Na":  ("nmos", 2,     1,    1,  1, ("na", "na", "vss")),
-    "Na2": ("nmos", 2,     1,    1,  1, ("vbi", "na", "vss")),
+    "Na2": ("nmos", 2,     1,    1,  1, ("cmo", "na", "vss")),
     "Pb":  ("pmos", 2,     1,    1,  1, ("cb", "cb", "vdd")),
-    "Pb2": ("pmos", 2,     1,    1,  1, ("vbi", "cb", "vdd")),
+    "Pb2": ("pmos", 2,     1,    1,  1, ("cmo", "cb", "vdd")),
 }
 
 # FLOORPLAN
 # Rows from the bottom, each centred on the axis between the halves. D is a dummy sized as its
-# neighbour; a name that appears twice takes the device's next PCell (or series segment). A bar
-# (|) opens the axis for the spines of CENTRE.
+# neighbour on the axis side; a name that appears twice takes the device's next PCell (or series
+# segment). A bar (|) opens the axis for the spines of CENTRE. The booster (XCC, R_b, R_g, ML, M2)
+# sits under M1, so that b ends beside g1 and d2 stays short.
 ROWS = [
+    ("c", "CCp CCn"),
+    ("r", "D RBp RGp RGn RBn D"),
+    ("p", "D MLp MLn MLn MLp D"),
     ("n", "D M2p M2n M2n M2p D"),
-    ("n", "D IBp IBn M1p M1n | M1n M1p IBn IBp D"),
+    ("n", "D IBn IBp M1p M1n | M1n M1p IBp IBn D"),
     ("n", "D Na Mbnp M9sp Ca1 Cb1 | Cb2 Ca2 M9sn Mbnn Na2 D"),
-    ("n", "D M9p M9n M5p M5n | M5n M5p M9n M9p D"),
-    ("r", "D RFp | RFn D"),
+    ("n", "D M9p M9n M5p MSp M5n | M5n MSn M5p M9n M9p D"),
+    ("r", "Rt D RSp RFp | RFn RSn D Rt"),
     ("p", "D I1p I1n | I1n I1p D"),
     ("p", "D M7p M7n M7cp M7cn M7cn M7cp M7n M7p D"),
     ("p", "D Mbpp Pa Pb Pb2 Pa2 Mbpn D"),
-    ("p", "D MLp MLn MLn MLp D"),
-    ("r", "RBp RGp Rt Rt RGn RBn"),
     ("c", "Cbp Cbn"),
-    ("c", "CCp CCn"),
 ]
-PORTS = "inp inn bp bn g1p g1n x2p x2n fbp fbn vbn vbi vbb vrb vbg vdd vss".split()
+PORTS = "inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdd vss".split()
 RAILS = {"n": "vss", "p": "vdd", "r": "vss"}
 WIDE = {"vdd": 1.0, "vss": 1.0}  # spine widths; others 0.3
-LEFT = {"vss", "vbn", "vbi", "vbg", "tcm", "ca"}  # shared nets whose spines stand on the p side
 CENTRE = {"d1p": -1.2, "d1n": 1.2}  # spines on the axis, which keeps d1's tracks short
 AXIS = 5.1  # least distance between the centres of the units either side of a bar
+
+# Loop-break pins that the level above joins by a short strap. Each key's spine stands right outside
+# its partner's, and the partner's spine reaches the key's row.
+STRAPS = {"g1p": "bp", "g1n": "bn", "fbp": "x2p", "fbn": "x2n", "vbi": "cmo"}
+
+TWINS = {}
+for template in {net for entry in HALF.values() for net in entry[-1] if "{h}" in net}:
+    p, n = template.format(h="p"), template.format(h="n")
+    TWINS[p], TWINS[n] = n, p
 
 GDS = "build/gds/rgc_core.gds"
 PNG = "doc/img/rgc_core_layout.png"
@@ -96,6 +107,10 @@ def grid(value):
     return round(value / 0.005) * 0.005
 
 
+def twin(net):
+    return TWINS.get(net, net)
+
+
 class Drawing:
     def __init__(self):
         self.layout = pya.Layout()
@@ -103,6 +118,7 @@ class Drawing:
         self.top = self.layout.create_cell("rgc_core")
         self.tracks = {}  # (row, net): y
         self.jumps = {}   # (row, net): [x]
+        self.balance = {}  # p net: its jumpers to an upper track less its twin's
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -147,7 +163,8 @@ def kit_library():
 
 
 # UNITS
-# A unit is one PCell: its kind, sizes, terminal nets, and the half it belongs to ("p", "n" or "").
+# A unit is one PCell: its kind, sizes, terminal nets, and the half it belongs to ("p" or "n"; a
+# shared device takes the half it stands in, which sets the side of its feet).
 
 def units_of(text):
     devices = {}
@@ -179,9 +196,12 @@ def units_of(text):
         unit["half"] = half
         units.append(unit)
     for n, unit in enumerate(units):
+        left = n < len(units) / 2
         if unit is None:
-            twin = units[n + 1] if n == 0 else units[n - 1]
-            units[n] = dict(twin, w=twin["w"] / twin.get("ng", 1), ng=1, half="p" if n == 0 else "n", dummy=True)
+            twin = units[n + 1] if left else units[n - 1]
+            units[n] = dict(twin, w=twin["w"] / twin.get("ng", 1), ng=1, half="p" if left else "n", dummy=True)
+        elif not unit["half"]:
+            unit["half"] = "p" if left else "n"
     return units
 
 
@@ -193,7 +213,7 @@ def width_of(unit):
 
 # DEVICES WITH THEIR LOCAL WIRING
 # Each terminal ends in an M3 (M4 on a capacitor) jumper whose foot is at (x, y); the jumper
-# climbs to the net's track in the channel above (below, for a capacitor).
+# climbs to the net's track in the channel above (below, for the capacitors at the top).
 
 def bar(d, xs, y):
     """A Metal2 bar through the points xs, long enough for the minimum area."""
@@ -257,26 +277,28 @@ def draw_resistor(d, unit, x0, y0, rail):
     return [(top, centre, yt), (bottom, foot, yb)]
 
 
-def draw_cap(d, unit, x0, y0):
+def draw_cap(d, unit, x0, y0, up=False):
+    """A MIM with its plates taken out on tabs below it, or above it when up."""
     w, l = unit["w"], unit["l"]
     d.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x0, y0)
     top, bottom = unit["nets"]
     side = 1 if unit["half"] == "n" else -1
     xt = x0 + w / 2 - side * (w / 2 - 1.5)
     xb = x0 + w / 2 - side * (w / 2 - 4.0)
+    edge, out = (y0 + l, 1) if up else (y0, -1)
 
     # bottom plate: a Metal5 tab with Via4 down to Metal4
-    d.rect("Metal5", xb - 0.5, y0 - 1.6, xb + 0.5, y0 - 0.5)
-    d.square("Via4", xb, y0 - 1.2, VIA)
-    d.square("Metal4", xb, y0 - 1.2, 0.38)
+    d.rect("Metal5", xb - 0.5, edge + out * 1.6, xb + 0.5, edge + out * 0.5)
+    d.square("Via4", xb, edge + out * 1.2, VIA)
+    d.square("Metal4", xb, edge + out * 1.2, 0.38)
 
-    # top plate: a TopMetal1 tab to a Metal5 island below the bottom plate
-    d.rect("TopMetal1", xt - 0.82, y0 + 0.5, xt + 0.82, y0 - 3.2)
-    d.square("TopVia1", xt, y0 - 2.5, 0.42)
-    d.square("Metal5", xt, y0 - 2.5, 1.0)
-    d.square("Via4", xt, y0 - 2.5, VIA)
-    d.square("Metal4", xt, y0 - 2.5, 0.38)
-    return [(top, xt, y0 - 2.5), (bottom, xb, y0 - 1.2)]
+    # top plate: a TopMetal1 tab to a Metal5 island beyond the bottom plate
+    d.rect("TopMetal1", xt - 0.82, edge - out * 0.5, xt + 0.82, edge + out * 3.2)
+    d.square("TopVia1", xt, edge + out * 2.5, 0.42)
+    d.square("Metal5", xt, edge + out * 2.5, 1.0)
+    d.square("Via4", xt, edge + out * 2.5, VIA)
+    d.square("Metal4", xt, edge + out * 2.5, 0.38)
+    return [(top, xt, edge + out * 2.5), (bottom, xb, edge + out * 1.2)]
 
 
 def tie_ring(d, x0, y0, x1, y1, kind):
@@ -300,10 +322,56 @@ def tie_ring(d, x0, y0, x1, y1, kind):
         d.square("Cont", x1 - h, y, 0.16)
 
 
+# CHANNELS
+# One Metal2 track a net in the channel of a row, nearest the devices first. A p net whose feet all
+# stand left of its twin's shares a slot with it, p on the left and n on the right. A pair that
+# crosses the axis (A B B A rows) takes two slots between tracks of the rail, so that p and n see the
+# same neighbours; the rail also runs between the two tracks of a net of SHIELDED, whose halves
+# must not couple, and these nets keep an empty slot on either side. A further rail track is named
+# rail/1, rail/2 and so on.
+
+SHIELDED = {"d1p", "x2p"}
+
+
+def channel(feet, rail, balance):
+    nets = list(dict.fromkeys(net for net, _, _ in feet))
+    nets.sort(key=lambda net: FAST.index(net) if net in FAST else len(FAST))
+    xs = {net: [x for name, x, _ in feet if name == net] for net in nets}
+    slots, crossing = [], []
+    for net in nets:
+        other = twin(net)
+        if other == net or other not in xs:
+            slots.append([net])
+        elif net.endswith("p"):
+            if max(xs[net]) < min(xs[other]) - 1.2:
+                slots += [[], [net, other], []] if net in SHIELDED else [[net, other]]
+            else:
+                crossing.append(net)
+    if crossing:
+        slots = [slot for slot in slots if slot != [rail]]
+        block = [[rail]]
+        for net in crossing:
+            # the upper track has the longer jumpers, so the halves take it in turn
+            count = len(xs[net])
+            lower, upper = (twin(net), net) if balance.get(net, 0) > 0 else (net, twin(net))
+            balance[net] = balance.get(net, 0) + (count if upper == twin(net) else -count)
+            if net in SHIELDED:
+                block += [[], [lower], [], [f"{rail}/"], [], [upper], [], [f"{rail}/"]]
+            else:
+                block += [[lower], [upper], [f"{rail}/"]]
+        shields = iter(range(1, len(block)))
+        slots = [[f"{rail}/{next(shields)}"] if slot == [f"{rail}/"] else slot for slot in block] + slots
+    tidy = []
+    for slot in slots:
+        if slot or tidy and tidy[-1]:
+            tidy.append(slot)
+    return tidy
+
+
 # ROWS
 
 def draw_row(d, index, kind, text, base):
-    """Place one row with its bottom at base; returns its box and the top of its channel."""
+    """Place one row with its bottom at base; returns its box and the boxes that spines keep clear of."""
     words = text.split()
     split = words.index("|") - 1 if "|" in words else None
     units = units_of(text.replace("|", " "))
@@ -321,10 +389,12 @@ def draw_row(d, index, kind, text, base):
     total = sum(map(width_of, units)) + sum(gaps)
     x, feet = grid(-total / 2), []
     margin = RING_W + RING_GAP if kind in "np" else 0.0
-    if kind == "c":
-        channel = base
-        top_of_devices = base + 4.2 + len(set(net for unit in units for net in unit["nets"])) * TRACK_PITCH
-        y0 = top_of_devices
+    up = kind == "c" and index == 0  # a capacitor row at the bottom takes its channel above
+    if kind == "c" and not up:
+        channel_base = base
+        y0 = base + 4.2 + len(set(net for unit in units for net in unit["nets"])) * TRACK_PITCH
+    elif up:
+        y0 = base + 0.6
     else:
         y0 = base + margin + 0.9
     for n, unit in enumerate(units):
@@ -333,7 +403,7 @@ def draw_row(d, index, kind, text, base):
         elif unit["kind"] in ("rppd", "rhigh"):
             feet += draw_resistor(d, unit, x, y0, rail)
         else:
-            feet += draw_cap(d, unit, x, y0)
+            feet += draw_cap(d, unit, x, y0, up)
         x = grid(x + width_of(unit) + (gaps[n] if n < len(gaps) else 0))
     left, right = -total / 2, total / 2
 
@@ -342,22 +412,22 @@ def draw_row(d, index, kind, text, base):
         tallest = max(unit["w"] / unit["ng"] for unit in units)
         d.rect("pSD", left - 0.18, y0 - 0.3, right + 0.18, y0 + tallest + 0.6)
 
-    # channel: one Metal2 track a net, above the devices (below the capacitors)
-    nets = list(dict.fromkeys(net for net, _, _ in feet))
-    nets.sort(key=lambda net: FAST.index(net) if net in FAST else len(FAST))
-    if {"d1p", "d1n", rail} <= set(nets):
-        # the rail's track runs between the two d1 tracks as a shield
-        nets.remove(rail)
-        nets.insert(nets.index("d1n"), rail)
-    if kind == "c":
-        first = channel + margin + 0.6
-        ys = {net: first + i * TRACK_PITCH for i, net in enumerate(nets)}
+    # channel above the devices (below the capacitors)
+    slots = channel(feet, rail, d.balance)
+    if up:
+        first = y0 + max(unit["l"] for unit in units) + 4.25
+        jumper = "Metal4"
+    elif kind == "c":
+        first = channel_base + margin + 0.6
         jumper = "Metal4"
     else:
         tallest = max(unit.get("l", 0) + 0.5 if unit["kind"] in ("rppd", "rhigh") else unit["w"] / unit["ng"] + 0.6 for unit in units)
         first = y0 + tallest + 0.6
-        ys = {net: first + i * TRACK_PITCH for i, net in enumerate(nets)}
         jumper = "Metal3"
+    ys = {key: first + i * TRACK_PITCH for i, slot in enumerate(slots) for key in slot}
+    for key in ys:
+        d.tracks[index, key] = ys[key]
+        d.jumps.setdefault((index, key), [])
     for net, xf, yf in feet:
         yt = ys[net]
         d.rect(jumper, xf - JUMP_W / 2, min(yf, yt) - 0.15, xf + JUMP_W / 2, max(yf, yt) + 0.15)
@@ -366,84 +436,126 @@ def draw_row(d, index, kind, text, base):
             d.square("Via2", xf, yt, VIA)
         else:
             d.via("Metal2", "Metal4", xf, yt)
-        d.jumps.setdefault((index, net), []).append(xf)
-        d.tracks[index, net] = yt
+        d.jumps[index, net].append(xf)
     top = max(ys.values()) + 0.6
-    if kind == "c":
+    if kind == "c" and not up:
         top = y0 + max(unit["l"] for unit in units) + 0.6
     box = (left - margin, base, right + margin, top + margin)
     if kind in "np":
         tie_ring(d, box[0], box[1], box[2], box[3], kind)
-    return box
+
+    # what a spine must keep clear of: the row, or for capacitors the plates and the jumpers
+    keep = [box]
+    if kind == "c":
+        reach = max(abs(xf) for _, xf, _ in feet) + 0.5
+        height = max(unit["l"] for unit in units)
+        plates = (y0 - 0.6, y0 + height + 3.2) if up else (y0 - 3.2, y0 + height + 0.6)
+        keep = [(left, plates[0], right, plates[1]), (-reach, min(ys.values()), reach, max(ys.values()))]
+    return box, keep
 
 
 def main():
     kit_library()
     d = Drawing()
-    base, boxes = 0.0, []
+    base, boxes, keep = 0.0, [], []
     for index, (kind, text) in enumerate(ROWS):
-        box = draw_row(d, index, kind, text, base)
+        box, clear = draw_row(d, index, kind, text, base)
         boxes.append((kind, box))
+        keep += clear
         base = box[3] + (1.2 if kind in "np" else 0.8)
 
-    # n-well over every pMOS row and its ties
-    wells = [box for kind, box in boxes if kind == "p"]
-    d.rect("NWell", min(b[0] for b in wells) - 0.5, wells[0][1] - 0.5, max(b[2] for b in wells) + 0.5, wells[-1][3] + 0.5)
+    # n-well over each group of pMOS rows and their ties
+    groups = []
+    for index, (kind, box) in enumerate(boxes):
+        if kind == "p":
+            if groups and groups[-1][-1] == index - 1:
+                groups[-1].append(index)
+            else:
+                groups.append([index])
+    for group in groups:
+        wells = [boxes[i][1] for i in group]
+        d.rect("NWell", min(b[0] for b in wells) - 0.5, wells[0][1] - 0.5, max(b[2] for b in wells) + 0.5, wells[-1][3] + 0.5)
 
     # ties to the rails where a rail's track crosses its ring
-    for index, (kind, box) in enumerate(boxes):
-        rail = RAILS.get(kind)
-        if kind in "np" and (index, rail) in d.tracks:
-            y = d.tracks[index, rail]
+    for (index, key), y in d.tracks.items():
+        kind, box = boxes[index]
+        if kind in "np" and key.split("/")[0] == RAILS[kind]:
             for x in (box[0] + RING_W / 2, box[2] - RING_W / 2):
                 d.square("Via1", x, y, VIA)
-                d.jumps[index, rail].append(x)
+                d.jumps[index, key].append(x)
 
-    # spines: Metal4 columns beside the rows, one a net that spans rows or is a port
-    rows_of = {}
-    for (index, net), y in d.tracks.items():
-        rows_of.setdefault(net, []).append(index)
-    spines, taken = {}, {-1: [], 1: []}
-    order = sorted(rows_of, key=lambda net: (FAST.index(net) if net in FAST else len(FAST), max(rows_of[net]) - min(rows_of[net]), net))
+    # SPINES
+    # Metal4 columns beside the rows, one a net that spans rows or is a port. They are placed for
+    # the p half and the shared nets on the left and mirrored, so that the n half sees the same
+    # neighbours on the right and every shared net has a spine on both sides.
+    tracks_of = {}
+    for index, key in d.tracks:
+        tracks_of.setdefault(key.split("/")[0], []).append((index, key))
+    first = {net: d.tracks[min(tracks_of[net])] for net in tracks_of}
+    wanted = [net for net, keys in tracks_of.items() if len({i for i, _ in keys}) > 1 or net in PORTS]
+    order = sorted((net for net in wanted if net not in CENTRE and not net.endswith("n") or twin(net) == net),
+                   key=lambda net: (FAST.index(net) if net in FAST else len(FAST), max(tracks_of[net])[0] - min(tracks_of[net])[0], net))
+    for net, partner in STRAPS.items():
+        if net in order and partner in order:
+            order.remove(net)
+            order.insert(order.index(partner) + 1, net)
+    spans = {net: [d.tracks[key] for key in tracks_of[net]] for net in wanted}
+    for net, partner in STRAPS.items():
+        if net in spans and partner in spans and not {i for i, _ in tracks_of[net]} & {i for i, _ in tracks_of[partner]}:
+            spans[partner].append(first[net])
+
+    placed, spines = [], {}
     for net in order:
-        rows = rows_of[net]
-        if len(rows) < 2 and net not in ("vdd", "vss"):
-            continue
-        low, high = min(rows), max(rows)
-        reach = max(max(-boxes[i][1][0], boxes[i][1][2]) for i in range(low, high + 1))
-        side = -1 if net.endswith("p") or net in LEFT else 1
         width = WIDE.get(net, 0.3)
-        y0, y1 = d.tracks[low, net], d.tracks[high, net]
-        if net in CENTRE:
-            x, side = abs(CENTRE[net]), -1 if CENTRE[net] < 0 else 1
-        else:
-            x = reach + 1.0 + width / 2
+        y0, y1 = min(spans[net] + spans[twin(net)]), max(spans[net] + spans[twin(net)])
+        reach = max([max(-k[0], k[2]) for k in keep if k[1] < y1 + 0.8 and k[3] > y0 - 0.8] + [0])
         gap = FAST_GAP if net in FAST else SPINE_GAP
-        while net not in CENTRE and any(abs(x - other) < (width + other_width) / 2 + max(gap, other_gap) and not (y1 < a - 1.2 or y0 > b + 1.2)
-                  for other, other_width, other_gap, a, b in taken[side]):
+        x = reach + 1.0 + width / 2
+        if STRAPS.get(net) in spines:
+            x = max(x, abs(spines[STRAPS[net]][0][0]))
+        while any(abs(x - other) < (width + other_width) / 2 + max(gap, other_gap) and not (y1 < a - 1.2 or y0 > b + 1.2)
+                  for other, other_width, other_gap, a, b in placed):
             x += 0.1
-        taken[side].append((x, width, gap, y0, y1))
-        spines[net] = (side * x, width, y0, y1)
-        d.rect("Metal4", side * x - width / 2, y0 - 0.3, side * x + width / 2, y1 + 0.3)
-        for index in rows:
-            y = d.tracks[index, net]
-            d.via("Metal2", "Metal4", side * x, y, pad=0.38)
-            d.jumps[index, net].append(side * x)
+        placed.append((x, width, gap, y0, y1))
+        sides = (-1, 1) if twin(net) == net else (-1,)
+        spines[net] = [(side * x, width, y0, y1) for side in sides]
+        if twin(net) != net:
+            spines[twin(net)] = [(x, width, y0, y1)]
+    for net, side in CENTRE.items():
+        ys = spans[net] + spans[twin(net)]
+        spines[net] = [(side, WIDE.get(net, 0.3), min(ys), max(ys))]
 
-    # tracks from their first to their last landing
-    for (index, net), y in d.tracks.items():
-        xs = d.jumps[index, net]
-        d.rect("Metal2", min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
+    for net, columns in spines.items():
+        for x, width, y0, y1 in columns:
+            d.rect("Metal4", x - width / 2, y0 - 0.3, x + width / 2, y1 + 0.3)
+            for key in tracks_of[net]:
+                d.via("Metal2", "Metal4", x, d.tracks[key], pad=0.38)
+                d.jumps[key].append(x)
 
-    # port labels
+    # TRACKS
+    # From the first to the last landing. A pair that crosses the axis is drawn to the mirror
+    # image of its twin's extent as well, so that both tracks are alike.
+    extent = {key: [min(xs), max(xs)] for key, xs in d.jumps.items() if xs}
+    for (index, net), (low, high) in list(extent.items()):
+        other = (index, twin(net))
+        if net.endswith("p") and other in extent and other != (index, net) and d.tracks[index, net] != d.tracks[other]:
+            high = max(high, -extent[other][0])
+            low = min(low, -extent[other][1])
+            extent[index, net] = [low, high]
+            extent[other] = [-high, -low]
+    for key, (low, high) in extent.items():
+        y = d.tracks[key]
+        d.rect("Metal2", low - 0.3, y - TRACK_W / 2, high + 0.3, y + TRACK_W / 2)
+
+    # PORT LABELS
+    # On the spine of the net's own side (the left one for a shared net), at the strap for a
+    # loop-break pin.
+    at = {}
+    for net, partner in STRAPS.items():
+        at[net] = at[partner] = first[net]
     for net in PORTS:
-        if net in spines:
-            x, width, y0, y1 = spines[net]
-            d.label("Metal4", net, x, (y0 + y1) / 2)
-        else:
-            index = min(i for i, n in d.tracks if n == net)
-            xs = d.jumps[index, net]
-            d.label("Metal2", net, (min(xs) + max(xs)) / 2, d.tracks[index, net])
+        x, width, y0, y1 = min(spines[net], key=lambda column: column[0])
+        d.label("Metal4", net, x, at.get(net, (y0 + y1) / 2))
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     d.layout.write(GDS)
