@@ -73,6 +73,7 @@ AXIS = 5.1  # least distance between the centres of the units either side of a b
 # Loop-break pins that the level above joins by a short strap. Each key's spine stands right outside
 # its partner's, and the partner's spine reaches the key's row.
 STRAPS = {"g1p": "bp", "g1n": "bn", "fbp": "x2p", "fbn": "x2n", "vbi": "cmo"}
+TOP = {"x2p", "x2n"}  # pins at the top edge, for lshift above the core
 
 TWINS = {}
 for template in {net for entry in HALF.values() for net in entry[-1] if "{h}" in net}:
@@ -503,6 +504,8 @@ def main():
     for net, partner in STRAPS.items():
         if net in spans and partner in spans and not {i for i, _ in tracks_of[net]} & {i for i, _ in tracks_of[partner]}:
             spans[partner].append(first[net])
+    for net in TOP & set(spans):
+        spans[net].append(boxes[-1][1][3] - 0.3)
 
     placed, spines = [], {}
     for net in order:
@@ -553,6 +556,8 @@ def main():
     at = {}
     for net, partner in STRAPS.items():
         at[net] = at[partner] = first[net]
+    for net in TOP:
+        at[net] = spines[net][0][3]
     for net in PORTS:
         x, width, y0, y1 = min(spines[net], key=lambda column: column[0])
         d.label("Metal4", net, x, at.get(net, (y0 + y1) / 2))
