@@ -8,54 +8,119 @@ rhigh, cap_cmim), one PCell a unit, and draws every wire itself. It writes
 
 Sizes and nets stand in one table at the top of the script, copied from `circuits/rgc_in.spice`,
 `circuits/gain2.spice` and `circuits/rgc_core.spice`. A new size is an edit of that line, and a new
-device is a line in the table and its name in a row.
+device is a line in the table and its name in a row. The offset sinks (XMS, XRS) are table entries
+like every other device, so their sizes can change without touching the floorplan.
 
 ![rgc_core layout](img/rgc_core_layout.png)
 
 ## Floorplan
 
-The core is 62.1 x 244.5 um (15,186 um², `make layout`). Twelve rows are stacked from the bottom, each centred on the
-vertical axis between the halves:
+The core is 67.2 x 260.2 um (17,473 um², `signoff run signoff/rgc_core.toml`). Twelve rows are
+stacked from the bottom, each centred on the vertical axis between the halves:
 
 | Row | Devices | Kind |
 |---|---|---|
-| 1 | M2 | nMOS |
-| 2 | IB around M1 | nMOS |
-| 3 | Na, Mbn, M9s, Ca, Cb of both halves | nMOS |
-| 4 | M9 around M5 | nMOS |
-| 5 | R_f | rppd |
-| 6 | I1 | pMOS |
-| 7 | M7 around M7c | pMOS |
-| 8 | Mbp, Pa, Pb of both halves | pMOS |
-| 9 | ML | pMOS |
-| 10 | R_b, R_g, R_t | rppd, rhigh |
-| 11 | XCb p, n | cap_cmim |
-| 12 | XCC p, n | cap_cmim |
+| 1 | XCC p, n | cap_cmim |
+| 2 | R_b, R_g | rppd, rhigh |
+| 3 | ML | pMOS |
+| 4 | M2 | nMOS |
+| 5 | IB around M1 | nMOS |
+| 6 | Na, Mbn, M9s, Ca, Cb of both halves | nMOS |
+| 7 | M9 around M5, with the offset sink MS between M5's PCells | nMOS |
+| 8 | R_t, R_s, R_f | rhigh, rppd |
+| 9 | I1 | pMOS |
+| 10 | M7 around M7c | pMOS |
+| 11 | Mbp, Pa, Pb, Pb2, Pa2 | pMOS |
+| 12 | XCb p, n | cap_cmim |
 
-Every MOS row has its own ring of ties on Metal1 (substrate ties around nMOS rows, n-well ties
-around pMOS rows, one n-well over rows 6 to 9). Above each row runs a channel of Metal2 tracks, one
-a net. Each device terminal climbs to its track on a Metal3 jumper (Metal4 for the capacitors),
-and Metal4 spines join the tracks of a net across rows. The spines of d1p and d1n stand 1.2 um
-either side of the axis, and the rows they land in leave the axis open for them. The other spines
-stand beside the rows, p-half nets on the left and n-half nets on the right, with the bandwidth
-nets innermost. Every port is labelled on its spine (Metal4) or, for a net of one row, on its track
-(Metal2).
+The booster (XCC, R_b, R_g, ML and M2) sits under M1, so that `b` ends beside `g1` and `d2` spans
+four rows instead of twelve. Its capacitors face up: their channel lies between the plates and
+row 2. ML has an n-well of its own, and rows 9 to 11 share another.
+
+Every MOS row has its own ring of ties on Metal1. Above each row runs a channel of Metal2 tracks.
+Each device terminal climbs to its track on a Metal3 jumper (Metal4 for the capacitors), and
+Metal4 spines join the tracks of a net across rows. The spines of d1p and d1n stand 1.2 um either
+side of the axis, and the rows they cross leave the axis open for them.
+
+The other spines stand beside the rows. They are placed once for the p half and the shared nets
+on the left, and mirrored: an n net stands where its p twin stands, and every shared net (the
+rails, the bias lines, the common-mode loop's nets) has a spine on both sides. The bandwidth nets
+take the innermost places.
+
+## Channels
+
+A channel holds one track a net, with the bandwidth nets nearest the devices.
+
+- In a mirrored row, a p track and its n twin share one height, p on the left and n on the right.
+- In a row whose halves interleave (A B B A), each pair takes two heights between tracks of the
+  rail, so that p and n have the same neighbours. The halves take the upper track in turn, row by
+  row, to even out the jumpers' lengths.
+- d1 and x2 keep an empty track on either side, and where their halves interleave, the rail runs
+  between their p and n tracks as well.
+- A pair that crosses the axis is drawn to the mirror image of its twin's extent as well.
 
 ## Matching
 
-- The halves are mirrored about the axis: every row is symmetric about it, the devices of one half
-  face their twins, and the jumpers of an n-half unit are the mirror image of those of its p twin.
-- M1, M2, IB, I1 and ML are each split into two PCells a half and placed A B B A about the axis.
-  IB wraps M1 (B A . A B) and M9 wraps M5, so both of a nested pair are common-centroid too. M7c is
-  A B B A, with M7 wrapped around it.
+- Mirrored rows are symmetric about the axis: every device of one half faces its twin, and the
+  jumpers of an n unit are the mirror image of those of its p twin. Shared devices take the side
+  of the half they stand in.
+- M1, M2, IB, I1, ML, M5, M9, M7 and M7c are each split into two PCells a half and placed
+  common-centroid. IB wraps M1 as B A . A B, with the n half of IB outermost, which evens out the
+  two inputs' capacitance to the ring. M9 wraps M5, and M7 wraps M7c.
+- The offset sinks stand between M5's PCells, each next to an M5 of its own half and mirrored
+  about the axis. R_s stands beside R_f in row 8.
 - Each matched row ends in a dummy of its neighbour's finger width and length, with gate, source
-  and drain on the rail, so LVS drops it.
-- R_f of the two halves sits side by side (p, n) between two dummy rppd, both ends on vss.
+  and drain on the rail, so LVS drops it. Row 8 ends in R_t's two segments, with rppd dummies
+  between them and R_s.
 - The MIMs sit in two rows, p left and n right, symmetric about the axis.
 - All PCells keep one orientation.
 
 R_f is one rppd a half. Two segments in series would add a second pair of contact heads, about 70
 Ohm (1.8 %) on 3.3 kOhm, which the LVS length check would not see.
+
+## Pins and straps
+
+The ports are labelled on their spines (Metal4), on the left for p and shared nets and on the
+right for n nets. Shared nets can be reached on either side. Three pin pairs are loop breaks, which
+the level above joins by a strap on Metal3, so that the loop bench can still open each loop there:
+
+| Pins | Where (um) | Strap |
+|---|---|---|
+| `bp`, `g1p` (`bn`, `g1n` mirrored) | `b` spine top at (-20.63, 100.38), `g1` at (-22.43, 100.38) | 1.8 um, 0.2 fF |
+| `x2p`, `fbp` (`x2n`, `fbn` mirrored) | side by side from y = 117.3 to 174.4, at x = -21.15 and -22.95 | 1.8 um, 0.2 fF |
+| `cmo`, `vbi` (both sides) | (-27.96, 192.22) and (-28.76, 192.22) | 0.8 um, 0.1 fF |
+
+The `b` spine runs from the capacitors' channel up to M1's row and ends beside the stub of `g1`.
+The join of `b` to `g1` therefore stands inside the core in effect, and its 70 um of wire are in
+the extraction (review case D2). The `x2` spines reach the top edge, at x = ±21.15, for lshift
+above the core.
+
+The other pins stand at their rows: `inp`, `inn` at x = ∓24.23 (y = 78.5 to 103.0), `vbn` at
+±24.83 (104.3 to 120.5), `vbb` at ±16.66 (57.9), `vrb` at ±11.05 (41.2), `vbg` at ±10.15 (41.8),
+`ocp`, `ocn` at ∓19.26 (152.7). The origin is at the middle of the core's bottom edge.
+
+The wires that join the core to its neighbours were estimated for this floorplan: the input pads
+beside the core at the height of row 5, 10 um from its sides; bias below the core, its outputs at
+y = -10 near the axis; lshift above the core, its inputs at (∓10, 270); offset_loop above the core
+beside lshift, its outputs at (∓37, 280), with `ocp` and `ocn` routed down the core's two sides. The routes run on Metal3
+outside the core's rails and enter on Metal3 at the pin's height, at 0.1 fF/um over field:
+
+| Wire | Length (um) | Estimate (fF) |
+|---|---|---|
+| `x2p`, `x2n` to lshift | 21 each | 2.1 each |
+| `bp` to `g1p`, `bn` to `g1n` | 1.8 each | 0.2 each |
+| `x2p` to `fbp`, `x2n` to `fbn` | 1.8 each | 0.2 each |
+| `cmo` to `vbi` | 0.8 | 0.1 |
+| `ocp`, `ocn` to offset_loop | 145 each | 14.5 each |
+| `inp`, `inn` to their pads | 19 each | 1.9 each |
+| `vbn` (the core's branch) | 159 | 15.9 |
+| `vbi` | 242 | 24.2 |
+| `vbb` | 120 | 12.0 |
+| `vrb` | 109 | 10.9 |
+| `vbg` | 111 | 11.1 |
+
+The `ocp` and `ocn` wires add to the loop capacitor at the sinks' gates, and the wires of the bias
+lines add to their decoupling in bias.
 
 ## Results
 
@@ -65,13 +130,12 @@ SIGNOFF PASS.
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout decks (main and maximal; density and antennas not run) |
-| lvs | 45 devices and 17 ports match |
-| pex | 610 fF of wiring capacitance, capacitance only; 15,186 um² |
+| lvs | 49 devices and 20 ports match |
+| pex | 922 fF of wiring capacitance, capacitance only; 17,473 um² |
 | faults | `tests/faults/core_m5_gate_on_g1.patch` caught by lvs |
 
 The core row, `benches/core_zt.sp`: the extracted core biased by `bias`, the photodiode model on
-`inp`, a pad on `inn`, loaded by `lshift`. Figures of the last run, with I1 at L = 0.5 um and R_f
-at 3.3 kOhm:
+`inp`, a pad on `inn`, loaded by `lshift`, the sinks' gates on vss. Figures of the same run:
 
 | Corner | Zt, inp to x2p - x2n at 10 MHz (extracted) |
 |---|---|
@@ -86,47 +150,82 @@ under the plan's typical budget of 69.1 dBOhm, because A is about 2.5 and R_f 3.
 
 ## Wiring capacitance
 
-From `signoff extract signoff/rgc_core.toml rgc_core` (Magic, capacitance only). The total holds
-every coupling capacitor of the net, and part of it is the PCells' own Metal1 strips (d1 to inp in
-M1 alone is about 8 fF), which the models leave out when `pre_layout=0`.
+From `signoff extract signoff/rgc_core.toml rgc_core` (Magic, capacitance only), against the
+previous layout (no sinks, booster at the top, shared spines on the p side), extracted the same way
+against its own schematic. A total holds every coupling capacitor of the net, and part of it is the
+PCells' own Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the models leave out when
+`pre_layout=0`.
 
-| Net | Total (fF) | To vss (fF) |
+| Net | Previous layout, p / n (fF) | This layout, p / n (fF) |
 |---|---|---|
-| inp / inn | 45.0 / 40.0 | 20.2 / 16.4 |
-| d1p / d1n | 36.9 / 35.4 | 10.9 / 8.4 |
-| g1p / g1n | 9.7 / 9.1 | 4.0 / 3.3 |
-| bp / bn | 15.0 / 14.9 | 7.4 / 7.4 |
-| d2 (p / n) | 56.2 / 59.6 | 35.4 / 35.3 |
-| x2p / x2n | 27.5 / 30.2 | 6.2 / 5.7 |
-| fbp / fbn | 9.2 / 9.0 | 4.1 / 3.6 |
-| gt (p / n) | 30.2 / 34.2 | 5.4 / 5.3 |
+| inp / inn | 45.0 / 40.0 | 52.0 / 52.2 |
+| d1 | 33.9 / 32.9 | 37.3 / 37.4 |
+| g1 | 9.7 / 9.1 | 15.7 / 16.3 |
+| b | 15.0 / 14.9 | 16.2 / 16.2 |
+| d2 | 55.9 / 59.3 | 49.9 / 49.8 |
+| x2 | 27.0 / 29.6 | 38.3 / 37.8 |
+| gt | 29.8 / 33.7 | 38.2 / 39.2 |
+| vbl | 49.5 / 41.8 | 59.1 / 58.8 |
 
-d2's spine runs nearly the height of the core, from M2 in the bottom row to XCC in the top row,
-and XCC's bottom plate adds its Metal5 over the substrate.
+- d1 gains 3.4 and 4.5 fF, within the 10 fF that the offset sinks may add. The sinks' drains, their
+  gate wiring (1.2 to 1.5 fF to `ocp`, `ocn`) and the shielded channels make it up.
+- `b` and `g1` now carry the whole join between them: 31.9 and 32.5 fF with the 0.2 fF strap,
+  against 24.7 and 23.9 fF plus the 165 um that the top level would have needed.
+- x2 gains the 48 um of spine up to the top edge, which replaces most of its top-level wire, and
+  its coupling to its twin falls from 6.0 to 1.4 fF.
 
-## Bandwidth with the drawn core
+## Symmetry of the halves
 
-The figures below are from the first drawn core (I1 at L = 1 um, R_f at 3.8 kOhm, the first back
-end). The whole amplifier's `ac` bench was run outside the project's configuration, on a scratch
-copy of `signoff/rgc_tia.toml` with the core's layout key and with the deck's per-device margin
-lines taken out (they probe device names that an extracted netlist does not keep; they now stand in
-`benches/margins.sp`, run on the schematic by `make margins`).
+The same extraction, p against n, by a pair table read from `build/extracted/rgc_core.spice`
+(fF). "To the other half" sums the couplings to the other half's nets other than the twin. The
+last column is the largest difference over the total and every coupling to another net (vdd,
+vss, each bias line, each shared net, each net of the other half).
 
-| Corner | bw, extracted core (MHz) | bw, schematic core (MHz) | Zt (dBOhm) |
-|---|---|---|---|
-| tt | 630 | 684 | 76.5 |
-| ss_hot | 520 | 568 | 75.6 |
-| ss_cold | 599 | 661 | 76.7 |
-| ff_cold | 721 | 776 | 76.8 |
+| Pair | Total | To vss | To vdd | To bias lines | To the other half | Between the pair | Largest p - n |
+|---|---|---|---|---|---|---|---|
+| inp / inn | 52.0 / 52.2 | 26.0 / 26.1 | 0.0 / 0.0 | 3.5 / 3.3 | 0.3 / 0.5 | 7.7 | 0.19 |
+| d1p / d1n | 37.3 / 37.4 | 10.8 / 10.8 | 4.5 / 4.5 | 1.6 / 2.1 | 1.3 / 0.3 | 3.0 | 0.57 |
+| bp / bn | 16.2 / 16.2 | 9.0 / 9.0 | 0.1 / 0.1 | 0.3 / 0.3 | 0.1 / 0.0 | 1.0 | 0.01 |
+| g1p / g1n | 15.7 / 16.3 | 8.7 / 8.6 | 0.0 / 0.0 | 0.1 / 0.1 | 0.2 / 0.2 | 2.0 | 0.55 |
+| d2p / d2n | 49.9 / 49.8 | 26.1 / 26.1 | 7.5 / 7.5 | 2.7 / 2.8 | 0.1 / 0.1 | 5.2 | 0.15 |
+| x2p / x2n | 38.3 / 37.8 | 11.6 / 12.4 | 11.0 / 10.6 | 0.0 / 0.0 | 0.9 / 1.0 | 1.4 | 0.72 |
+| fbp / fbn | 13.8 / 13.9 | 3.8 / 3.9 | 0.0 / 0.0 | 0.2 / 0.2 | 0.0 / 0.0 | 0.0 | 0.06 |
+| gtp / gtn | 38.2 / 39.2 | 13.4 / 13.5 | 8.8 / 8.8 | 0.5 / 0.6 | 0.3 / 1.1 | 7.4 | 0.98 |
+| vblp / vbln | 59.1 / 58.8 | 14.1 / 14.1 | 20.2 / 20.3 | 3.0 / 3.1 | 0.3 / 0.2 | 1.7 | 0.45 |
+| sp / sn | 15.3 / 15.5 | 6.3 / 6.8 | 0.5 / 0.5 | 0.0 / 0.0 | 0.2 / 0.2 | 0.0 | 0.52 |
+| ocp / ocn | 9.6 / 9.4 | 1.7 / 1.8 | 1.9 / 1.9 | 0.0 / 0.0 | 0.2 / 0.1 | 0.0 | 0.24 |
 
-The drawn core misses the locked 550 MHz at ss_hot. The first layout gave 477 MHz there. The
-wiring on d1 was found to cost most: with every wiring capacitor on d1 removed from the
-extraction, ss_hot reached 556 MHz, and with those of any other net removed it moved by 11 MHz
-at most. We then took the drains to bars beside the gates, put d1's tracks next to the devices,
-moved d1's spines onto the axis and ran the rail's track between d1p and d1n, which gave 520 MHz.
-With no wiring capacitance on d1 at all, the drawn core still reaches only 557 MHz at ss_hot, so
-the margin must come from the circuit rather than from the wiring.
+Every pair agrees within 1 fF in total and in each coupling. The previous layout differed by up to
+10.7 fF (`vbl` to `ca`), with `vbl` to vss at 20.7 against 11.1 fF and `gt` to vdd at 5.1 against
+11.4 fF (review case D3). The sums to the other half of d1 still differ by 1.0 fF, spread over
+couplings of 0.1 to 0.6 fF each.
 
-The circuit then gave it: I1 at L = 0.5 um, R_f at 3.3 kOhm and the back end's degenerated
-pre-driver (failures 16, 20 and 21). The whole run (`signoff run signoff/rgc_tia.toml`, extracted
-core) gives 652 MHz at ss_hot and 904 MHz at best.
+## Bandwidth and supply rejection with the drawn core
+
+`signoff sim signoff/rgc_tia.toml` at the corners named, the core extracted, lshift, cml_buf and
+bias from their schematics, and the top level's wire loads of `circuits/rgc_tia.spice` as they
+stand (8 fF on each `x2`, 1.5 fF on each `b`). The previous layout's figures come from the same
+benches run on the previous commit (its layout with its own schematic).
+
+| Figure | Previous layout | This layout |
+|---|---|---|
+| `ac` bw, ss_hot | 651.6 MHz | 639.6 MHz |
+| `ac` bw, tt | 789.7 MHz | 774.3 MHz |
+| `ac` Zt at 10 MHz, ss_hot | 75.06 dBOhm | 75.05 dBOhm |
+| `loop` pm_rgc, ff_cold | 88.9 deg | 89.4 deg |
+| `loop` pm_rgc, ss_cold | 90.2 deg | 90.7 deg |
+| `psrr` x2dm_db, tt (`--samples 0`) | -35.0 dB | -37.0 dB |
+| `psrr` x2dm_db, ss_cold (`--samples 0`) | -32.3 dB | -33.4 dB |
+
+On the schematic, x2dm_db is -38.2 dB at tt and -34.3 dB at ss_cold, with or without the sinks.
+It is not zero there because the photodiode loads `inp` alone. With every coupling capacitor of
+the extraction set to the mean of its p and n values (a scratch deck, analysis only), tt gives
+-37.4 dB, so the halves' remaining differences account for 0.4 dB and the extra wiring itself for
+the rest.
+
+The sinks' devices, held off, cost 3.1 MHz at ss_hot (a scratch deck without them). With the
+top-level wire loads of the table above in place of the present ones (a scratch deck), the
+bandwidth is 641.8 MHz at ss_hot and 775.5 MHz at tt.
+
+The first drawn core missed the bandwidth row at ss_hot (477 MHz, then 520 MHz once the drains and
+d1's spines were moved), and the circuit then gave the margin ("Design failures", item 20).
