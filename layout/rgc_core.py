@@ -117,8 +117,8 @@ class Drawing:
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("rgc_core")
-        self.tracks = {}  # (row, net): y
-        self.jumps = {}   # (row, net): [x]
+        self.tracks = {}  # (row, net or rail/k): y
+        self.jumps = {}   # (row, net or rail/k): [x]
         self.balance = {}  # p net: its jumpers to an upper track less its twin's
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -413,7 +413,7 @@ def draw_row(d, index, kind, text, base):
         tallest = max(unit["w"] / unit["ng"] for unit in units)
         d.rect("pSD", left - 0.18, y0 - 0.3, right + 0.18, y0 + tallest + 0.6)
 
-    # channel above the devices (below the capacitors)
+    # channel
     slots = channel(feet, rail, d.balance)
     if up:
         first = y0 + max(unit["l"] for unit in units) + 4.25
@@ -492,9 +492,9 @@ def main():
     tracks_of = {}
     for index, key in d.tracks:
         tracks_of.setdefault(key.split("/")[0], []).append((index, key))
-    first = {net: d.tracks[min(tracks_of[net])] for net in tracks_of}
+    lowest = {net: d.tracks[min(tracks_of[net])] for net in tracks_of}
     wanted = [net for net, keys in tracks_of.items() if len({i for i, _ in keys}) > 1 or net in PORTS]
-    order = sorted((net for net in wanted if net not in CENTRE and not net.endswith("n") or twin(net) == net),
+    order = sorted((net for net in wanted if net not in CENTRE and (twin(net) == net or net.endswith("p"))),
                    key=lambda net: (FAST.index(net) if net in FAST else len(FAST), max(tracks_of[net])[0] - min(tracks_of[net])[0], net))
     for net, partner in STRAPS.items():
         if net in order and partner in order:
@@ -503,7 +503,7 @@ def main():
     spans = {net: [d.tracks[key] for key in tracks_of[net]] for net in wanted}
     for net, partner in STRAPS.items():
         if net in spans and partner in spans and not {i for i, _ in tracks_of[net]} & {i for i, _ in tracks_of[partner]}:
-            spans[partner].append(first[net])
+            spans[partner].append(lowest[net])
     for net in TOP & set(spans):
         spans[net].append(boxes[-1][1][3] - 0.3)
 
@@ -541,7 +541,7 @@ def main():
     extent = {key: [min(xs), max(xs)] for key, xs in d.jumps.items() if xs}
     for (index, net), (low, high) in list(extent.items()):
         other = (index, twin(net))
-        if net.endswith("p") and other in extent and other != (index, net) and d.tracks[index, net] != d.tracks[other]:
+        if twin(net) != net and net.endswith("p") and other in extent and d.tracks[index, net] != d.tracks[other]:
             high = max(high, -extent[other][0])
             low = min(low, -extent[other][1])
             extent[index, net] = [low, high]
@@ -555,7 +555,7 @@ def main():
     # loop-break pin.
     at = {}
     for net, partner in STRAPS.items():
-        at[net] = at[partner] = first[net]
+        at[net] = at[partner] = lowest[net]
     for net in TOP:
         at[net] = spines[net][0][3]
     for net in PORTS:
