@@ -111,3 +111,20 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     them after loading, so one build deleted the other's file (`/tmp/via_stack_code_pre.py`). Fixed:
     each build gives the library a temporary folder of its own; two builds at once then give the
     same layout as one (KLayout's layout comparison).
+26. **The n half's pins were open in LVS** ("port bn lacks 1 cap_cmim top plate") after the core was
+    redrawn for review cases D2 and D3. The n spines took their p twin's height range, and the n
+    straps' labels stood at the p track's height, while the n tracks sit at other heights. Fixed:
+    both spines of a pair span the union of their ranges, and each pin is labelled on its own track.
+27. **Shielded channels added 8 to 10 fF on each `d1` and 11 fF on each `x2`.** The first redraw put
+    rail tracks right beside every `d1` and `x2` track. Fixed: an empty track on either side of
+    `d1` and `x2`, with the rail only between the p and n tracks; `d1` then gained 3.4 and 4.5 fF
+    over the old core, sinks included (`signoff extract signoff/rgc_core.toml rgc_core`). A vss spine
+    between the two `d1` spines was tried as well: it cut `d1p`–`d1n` from 3.0 to 0.7 fF but added
+    2.7 fF to vss on each, and the bandwidth at ss_hot did not move (643.1 against 643.3 MHz,
+    scratch deck), so it was not kept.
+28. **p and n still differed by 2.2 fF on `d1` and 3.3 fF on `x2`** in the redraw, because the n
+    track always took the upper height in the interleaved rows and its jumpers were longer. Fixed:
+    the halves take the upper track in turn, row by row.
+29. **`inp` to vss differed by 1.17 fF between the halves**, because IB's p PCells stood outermost,
+    next to the dummies and the ring. Fixed: IB's n half outermost, still common-centroid. Every p/n
+    pair of nets now agrees within 0.98 fF, in total and in each coupling (`doc/layout.md`).
