@@ -7,7 +7,7 @@ Vq vq 0 1.2
 Vfar far 0 1.2
 Iref vq iref dc 50u
 Rref vq iref 1meg
-Xdut inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn vdd 0 rgc_tia_open
+Xdut inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn vdd vdd 0 rgc_tia_open
 Xpd inp j far 0 photodiode
 Ipd far j dc 12u
 Xpadn inn 0 pad

@@ -1,8 +1,10 @@
 * rgc_tia: the whole amplifier, top level (signoff supplies the leaves; decks include this file)
-.subckt rgc_tia_open inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn vdd vss
+.subckt rgc_tia_open inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn vdd vdd_back vss
+* The back end has a supply pin of its own, vdd_back, so that the psrr bench can split the supply.
+* rgc_tia joins it to vdd. The instances keep their order, which sets each mismatch sample's draws.
 Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn vbn vbi vbb vrb vbg vdd vss rgc_core
-Xls   x2p x2n lop lon vbp vdd vss lshift
-Xbuf  lop lon outp outn vbn vdd vss cml_buf
+Xls   x2p x2n lop lon vbp vdd_back vss lshift
+Xbuf  lop lon outp outn vbn vdd_back vss cml_buf
 Xbias iref vbn vbp vbi vbb vrb vbg vdd vss bias
 
 * WIRE LOADS
@@ -30,7 +32,8 @@ XCwop outp vss cparasitic c=12f
 XCwon outn vss cparasitic c=12f
 .ends rgc_tia_open
 
-* The loop-break pin pairs joined. The loop bench opens them on rgc_tia_open.
+* The loop-break pin pairs and the two supply pins joined. The loop bench opens the pin pairs on
+* rgc_tia_open.
 .subckt rgc_tia inp inn outp outn iref vdd vss
-Xo inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vdd vss rgc_tia_open
+Xo inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vdd vdd vss rgc_tia_open
 .ends rgc_tia
