@@ -184,3 +184,152 @@ Meeting the row therefore needs both of these:
 
 Best figure: 14.5 dB at ss_cold, sample 12 (whole run, `signoff run signoff/rgc_tia.toml`, drawn
 core extracted, lshift, cml_buf and bias from their schematics).
+
+## Attempt 5: an ideal offset loop (first attempt of the offset-cancellation issue)
+
+This attempt is analysis. The offset loop in it is a scratch deck with ideal parts (behavioural
+sources and an ideal capacitor), never part of the IP or of a committed bench, and no circuit was
+changed. It asks what the back end's share becomes once a loop balances the back end, and it
+measures the core's two suspected paths on their own. The split-supply bench that came out of it
+is committed as the `psrr` bench.
+
+### The ideal loop
+
+A scratch copy of the `psrr` deck adds a loop of three voltage-controlled current sources: 1 mS
+from (outp - outn) into 2 nF (1 TOhm to ground), and 10 uA/V from that node out of `d1p` and into
+`d1n`. It nulls each sample's own DC output offset with 12 uA on `inp` (below 1 uV in every
+sample), with -0.3 to 8.8 uA drawn from `d1p` and given to `d1n`. Its crossover sets the
+transimpedance's low cutoff at 11 to 19 kHz, and the phase there (+38 to +42 degrees, where a
+reversed sign would give about +135) shows negative feedback. At 100 MHz the loop's own current makes
+-77 to -80 dB of the output, so it leaves the supply response alone.
+
+Runs: `signoff sim` of a scratch configuration that includes `signoff/rgc_tia.toml` and adds the
+scratch deck as a bench (not committed), 12 samples at each of tt, ss_hot, ss_cold and ff_cold
+with signoff's seeds. The core is the drawn core's extraction (kind models, layout key), and
+lshift, cml_buf and bias are their schematics, as in the locked run. With the loop's gain at zero
+the same deck gives the bench's own figures (14.52 dB at ss_cold, sample 12).
+
+### How the shares are measured
+
+The top level now gives the back end a supply pin of its own (`vdd_back` on `rgc_tia_open`, which
+`rgc_tia` joins to `vdd`), so one instance carries every run and the draws of each sample are those
+of the locked bench. The shares are measured at 100 MHz, each in its own AC run:
+
+- Core and back end. AC 1 on `vdd` (core and bias) and on `vdd_back` (lshift and cml_buf), one at
+  a time. They add exactly to the whole figure. `vbp` feeds lshift alone but comes from bias, so
+  its ripple would stand in both shares with opposite signs. A test current at `vbp` gives the
+  output per volt of `vbp`, and that times the `vbp` ripple of the core's run moves to the back
+  end. This gives what the earlier split with a second copy of bias gave, without another
+  instance (table below).
+- Photodiode path. The photodiode's current reaches `inp` through its 25 Ohm alone. A photocurrent
+  run gives the output per ampere through that resistor, and the share is that times the current
+  through it in the core's run, both taken from v(j) - v(inp).
+- The current at `d1` (review case N2). A Norton run drives the core's supply with `d1` and every
+  net across `d1`'s devices held at AC ground by 1 F (open at DC): `inp`, `inn`, `bp`/`bn` (M1's
+  gates) and `x2p`/`x2n` (R_f's far ends). The currents into the two `d1` holds are then what the
+  supply pushes into `d1` directly, through I1 (its source and its gate line `vbi`) and through
+  `d1`'s coupling to vdd. Two runs without holds inject 1 A into `d1p` and into `d1n` and give the
+  output per ampere from each. The share is the sum of the two products. It holds both modes,
+  because the common-mode current (80 to 125 uA/V a side) reaches the output through the halves'
+  mismatch. The differential current is printed on its own.
+
+Only nets of `rgc_core` are reached, so the probe works on the extraction. In the scratch deck the
+same Norton run held and injected at all eight nets (`inp`, `bp`, `d1p`, `x2p` and their twins),
+and the eight products plus the output with everything held gave the core's share to within
+1e-9 dB. The same deck compared the `vbp` move with a second copy of bias on `vdd_back` (the
+method of the first section). The back end's shares agree within 2.7 dB at levels of -41
+to -56 dB, and within 1.1 dB at each corner's worst sample. Without the move they were up to 8 dB
+apart.
+
+### Results with the ideal loop
+
+dB of vdd at the output at 100 MHz (`psrr_db` is the total with its sign changed). The current
+at `d1` is |J_p - J_n| in nA per volt of vdd. Sample 1 is each corner's worst total and sample 11
+each corner's worst back end.
+
+| Corner | Sample | Total | Back end | Core | Photodiode path | `d1` | Current at `d1` |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | -18.6 | -49.7 | -18.4 | -23.4 | -30.3 | 2670 |
+| ss_cold | 9 | -20.7 | -45.6 | -20.5 | -23.5 | -31.0 | 780 |
+| ss_cold | 11 | -20.8 | -40.8 | -20.7 | -23.4 | -31.0 | 1970 |
+| ss_cold | 12 | -20.5 | -43.0 | -20.2 | -23.2 | -32.1 | 1220 |
+| tt | 1 | -22.4 | -49.8 | -22.1 | -26.4 | -41.8 | 330 |
+| tt | 11 | -23.1 | -42.1 | -23.1 | -26.4 | -38.9 | 760 |
+| ss_hot | 1 | -21.1 | -49.0 | -20.8 | -25.2 | -33.4 | 2650 |
+| ss_hot | 11 | -22.6 | -42.0 | -22.6 | -25.1 | -33.2 | 2100 |
+| ff_cold | 1 | -23.9 | -49.7 | -23.5 | -28.0 | -45.2 | 380 |
+| ff_cold | 11 | -23.9 | -42.2 | -23.9 | -28.0 | -42.5 | 530 |
+
+Over all 48 samples (same runs):
+
+| Corner | Total | Back end | Core | Photodiode path | `d1` | Current at `d1` | `vin_db` |
+|---|---|---|---|---|---|---|---|
+| tt | -24.6 to -22.4 | -53.9 to -42.1 | -24.2 to -22.1 | -27.3 to -26.0 | -45.2 to -33.9 | 330 to 2120 | -40.6 to -40.2 |
+| ss_hot | -23.5 to -21.1 | -54.8 to -42.0 | -23.2 to -20.8 | -25.9 to -24.9 | -39.1 to -25.6 | 700 to 7080 | -38.0 to -37.5 |
+| ss_cold | -21.7 to -18.6 | -54.1 to -40.8 | -21.4 to -18.4 | -24.4 to -23.0 | -38.0 to -23.5 | 780 to 6940 | -38.8 to -38.1 |
+| ff_cold | -25.9 to -23.9 | -52.5 to -42.2 | -25.2 to -23.5 | -28.9 to -27.6 | -49.5 to -35.8 | 380 to 1070 | -42.7 to -42.3 |
+
+The same samples without a loop, from the committed bench (`signoff sim signoff/rgc_tia.toml psrr
+--corner tt,ss_hot,ss_cold,ff_cold --samples 12`, same netlists), where sample 12 is each corner's
+worst:
+
+| Corner | Sample | Total | Back end | Core | Photodiode path | `d1` | Current at `d1` |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | -15.7 | -16.1 | -26.5 | -27.2 | -37.7 | 4720 |
+| ss_cold | 9 | -16.8 | -20.0 | -22.4 | -25.0 | -29.3 | 4690 |
+| ss_cold | 11 | -19.2 | -24.1 | -21.9 | -24.1 | -29.0 | 4880 |
+| ss_cold | 12 | -14.5 | -17.3 | -22.6 | -25.9 | -30.1 | 5320 |
+| tt | 12 | -17.3 | -19.7 | -25.5 | -28.3 | -40.2 | 1230 |
+| ss_hot | 12 | -17.9 | -21.1 | -23.8 | -26.6 | -29.5 | 4930 |
+| ff_cold | 12 | -17.0 | -19.2 | -26.7 | -30.1 | -46.8 | 580 |
+
+What the runs show:
+
+- The loop takes the back end's share from -14 to -24 dB to -40.8 dB at the worst sample
+  (ss_cold, sample 11) and -42.0 to -42.2 dB at the other corners. That is inside the plan's
+  -37 dB, so cml_buf was not changed.
+- The core's share now sets the total, and the loop makes it worse by up to 8 dB (sample 1 at
+  ss_cold, -26.5 to -18.4 dB). Without the loop, sample 1's 133 mV output offset compresses the
+  back end, and the transimpedance at 100 MHz reads 75.0 dBOhm against 78.7 with the loop, so
+  every share of the core was read through a lower gain. The worst total with the ideal loop is
+  -18.6 dB (`psrr_db` 18.6 dB, ss_cold, sample 1).
+- The photodiode path alone is -23.0 to -28.9 dB and lies within 40 degrees of the core's share.
+  It follows `vin_db` and the transimpedance, so it caps the row near 23 dB at ss_cold until
+  `vin_db` falls.
+- The current at `d1` is 0.33 to 7.1 uA per volt differential, several times larger at the slow
+  corners than at tt and ff_cold. Its share reaches -23.5 dB (ss_cold, sample 3), well above the
+  plan's -40 dB.
+- By the nets where it enters (the eight-net Norton run, ss_cold), the core's share splits into
+  `x2` (gain2's loads) -24.3 to -27.4 dB, `d1` -23.5 to -38.0 dB, the booster's gate `g1` -27.7
+  to -30.1 dB, `in` -41.7 to -45.7 dB and the rest with every net held -42.9 to -57.6 dB. The
+  `g1` and `in` terms are the origin of the ripple on `inp` that the photodiode path turns into
+  signal, so the two views overlap and do not add.
+
+### The back end against a residual offset
+
+A real loop leaves an output offset of its own (the plan allows 10 mV). The scratch loop was set
+to hold a fixed differential offset in place of zero (ss_cold, 12 samples), and the back end's
+share at the worst sample follows it:
+
+| Residual output offset | Back end, worst of 12 (dB of vdd) |
+|---|---|
+| 0 | -40.8 |
+| +3 mV / -3 mV | -39.8 / -38.2 |
+| +5 mV / -5 mV | -38.2 / -36.8 |
+| +10 mV / -10 mV | -35.0 / -34.0 |
+
+So the back end meets its -37 dB only if the loop's residual offset stays within about 4 mV, or
+cml_buf converts less. A Norton run inside cml_buf (holds at `lop`/`lon`, the pre-driver's tails,
+its outputs `pp`/`pn`, the output tail and the tail line; ss_cold, exact two-way split without the
+`vbp` move) shows where the residual acts. With no residual, lshift's outputs and the pre-driver's
+loads lead (-39 to -69 and -47 to -57 dB) and the output stage is small (-64 to -79 dB). With
+10 mV, the pre-driver loads' common-mode current (4.4 mA/V a side at `pp`/`pn`) converted by the
+unbalanced output stage grows to -39 to -49 dB, the output tail's own ripple to -52 to -57 dB and
+the output stage with its inputs held to -48 to -51 dB.
+
+### What the row needs
+
+With an ideal loop the row reaches 18.6 dB at ss_cold. Meeting 30 dB now needs the core's share
+12 dB lower at ss_cold: `vin_db` near -50 dB (photodiode path near -35 dB), and the `x2` and `d1`
+entries each near -40 dB. The offset loop itself must leave at most about 4 mV of output offset
+(or cml_buf must convert less), and it stays open at 100 MHz easily.
