@@ -200,8 +200,8 @@ from (outp - outn) into 2 nF (1 TOhm to ground), and 10 uA/V from that node out 
 `d1n`. It nulls each sample's own DC output offset with 12 uA on `inp` (below 1 uV in every
 sample), with -0.3 to 8.8 uA drawn from `d1p` and given to `d1n`. Its crossover sets the
 transimpedance's low cutoff at 11 to 19 kHz, and the phase there (+38 to +42 degrees, where a
-reversed sign would give about +135) shows negative feedback. At 100 MHz the loop's own current makes
--77 to -80 dB of the output, so it leaves the supply response alone.
+reversed sign would give about +135) shows negative feedback. At 100 MHz the loop's own current
+makes -77 to -80 dB of the output, so it leaves the supply response alone.
 
 Runs: `signoff sim` of a scratch configuration that includes `signoff/rgc_tia.toml` and adds the
 scratch deck as a bench (not committed), 12 samples at each of tt, ss_hot, ss_cold and ff_cold
@@ -220,7 +220,7 @@ of the locked bench. The shares are measured at 100 MHz, each in its own AC run:
   its ripple would stand in both shares with opposite signs. A test current at `vbp` gives the
   output per volt of `vbp`, and that times the `vbp` ripple of the core's run moves to the back
   end. This gives what the earlier split with a second copy of bias gave, without another
-  instance (table below).
+  instance.
 - Photodiode path. The photodiode's current reaches `inp` through its 25 Ohm alone. A photocurrent
   run gives the output per ampere through that resistor, and the share is that times the current
   through it in the core's run, both taken from v(j) - v(inp).
@@ -244,7 +244,7 @@ apart.
 ### Results with the ideal loop
 
 dB of vdd at the output at 100 MHz (`psrr_db` is the total with its sign changed). The current
-at `d1` is |J_p - J_n| in nA per volt of vdd. Sample 1 is each corner's worst total and sample 11
+at `d1` is the difference of the two holds' currents in the Norton run, in nA per volt of vdd. Sample 1 is each corner's worst total and sample 11
 each corner's worst back end.
 
 | Corner | Sample | Total | Back end | Core | Photodiode path | `d1` | Current at `d1` |
