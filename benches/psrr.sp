@@ -1,4 +1,4 @@
-* psrr: supply rejection of the whole amplifier at 100 MHz, and the shares of the core and the back end
+* psrr: supply rejection of the whole amplifier at 100 MHz, and the core's and back end's shares
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2
@@ -43,7 +43,8 @@ Chd1n xdut.xcore.d1n hd1n 1e-21
 Vhd1n hd1n 0 0
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(j) v(vdd) v(x2p) v(x2n) v(xdut.lop) v(xdut.lon) v(xdut.vbp) v(xdut.xcore.d1p) v(xdut.xcore.d1n) i(vhd1p) i(vhd1n)
+save v(outp) v(outn) v(inp) v(inn) v(j) v(vdd) v(x2p) v(x2n) v(xdut.lop) v(xdut.lon)
+save v(xdut.vbp) v(xdut.xcore.d1p) v(xdut.xcore.d1n) i(vhd1p) i(vhd1n)
 
 * WHOLE SUPPLY (ac1)
 ac dec 20 1e6 10e9

@@ -244,8 +244,8 @@ apart.
 ### Results with the ideal loop
 
 dB of vdd at the output at 100 MHz (`psrr_db` is the total with its sign changed). The current
-at `d1` is the difference of the two holds' currents in the Norton run, in nA per volt of vdd. Sample 1 is each corner's worst total and sample 11
-each corner's worst back end.
+at `d1` is the difference of the two holds' currents in the Norton run, in nA per volt of vdd.
+Sample 1 is each corner's worst total and sample 11 each corner's worst back end.
 
 | Corner | Sample | Total | Back end | Core | Photodiode path | `d1` | Current at `d1` |
 |---|---|---|---|---|---|---|---|
