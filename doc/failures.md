@@ -128,3 +128,11 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
 29. **`inp` to vss differed by 1.17 fF between the halves**, because IB's p PCells stood outermost,
     next to the dummies and the ring. Fixed: IB's n half outermost, still common-centroid. Every p/n
     pair of nets now agrees within 0.98 fF, in total and in each coupling (`doc/layout.md`).
+30. **A two-way supply split put the back end's share up to 8 dB wrong.** Bias's `vbp` line sits on
+    the core's supply but drives lshift's pMOS on the back end's, so its ripple stood in both shares
+    with opposite signs. Fixed in the `psrr` bench: the `vbp` term is measured (output per volt of
+    `vbp` times the core run's `vbp` ripple) and moved to the back end's share.
+31. **The record's second copy of bias moved the total by up to 0.5 dB**, more than the 0.3 dB the
+    record quoted, through the copy's own mismatch draws. Fixed: one `bias` and one amplifier with
+    the back end on its own supply pin (`vdd_back` of `rgc_tia_open`), so the shares add exactly to
+    the whole figure. The instance order of `rgc_tia_open` is kept, since it sets each sample's draws.
