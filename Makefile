@@ -26,7 +26,7 @@ build/gmid/sg13_lv_nmos.csv: sizing/gmid_tables.py
 	$(PYTHON) sizing/gmid_tables.py --jobs $(JOBS)
 
 sizing: gmid
-	@for f in sizing/rgc_core.py sizing/back_end.py; do \
+	@for f in sizing/rgc_core.py sizing/back_end.py sizing/offset_loop.py; do \
 	  echo "== $$f"; (cd sizing && $(PYTHON) $$(basename $$f)) || exit 1; done
 
 margins:

@@ -6,8 +6,9 @@ Vq vq 0 1.2
 Vfar far 0 1.2
 Iref vq iref dc 50u
 Rref vq iref 1meg
+* The offset loop is not here: its sinks are off (gates at 0) and so is their share of I1 (vbs at vdd).
 Xcore inp inn bp bn bp bn x2p x2n x2p x2n vbi 0 0 vbn vbi vbb vrb vbg vdd 0 rgc_core
-Xbias iref vbn vbp vbi vbb vrb vbg vdd 0 bias
+Xbias iref vbn vbp vbi vbb vrb vbg vdd vdd 0 bias
 Xls x2p x2n lop lon vbp vdd 0 lshift
 Xpd inp j far 0 photodiode
 Xpadn inn 0 pad

@@ -1,5 +1,5 @@
 * bias: reference lines of dhara-front from the bench's iref (50 uA)
-.subckt bias iref vbn vbp vbi vbb vrb vbg vdd vss
+.subckt bias iref vbn vbp vbi vbb vrb vbg vbs vdd vss
 * REFERENCE DIODE
 XMn0 iref vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u      ; 10 uA/um
 XRf  iref vbn vss rppd w=0.5u l=1.9u
@@ -12,12 +12,18 @@ XCp  vdd vbp cap_cmim w=20u l=20u
 
 * CORE LINES
 * Each replica carries a sixth of a half's current on fingers of its core device, so the ratios hold.
-* vbi: I1's line, its diode current drawn by a replica of IB. The core's common-mode loop trims
-* the line through XRv, whose pole with XCi is that loop's dominant pole.
+* vbi: I1's line, its diode current drawn by a replica of IB and by a sixth of one offset sink's
+* current, so that I1 also feeds the sinks. The core's common-mode loop trims the line through XRv,
+* whose pole with XCi is that loop's dominant pole.
 XIBr vbid vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XPi  vbid vbid vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 XRv  vbid vbi vss rhigh w=0.5u l=11.02u                                                      ; 36 kOhm
 XCi  vdd vbi cap_cmim w=36.6u l=36.6u
+
+* sinks' share: one finger of the offset loop's vbs diode carries one sink unit, I_s/6 (sizing/offset_loop.py)
+XSp  sd vbs vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; one finger of XPc
+XSd  sd sd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSa  vbid sd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 3.3 uA, I_s/6
 
 * vbg: g1's DC, a copy of the M1 and M2 stack at their core densities. The stack reaches 0.89 V at
 * ss_cold, so its source runs in weak inversion (gm/ID 20, Vdsat 0.12 V) on a line of its own, vbw.

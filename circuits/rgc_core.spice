@@ -6,10 +6,11 @@ XHn inn d1n bn g1n vbn vbi vbb vrb vbg vdd vss rgc_in
 XGn d1n x2n fbn vbn vdd vss gain2
 
 * OFFSET SINKS
-* The offset-cancellation loop steers these at d1, where a current acts as input current.
-XMSp d1p ocp sp vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XRSp sp vss vss rppd w=0.5u l=14.49u                                                          ; R_s 7.5 kOhm
-XMSn d1n ocn sn vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* The offset-cancellation loop steers these at d1, where a current acts as input current. Six 1 um
+* fingers, so that the loop's single-finger units copy a sixth of each (sizing/offset_loop.py).
+XMSp d1p ocp sp vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.9u pd=8.28u         ; 20 uA, 5.5 fF at d1
+XRSp sp vss vss rppd w=0.5u l=14.49u                                                          ; R_s 7.5 kOhm, noise
+XMSn d1n ocn sn vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.9u pd=8.28u
 XRSn sn vss vss rppd w=0.5u l=14.49u
 
 * COMMON-MODE LOOP

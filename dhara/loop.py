@@ -1,8 +1,10 @@
-"""Phase margins of the R_f loops and the RGC local loops from the loop bench's probe runs.
+"""Phase margins of the amplifier's loops from the loop bench's probe runs.
 
 For each break the bench writes NAME_v.dat (voltage probe driven: frequency, then re and im of the
 driving-side and loaded-side voltages) and NAME_i.dat (current probe driven into the loaded side:
-frequency, re and im of the current through the voltage probe, from the driving side). Middlebrook's
+frequency, re and im of the current through the voltage probe, from the driving side). A
+differential break writes half the differences of its two sides, so that its files read like a
+single-ended break's. Middlebrook's
 two ratios are T_v = -v_drive/v_load and T_i = i_drive/i_load, and the loop gain (Tian's result) is
 T = (T_v T_i - 1) / (T_v + T_i + 2). The margin is read at the last falling 0 dB crossing as the
 angle between T and -1 there, 180 - |arg T| with arg T in (-180, 180]: the RGC loop is AC-coupled
@@ -17,7 +19,9 @@ import numpy as np
 
 from dhara.wrdata import read_columns
 
-BREAKS = {"rf": ("rf_p", "rf_n"), "cm": ("cm_both",), "rgc": ("rgc_p", "rgc_n")}
+# Each loop and its breaks. A loop of two halves also prints each half and is judged on the worse.
+BREAKS = {"rf": ("rf_p", "rf_n"), "rgc": ("rgc_p", "rgc_n"), "cm": ("cm",), "cm_both": ("cm_both",),
+          "oc": ("oc",)}
 
 
 class LoopError(Exception):
@@ -75,8 +79,12 @@ def main(argv=None):
         for loop, stems in BREAKS.items():
             margins = []
             for stem in stems:
-                pm, fu = phase_margin(*loop_gain(pathlib.Path(a.dir) / stem))
-                out.append(f"pm_{stem}_deg = {pm:.4g}")
+                try:
+                    pm, fu = phase_margin(*loop_gain(pathlib.Path(a.dir) / stem))
+                except LoopError as e:
+                    raise LoopError(f"{stem}: {e}")
+                if len(stems) > 1:
+                    out.append(f"pm_{stem}_deg = {pm:.4g}")
                 out.append(f"fu_{stem}_mhz = {fu / 1e6:.4g}")
                 margins.append(pm)
             out.append(f"pm_{loop}_deg = {min(margins):.4g}")

@@ -7,7 +7,7 @@ Vq vq 0 1.2
 Vfar far 0 1.2
 Iref vq iref dc 50u
 Rref vq iref 1meg
-Xdut inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vdd 0 rgc_tia_open
+Xdut inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vbi vbi ocp ocn ocp ocn vdd 0 rgc_tia_open
 Xpd pdp j far 0 photodiode
 Xpadn pdn 0 pad
 Xload outp outn 0 outload

@@ -1,0 +1,52 @@
+* offset_loop: error amplifier and loop capacitor of the DC offset-cancellation loop (sizes from sizing/offset_loop.py)
+.subckt offset_loop outp outn ocp ocn vbs vbn vdd vss
+* It senses the buffer outputs, so that cml_buf's own offset is nulled with the rest, and drives the
+* sink gates ocp/ocn in the core. vbs is the units' pMOS line: bias copies the sinks' share of I1 from it.
+
+* INPUT FILTER
+* The pair's 0.3 pF stays off the outputs; with it the filter's pole sits near 12 MHz.
+XRfp outp sp vss rhigh w=0.5u l=12.25u                                                        ; 40 kOhm
+XRfn outn sn vss rhigh w=0.5u l=12.25u
+
+* SENSE PAIR
+XT   tl vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u          ; two vbn fingers, 0.1 mA
+XA   a sp sa vss sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u             ; weak inversion under 0.65 V at ss_cold
+XRsa sa tl vss rppd w=2u l=5.92u                                                               ; 0.8 kOhm, linear range at start-up
+XB   b sn sb vss sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XRsb sb tl vss rppd w=2u l=5.92u
+
+* LOADS
+* Cross-coupled at half the diodes' width, so the differential gain to the outputs is three times the mirror's.
+XPad a a vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+XPax a b vdd vdd sg13_lv_pmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XPbd b b vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+XPbx b a vdd vdd sg13_lv_pmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+
+* OUTPUTS
+* outp up drives ocp up, so the sink at d1p takes the photocurrent's share.
+XPao ocp a vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u            ; 3.3 uA
+XPbo ocn b vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XNp  ocp nd np vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u            ; 0.2 V on XRnp for the DC gain
+XRnp np vss vss rhigh w=0.5u l=18.43u                                                          ; 60 kOhm
+XNn  ocn nd nn vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XRnn nn vss vss rhigh w=0.5u l=18.43u
+
+* LOOP CAPACITOR
+* Differential between the sink gates, so that the gates rise together at power-up and the loop
+* starts balanced. Two plates swapped to keep the halves alike.
+XCLa ocp ocn cap_cmim w=40.9u l=40.9u                                                          ; 2.5 pF each
+XCLb ocn ocp cap_cmim w=40.9u l=40.9u
+
+* COMMON MODE
+* XUp and XUn are single fingers of the sinks, so their summed current fixes the gates' common mode
+* where the sinks carry 20 uA each, whatever the difference. The sum returns through XPc2 and XNd to
+* the output sinks.
+XUp  vbs ocp up vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRup up vss vss rppd w=0.5u l=88.34u                                                           ; 45 kOhm, six times R_s
+XUn  vbs ocn un vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRun un vss vss rppd w=0.5u l=88.34u
+XPc  vbs vbs vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XPc2 nd vbs vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNd  nd nd rd vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XRnd rd vss vss rhigh w=0.5u l=18.43u
+.ends offset_loop
