@@ -1,5 +1,5 @@
-* margins: DC levels and Vds - Vdsat of the RGC input's devices, both halves, from the operating
-* point. Its device probes name the schematic's instances, so it runs with --schematic
+* margins: DC levels and Vds - Vdsat of the RGC input's devices, both halves, of the back end's
+* tails, and of the offset loop, its sinks and its bias share, from the operating point. Its device probes name the schematic's instances, so it runs with --schematic
 * (make margins); the extraction adds capacitance only and leaves this point as it is.
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
@@ -33,6 +33,8 @@ let i1_margin = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[vds]) - abs(@n.xdut.x
 let ib_ua = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[ids] * 1e6
 let i1_ua = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[ids]) * 1e6
 let i1_minus_ib_pct = 100 * (i1_ua - ib_ua) / ib_ua
+let is_ua = @n.xdut.xo.xcore.xmsp.nsg13_lv_nmos[ids] * 1e6
+let is_margin = @n.xdut.xo.xcore.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xmsp.nsg13_lv_nmos[vdss]
 echo "g1_p = $&g1"
 echo "d1_p = $&d1"
 echo "x2_p = $&x2"
@@ -44,6 +46,8 @@ echo "load_margin_p = $&load_margin"
 echo "i1_margin_p = $&i1_margin"
 echo "ib_ua_p = $&ib_ua"
 echo "i1_minus_ib_pct_p = $&i1_minus_ib_pct"
+echo "sink_ua_p = $&is_ua"
+echo "sink_margin_p = $&is_margin"
 
 * DC LEVELS, N HALF
 let g1 = v(xdut.bn)
@@ -58,6 +62,8 @@ let i1_margin = abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[vds]) - abs(@n.xdut.x
 let ib_ua = @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[ids] * 1e6
 let i1_ua = abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[ids]) * 1e6
 let i1_minus_ib_pct = 100 * (i1_ua - ib_ua) / ib_ua
+let is_ua = @n.xdut.xo.xcore.xmsn.nsg13_lv_nmos[ids] * 1e6
+let is_margin = @n.xdut.xo.xcore.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xmsn.nsg13_lv_nmos[vdss]
 echo "g1_n = $&g1"
 echo "d1_n = $&d1"
 echo "x2_n = $&x2"
@@ -69,6 +75,19 @@ echo "load_margin_n = $&load_margin"
 echo "i1_margin_n = $&i1_margin"
 echo "ib_ua_n = $&ib_ua"
 echo "i1_minus_ib_pct_n = $&i1_minus_ib_pct"
+echo "sink_ua_n = $&is_ua"
+echo "sink_margin_n = $&is_margin"
+
+* SINK SHARE OF I1
+* I1 carries IB, the sinks' common-mode current and less half the photocurrent of its own half, so
+* I1 - IB - I_s is minus 6 uA here by design; the common-mode loop trims the rest.
+let i1_sum = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[ids])
+let ib_sum = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[ids] + @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[ids]
+let is_sum = @n.xdut.xo.xcore.xmsp.nsg13_lv_nmos[ids] + @n.xdut.xo.xcore.xmsn.nsg13_lv_nmos[ids]
+let trim_pct = 100 * (i1_sum - ib_sum - is_sum + 12u) / ib_sum
+let share_ua = @n.xdut.xo.xbias.xsa.nsg13_lv_nmos[ids] * 1e6
+echo "i1_ib_is_trim_pct = $&trim_pct"
+echo "vbi_share_ua = $&share_ua"
 
 * BACK END
 let ls_tail_vds = @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vds]
@@ -89,6 +108,34 @@ echo "ls_pair_margin_p = $&ls_pair_margin_p"
 echo "ls_pair_margin_n = $&ls_pair_margin_n"
 echo "pre_tail_margin = $&pre_tail_margin"
 echo "buf_tail_margin = $&buf_tail_margin"
+
+* OFFSET LOOP
+let ol_tail_margin = @n.xdut.xo.xloop.xt.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xt.nsg13_lv_nmos[vdss]
+let ol_pair_margin_p = @n.xdut.xo.xloop.xa.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xa.nsg13_lv_nmos[vdss]
+let ol_pair_margin_n = @n.xdut.xo.xloop.xb.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xb.nsg13_lv_nmos[vdss]
+let ol_out_margin_p = abs(@n.xdut.xo.xloop.xpao.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xloop.xpao.nsg13_lv_pmos[vdss])
+let ol_out_margin_n = abs(@n.xdut.xo.xloop.xpbo.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xloop.xpbo.nsg13_lv_pmos[vdss])
+let ol_cross_margin_p = abs(@n.xdut.xo.xloop.xpax.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xloop.xpax.nsg13_lv_pmos[vdss])
+let ol_cross_margin_n = abs(@n.xdut.xo.xloop.xpbx.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xloop.xpbx.nsg13_lv_pmos[vdss])
+let ol_sink_margin_p = @n.xdut.xo.xloop.xnp.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xnp.nsg13_lv_nmos[vdss]
+let ol_sink_margin_n = @n.xdut.xo.xloop.xnn.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xnn.nsg13_lv_nmos[vdss]
+let ol_unit_margin_p = @n.xdut.xo.xloop.xup.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xup.nsg13_lv_nmos[vdss]
+let ol_unit_margin_n = @n.xdut.xo.xloop.xun.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xun.nsg13_lv_nmos[vdss]
+let ol_copy_margin = abs(@n.xdut.xo.xloop.xpc2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xloop.xpc2.nsg13_lv_pmos[vdss])
+let vbi_share_margin = @n.xdut.xo.xbias.xsa.nsg13_lv_nmos[vds] - @n.xdut.xo.xbias.xsa.nsg13_lv_nmos[vdss]
+echo "ol_tail_margin = $&ol_tail_margin"
+echo "ol_pair_margin_p = $&ol_pair_margin_p"
+echo "ol_pair_margin_n = $&ol_pair_margin_n"
+echo "ol_cross_margin_p = $&ol_cross_margin_p"
+echo "ol_cross_margin_n = $&ol_cross_margin_n"
+echo "ol_out_margin_p = $&ol_out_margin_p"
+echo "ol_out_margin_n = $&ol_out_margin_n"
+echo "ol_sink_margin_p = $&ol_sink_margin_p"
+echo "ol_sink_margin_n = $&ol_sink_margin_n"
+echo "ol_unit_margin_p = $&ol_unit_margin_p"
+echo "ol_unit_margin_n = $&ol_unit_margin_n"
+echo "ol_copy_margin = $&ol_copy_margin"
+echo "vbi_share_margin = $&vbi_share_margin"
 
 .endc
 .end
