@@ -34,8 +34,10 @@ XRnn nn vss vss rhigh w=0.5u l=18.43u
 * LOOP CAPACITOR
 * Differential between the sink gates, so that the gates rise together at power-up and the loop
 * starts balanced. Two plates swapped to keep the halves alike.
-XCLa ocp ocn cap_cmim w=40.9u l=40.9u                                                          ; 2.5 pF each
-XCLb ocn ocp cap_cmim w=40.9u l=40.9u
+XCLa ocp ocn cap_cmim w=39.9u l=39.9u                                                          ; 2.4 pF each
+XCLb ocn ocp cap_cmim w=39.9u l=39.9u
+XCp  ocp vss cap_cmim w=18.3u l=18.3u                                                          ; 0.5 pF
+XCn  ocn vss cap_cmim w=18.3u l=18.3u
 
 * COMMON MODE
 * XUp and XUn are single fingers of the sinks, so their summed current fixes the gates' common mode

@@ -58,7 +58,10 @@ NS = ("nmos", 2.0, 2.0, 2)              # output sinks on the common-mode line, 
 R_NS = 60e3                             # rhigh, 0.2 V: output resistance for the DC gain
 ND_FINGERS, PC_FINGERS = 2, 2           # common-mode line diode, units' pMOS diode (4 um fingers)
 R_FILTER = 40e3                         # rhigh, each input
-C_LOOP_SIDE = 40.9                      # cap_cmim, two, antiparallel between the sink gates
+C_LOOP_SIDE = 39.9                      # cap_cmim, two, antiparallel between the sink gates
+C_CM = 0.5e-12                          # cap_cmim from each sink gate to vss: the common-mode line's own pole
+C_GATE_OTHER = 80e-15                   # each sink gate: its sink, wire (20 fF), unit and drains
+VBS_WIRE = 25e-15                       # the vbs line to bias, 250 um
 SHARE = ("nmos", 1.0, 1.0, 1)           # bias: the sinks' share into the vbi diode
 VBI_RATIO = 6                           # I1 over the vbi diode's current (sizing/rgc_core.py)
 
@@ -161,7 +164,7 @@ def corner(c, d1, out_cm):
     gm_f = q_load["gm_per_um"] * LOAD_F
     g_ab = gm_f * (N_DIODE - N_CROSS) + qp["gds_per_um"] * PAIR[1] + q_load["gds_per_um"] * LOAD_F * (N_DIODE + N_CROSS)
     g_e = gm_eff * gm_f * N_OUT / (2 * g_ab)
-    c_loop = 2 * C_LOOP_SIDE ** 2 * 1.5e-15 * CMIM[c]
+    c_loop = (2 * C_LOOP_SIDE ** 2 * 1.5e-15 + C_CM / 2) * CMIM[c]
     zt = 10 ** (ZT_DBOHM[c] / 20)
     fu = zt * g_s * g_e / (2 * math.pi * c_loop)
     g_out = q_po["gds_per_um"] * N_OUT * LOAD_F + q_ns["gds_per_um"] * NS[1] / (
@@ -191,13 +194,21 @@ def corner(c, d1, out_cm):
     # common-mode line of the loop: units into the pMOS diode, half into the line's diode, 1.5 x to the sinks
     g_u = q_u["gm_per_um"] / (1 + (q_u["gm_per_um"] + q_u["gmb_per_um"]) * R_UNIT * kp)
     g_cm = 2 * g_u / 2 * NS[3] / ND_FINGERS
+    f_cm = g_cm / (2 * math.pi * (C_CM * CMIM[c] + C_GATE_OTHER))
+    g_pc = q_pc["gm_per_um"] * PC_FINGERS * LOAD_F
+    c_vbs = (PC_FINGERS + 2) * LOAD_F * (q_pc["cgg_per_um"] + q_pc["cgsol_per_um"] + q_pc["cgdol_per_um"]) + VBS_WIRE
+    g_nd = q_nd["gm_per_um"] * ND_FINGERS / (1 + q_nd["gm_per_um"] * ND_FINGERS * R_NS * NS[3] / ND_FINGERS * kh)
+    c_nd = (ND_FINGERS + 2 * NS[1]) * (q_nd["cgg_per_um"] + q_nd["cgsol_per_um"] + q_nd["cgdol_per_um"])
+    f_line = min(g_pc / (2 * math.pi * c_vbs), g_nd / (2 * math.pi * c_nd))
+    pm_cm = 90 - math.degrees(math.atan(f_cm / (g_pc / (2 * math.pi * c_vbs))) + math.atan(f_cm / (g_nd / (2 * math.pi * c_nd))))
 
     supply = I_TAIL + 2 * i_o + 2 * i_u + i_nd + i_u + 2 * I_S
     need_swing = NEED / 2 / g_s
     need_ns = gate_cm - need_swing - i_o * r_ns - q_ns["vdsat"]
     return dict(out_cm=out_cm, d1=d1, gate_cm=gate_cm, gate_hi=gate_hi, range_margin=range_margin, need_ns=need_ns, g_s=g_s, noise=noise, c_d1=c_d1,
                 tl=tl, a=a, gm_eff=gm_eff, g_e=g_e, c_loop=c_loop, fu=fu, a0=a0, f_filter=f_filter, f_ab=f_ab,
-                pm=pm, residual=residual, parts=parts, sigma_os=sigma_os, g_cm=g_cm, supply=supply,
+                pm=pm, residual=residual, parts=parts, sigma_os=sigma_os, g_cm=g_cm, f_cm=f_cm, f_line=f_line,
+                pm_cm=pm_cm, supply=supply,
                 margins=m, swing=swing, vbs=vbs, vbid=vbid, gmid_pair=qp["gm_id"], i_o=i_o)
 
 
@@ -228,7 +239,8 @@ def main():
         ("XPc", ("pmos", PC_FINGERS * LOAD_F, L_P, PC_FINGERS), 2 * I_S / SINK[3], "units' diode, the vbs line"),
         ("XPc2", ("pmos", LOAD_F, L_P, 1), I_S / SINK[3], "common-mode line current"),
         ("XNd", ("nmos", ND_FINGERS, L_P, ND_FINGERS), I_S / SINK[3], "common-mode line diode"),
-        ("XSp/XSd/XSa", SHARE, I_S / SINK[3], "bias: the sinks' share, I_s/6, into the vbi diode"),
+        ("XSp", ("pmos", LOAD_F, L_P, 1), I_S / SINK[3], "bias: one finger of XPc on vbs, one sink unit's current"),
+        ("XSd/XSa", SHARE, I_S / SINK[3], "bias: its mirror, the sinks' share I_s/6 into the vbi diode"),
     ]
     for name, (dev, w, l, ng), i, why in rows:
         j = i / w
@@ -242,8 +254,9 @@ def main():
           f"{R_NS * NS[3] / ND_FINGERS / 1e3:g} kOhm l {rhigh_length(R_NS * NS[3] / ND_FINGERS, 0.5)} um")
     print(f"  XRfp/XRfn    {R_FILTER / 1e3:g} kOhm rhigh w 0.5 l {rhigh_length(R_FILTER, 0.5)} um: the pair's input "
           f"capacitance stays off the outputs")
-    print(f"  XCLa/XCLb    cap_cmim {C_LOOP_SIDE} um square each, {tt['c_loop'] * 1e12:.2f} pF between the sink gates "
-          f"(side for one {cmim_side(tt['c_loop'] / 2)} um)")
+    print(f"  XCLa/XCLb    cap_cmim {C_LOOP_SIDE} um square each, {2 * C_LOOP_SIDE ** 2 * 1.5e-3:.2f} pF between the sink "
+          f"gates; with XCp/XCn {tt['c_loop'] * 1e12:.2f} pF for the difference")
+    print(f"  XCp/XCn      cap_cmim {cmim_side(C_CM)} um square, {C_CM * 1e12:g} pF to vss: the common mode's own pole")
 
     print("\nLEVELS (V) AND VDS - VDSAT (mV)")
     for c in CORNERS:
@@ -267,7 +280,7 @@ def main():
         if r["range_margin"] < 0:
             print(f"  MISS: the sink leaves saturation inside the range at {c}")
             misses += 1
-    print("Beyond the need the lower output sink runs in triode: the loop's DC gain falls there, not its sign.")
+    print("Near the need the lower output sink enters triode: the loop's DC gain falls there, not its sign.")
 
     print("\nSINKS")
     print(f"{'corner':8} {'G_s uS':>7} {'noise nA':>8} {'C_d1 fF':>7}")
@@ -284,12 +297,12 @@ def main():
 
     print("\nLOOP (f_u = Zt G_s g / 2 pi C, the transimpedance's low cutoff)")
     print(f"{'corner':8} {'Zt dB':>6} {'g uS':>6} {'C pF':>5} {'f_u kHz':>7} {'A0':>5} {'filter MHz':>10} {'a/b MHz':>8} "
-          f"{'PM deg':>6} {'res mV':>6} {'sigma mV':>8} {'g_cm uS':>7}")
+          f"{'PM deg':>6} {'res mV':>6} {'sigma mV':>8}")
     for c in CORNERS:
         r = res[c]
         print(f"{c:8} {ZT_DBOHM[c]:6.2f} {r['g_e'] * 1e6:6.1f} {r['c_loop'] * 1e12:5.2f} {r['fu'] / 1e3:7.0f} {r['a0']:5.0f} "
               f"{r['f_filter'] / 1e6:10.1f} {r['f_ab'] / 1e6:8.1f} {r['pm']:6.1f} {r['residual'] * 1e3:6.2f} "
-              f"{r['sigma_os'] * 1e3:8.2f} {r['g_cm'] * 1e6:7.1f}")
+              f"{r['sigma_os'] * 1e3:8.2f}")
         if not FHP[0] <= r["fu"] <= FHP[1]:
             print(f"  SHORT: f_u {r['fu'] / 1e3:.0f} kHz outside {FHP[0] / 1e3:.0f}-{FHP[1] / 1e3:.0f} kHz at {c}")
         if r["pm"] < PM_MIN:
@@ -302,6 +315,16 @@ def main():
     print(f"f_u spreads {spread:.2f}:1 over the corners, against {FHP[1] / FHP[0]:.2f}:1 allowed. Zt, G_s and the pair's")
     print("gm/ID all fall at 85 C, and rppd and cap_cmim both rise at the slow corners. The loop bench's crossover")
     print("(schematic) lies within 7 % of this f_u, and its DC gain about 1.6 times this A0.")
+    print("\nCOMMON MODE OF THE SINK GATES (units, XPc, XPc2, XNd, output sinks)")
+    for c in CORNERS:
+        r = res[c]
+        print(f"{c:8} g_cm {r['g_cm'] * 1e6:5.1f} uS, crossover {r['f_cm'] / 1e6:4.1f} MHz, line poles from "
+              f"{r['f_line'] / 1e6:4.0f} MHz, margin {r['pm_cm']:4.0f} deg")
+        if r["pm_cm"] < PM_MIN:
+            print(f"  MISS: common-mode margin {r['pm_cm']:.0f} deg at {c}")
+            misses += 1
+    print(f"Without XCp/XCn the crossover would sit near {tt['g_cm'] / (2 * math.pi * C_GATE_OTHER) / 1e6:.0f} MHz, "
+          f"at the line's poles.")
     print("Offset parts at tt (mV, 1 sigma): " + ", ".join(f"{k} {v * 1e3:.2f}" for k, v in tt["parts"].items()))
     print(f"Supply current at tt: {tt['supply'] * 1e3:.3f} mA, of which the sinks {2 * I_S * 1e3:.3f} mA through I1")
     if tt["supply"] > SUPPLY_MAX:
