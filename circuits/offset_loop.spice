@@ -4,9 +4,10 @@
 * sink gates ocp/ocn in the core. vbs is the units' pMOS line: bias copies the sinks' share of I1 from it.
 
 * INPUT FILTER
-* The pair's 0.3 pF stays off the outputs; with it the filter's pole sits near 12 MHz.
-XRfp outp sp vss rhigh w=0.5u l=12.25u                                                        ; 40 kOhm
-XRfn outn sn vss rhigh w=0.5u l=12.25u
+* The pair's 0.3 pF stays off the outputs. Its pole, near 50 MHz, and that of a/b near 40 MHz set the
+* loop's phase at 10 MHz, where the high-pass still lifts the transimpedance by 0.2 to 0.35 dB.
+XRfp outp sp vss rhigh w=0.5u l=2.99u                                                         ; 10 kOhm
+XRfn outn sn vss rhigh w=0.5u l=2.99u
 
 * SENSE PAIR
 XT   tl vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u          ; two vbn fingers, 0.1 mA
@@ -17,15 +18,15 @@ XRsb sb tl vss rppd w=2u l=5.92u
 
 * LOADS
 * Cross-coupled at half the diodes' width, so the differential gain to the outputs is three times the mirror's.
-XPad a a vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-XPax a b vdd vdd sg13_lv_pmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-XPbd b b vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-XPbx b a vdd vdd sg13_lv_pmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XPad a a vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+XPax a b vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XPbd b b vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+XPbx b a vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
 * OUTPUTS
 * outp up drives ocp up, so the sink at d1p takes the photocurrent's share.
-XPao ocp a vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u            ; 3.3 uA
-XPbo ocn b vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XPao ocp a vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u            ; 3.3 uA
+XPbo ocn b vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XNp  ocp nd np vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u            ; 0.2 V on XRnp for the DC gain
 XRnp np vss vss rhigh w=0.5u l=18.43u                                                          ; 60 kOhm
 XNn  ocn nd nn vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u

@@ -51,13 +51,14 @@ TAIL = ("nmos", 10.0, 0.5, 2)           # two fingers of the vbn diode (5 um, 50
 I_TAIL = 100e-6
 PAIR = ("nmos", 60.0, 1.0, 6)           # weak inversion: headroom under 0.65 V at ss_cold, matching
 R_PAIR = 0.8e3                          # rppd w 2, each source: linear range for the start-up error
-LOAD_F = 4.0                            # pMOS finger, L 2 um, weak inversion for the pair's margin
+LOAD_F = 4.0                            # pMOS finger, weak inversion for the pair's margin
 N_DIODE, N_CROSS, N_OUT = 20, 10, 2     # load diode, cross-coupled device, output, fingers a side
-L_P = 2.0
+L_P = 1.0                               # loads and outputs: the a/b pole above 30 MHz
+L_LINE = 2.0                            # the units' pMOS line and its copies
 NS = ("nmos", 2.0, 2.0, 2)              # output sinks on the common-mode line, 1.67 uA a finger
 R_NS = 60e3                             # rhigh, 0.2 V: output resistance for the DC gain
 ND_FINGERS, PC_FINGERS = 2, 2           # common-mode line diode, units' pMOS diode (4 um fingers)
-R_FILTER = 40e3                         # rhigh, each input
+R_FILTER = 10e3                         # rhigh, each input
 C_LOOP_SIDE = 39.9                      # cap_cmim, two, antiparallel between the sink gates
 C_CM = 0.5e-12                          # cap_cmim from each sink gate to vss: the common-mode line's own pole
 C_GATE_OTHER = 80e-15                   # each sink gate: its sink, wire (20 fF), unit and drains
@@ -146,7 +147,7 @@ def corner(c, d1, out_cm):
     q_ns = point("nmos", c, NS[2], i_o / NS[1], gate_cm - i_o * r_ns, i_o * r_ns)
     m["XNp/XNn"] = gate_cm - swing - i_o * r_ns - q_ns["vdsat"]
     i_u = I_S / SINK[3]
-    q_pc = point("pmos", c, L_P, 2 * i_u / (PC_FINGERS * LOAD_F), 0.55)
+    q_pc = point("pmos", c, L_LINE, 2 * i_u / (PC_FINGERS * LOAD_F), 0.55)
     vbs = vdd - q_pc["vgs"]
     v_u = i_u * R_UNIT * kp
     q_u = point("nmos", c, UNIT[2], i_u / UNIT[1], vbs - v_u, v_u)
@@ -155,7 +156,7 @@ def corner(c, d1, out_cm):
     v_nd = i_nd * R_NS * NS[3] / ND_FINGERS * kh
     q_nd = point("nmos", c, NS[2], i_nd / ND_FINGERS, 0.45, v_nd)
     nd = q_nd["vgs"] + v_nd
-    m["XPc2"] = vdd - nd - point("pmos", c, L_P, i_nd / LOAD_F, vdd - nd)["vdsat"]
+    m["XPc2"] = vdd - nd - point("pmos", c, L_LINE, i_nd / LOAD_F, vdd - nd)["vdsat"]
     vbid = vbid_level(c)
     q_sa = point("nmos", c, SHARE[2], i_u / SHARE[1], vbid)
     m["XSa (bias)"] = vbid - q_sa["vdsat"]
@@ -236,10 +237,10 @@ def main():
         ("XPao/XPbo", ("pmos", N_OUT * LOAD_F, L_P, N_OUT), tt["i_o"], "outputs into the sink gates"),
         ("XNp/XNn", NS, tt["i_o"], "output sinks on the common-mode line, degenerated for the DC gain"),
         ("XUp/XUn", UNIT, I_S / SINK[3], "common-mode sense, one sink unit each"),
-        ("XPc", ("pmos", PC_FINGERS * LOAD_F, L_P, PC_FINGERS), 2 * I_S / SINK[3], "units' diode, the vbs line"),
-        ("XPc2", ("pmos", LOAD_F, L_P, 1), I_S / SINK[3], "common-mode line current"),
-        ("XNd", ("nmos", ND_FINGERS, L_P, ND_FINGERS), I_S / SINK[3], "common-mode line diode"),
-        ("XSp", ("pmos", LOAD_F, L_P, 1), I_S / SINK[3], "bias: one finger of XPc on vbs, one sink unit's current"),
+        ("XPc", ("pmos", PC_FINGERS * LOAD_F, L_LINE, PC_FINGERS), 2 * I_S / SINK[3], "units' diode, the vbs line"),
+        ("XPc2", ("pmos", LOAD_F, L_LINE, 1), I_S / SINK[3], "common-mode line current"),
+        ("XNd", ("nmos", ND_FINGERS, L_LINE, ND_FINGERS), I_S / SINK[3], "common-mode line diode"),
+        ("XSp", ("pmos", LOAD_F, L_LINE, 1), I_S / SINK[3], "bias: one finger of XPc on vbs, one sink unit's current"),
         ("XSd/XSa", SHARE, I_S / SINK[3], "bias: its mirror, the sinks' share I_s/6 into the vbi diode"),
     ]
     for name, (dev, w, l, ng), i, why in rows:
@@ -253,7 +254,7 @@ def main():
     print(f"  XRnp/XRnn    {R_NS / 1e3:g} kOhm rhigh w 0.5 l {rhigh_length(R_NS, 0.5)} um; XRnd "
           f"{R_NS * NS[3] / ND_FINGERS / 1e3:g} kOhm l {rhigh_length(R_NS * NS[3] / ND_FINGERS, 0.5)} um")
     print(f"  XRfp/XRfn    {R_FILTER / 1e3:g} kOhm rhigh w 0.5 l {rhigh_length(R_FILTER, 0.5)} um: the pair's input "
-          f"capacitance stays off the outputs")
+          f"capacitance stays off the outputs, its pole above 40 MHz")
     print(f"  XCLa/XCLb    cap_cmim {C_LOOP_SIDE} um square each, {2 * C_LOOP_SIDE ** 2 * 1.5e-3:.2f} pF between the sink "
           f"gates; with XCp/XCn {tt['c_loop'] * 1e12:.2f} pF for the difference")
     print(f"  XCp/XCn      cap_cmim {cmim_side(C_CM)} um square, {C_CM * 1e12:g} pF to vss: the common mode's own pole")
@@ -314,7 +315,7 @@ def main():
     spread = max(r["fu"] for r in res.values()) / min(r["fu"] for r in res.values())
     print(f"f_u spreads {spread:.2f}:1 over the corners, against {FHP[1] / FHP[0]:.2f}:1 allowed. Zt, G_s and the pair's")
     print("gm/ID all fall at 85 C, and rppd and cap_cmim both rise at the slow corners. The loop bench's crossover")
-    print("(schematic) lies within 7 % of this f_u, and its DC gain about 1.6 times this A0.")
+    print("(schematic) lies within 10 % of this f_u, and its DC gain about 1.6 times this A0.")
     print("\nCOMMON MODE OF THE SINK GATES (units, XPc, XPc2, XNd, output sinks)")
     for c in CORNERS:
         r = res[c]
