@@ -9,7 +9,9 @@ circuit. Cases C1 to C9 were measured on the first circuit, and P1 to P5 came fr
 revised plan. Cases A1 to A5 come from a review of the changes that the circuits make to the plan
 (``doc/architecture_changes.md``), by a reviewer with the requirements, the plan and the change,
 working by hand calculation, and B1 to B5 from a fresh review of the back end's changes, made
-the same way. Cases M1 to M3 are the model's own, measured while it was built. The last column names what in this project covers each case; where
+the same way. Cases M1 to M3 are the model's own, measured while it was built. D1 comes from the
+review of the drawn channel and N1 and N4 from the review of the plan's next steps; they are listed
+with the offset-cancellation loop that they concern. The last column names what in this project covers each case; where
 that is not built yet, signoff/pending lists it.
 
 .. list-table::
@@ -313,3 +315,33 @@ that is not built yet, signoff/pending lists it.
        10 to 700 MHz reads 3 to 4 % over the transistors' at the four corners.
      - The ``model`` bench prints ``noise_model_ua`` beside ``noise_transistor_ua`` at every
        corner; no row judges the model's noise.
+   * - D1
+     - The common-mode loop's phase-margin row read another loop: driving both ``x2``/``fb``
+       probes also opens the common mode of the two R_f loops, whose crossover (446 MHz, 96.6 deg
+       at ss_cold) was taken for the common-mode loop's; the sweeps started at 1 MHz, above that
+       loop's dominant pole.
+     - serious
+     - The common-mode loop's output is its own core pin ``cmo``, which ``rgc_tia`` joins to
+       ``vbi``; the loop bench breaks it there from 1 kHz. The both-R_f drive stays printed as
+       ``pm_cm_both_deg``.
+     - ``loop`` (``pm_cm_deg`` and ``fu_cm_mhz`` on the new break, 85 to 95 deg at 7.8 to 19.6 MHz,
+       schematic); ``tests/test_loop.py`` (the row reads its own break, in both orders).
+   * - N1
+     - The offset loop's time constant breaks every transient that does not start settled: the
+       ``power`` bench has 12 uA on ``inp`` from t = 0, and settling 36 mV to 5 mV in 1 us needs
+       f_hp of at least 313 kHz.
+     - blocker
+     - f_hp of 0.35 to 1 MHz. The loop only starts to acquire once the back end settles, near
+       250 ns, so ss_hot needs about 0.45 MHz; the crossover spreads 2.8:1 over the corners and
+       ff_cold sits at 1.37 MHz ("Changes to the planned architecture", the offset loop's section).
+     - ``ac`` (``fhp_khz``: 495 to 1374 kHz) and ``power`` (start-up 414 to 896 ns from the record,
+       schematic); the ``power`` bench's step check still expects the DC step.
+   * - N4
+     - The planted fault "sense inputs swapped" was expected to pass ``ac`` and ``eye``, since the
+       balanced state is a DC solution for either sign.
+     - major
+     - The fault is aimed at ``pm_oc_deg``. In ngspice the operating point lands latched instead
+       (one sink off, the other at 66 to 80 uA), so ``ac`` (24 to 47 dBOhm) and ``eye`` (1 to 5 mV
+       of opening at tt and ss_hot) see it as well.
+     - ``tests/faults/offset_loop_sense_swap.patch``: no ``pm_oc_deg`` at any corner on a patched
+       copy (``loop``, schematic); ``tests/test_loop.py`` (positive feedback gives no figure).

@@ -59,6 +59,43 @@ which opens `x2`/`fb`, leaves it closed on the loaded side alone.
 
 The loop's crossover is 10 to 15 MHz by hand (review case A2); no loop-break shows it yet.
 
+## The offset loop's common mode and sense point
+
+The plan has the error amplifier's push-pull output current integrate on a capacitor between the
+sink gates, with each gate fed from a `vbs` line in `bias` through a large resistor. That resistor
+has to be large for the loop's DC gain (the residual offset) and small for the gates' common mode:
+any mismatch between the push and pull halves (1 % of a few uA) flows through it, and at 1 MOhm it
+moves both sinks by several uA. We keep the differential capacitor and take the common mode from
+the sinks themselves:
+
+- The sinks are six 1 um fingers (W = 6 um, L = 1 um) on R_s = 7.5 kOhm. In `offset_loop` one such
+  finger on 45 kOhm hangs on each sink gate (`XUp`, `XUn`), their drains joined into a pMOS diode.
+  The summed current is mirrored to the nMOS sinks at the amplifier's outputs, so the gates' common
+  mode settles where each unit carries a sixth of 20 uA. The sinks then carry 40 uA together
+  whatever the difference, and the output nodes see only device output resistance in the
+  difference, which gives the loop a DC gain of 72 to 163.
+- `vbs` is now that units' pMOS line, an output of `offset_loop`. `bias` takes one finger of it into
+  a small mirror that adds I_s/6 to the vbi diode, so that I1 feeds the sinks.
+- 0.5 pF from each gate to vss sets the common mode's own dominant pole (crossover near 4 MHz),
+  below the poles of its two diode lines.
+
+The loop senses the buffer outputs rather than `lop`/`lon`. The outputs carry cml_buf's own offset,
+which is what turns its tails' supply ripple differential, and the residual offset is judged there.
+A sense pair at `lop` would also load lshift's output, whose pole sets the chain's bandwidth. The
+outputs sit at 0.65 to 0.97 V, so the pair is nMOS in weak inversion (W = 60 um, L = 1 um), with
+0.8 kOhm in each source for a linear range that covers the start-up error, behind a 10 kOhm filter
+that keeps its 0.3 pF off the outputs.
+
+The low cutoff follows the loop's crossover, Zt G_s g / (2 pi C), and every factor falls at 85 C or
+at the slow corner: the transimpedance, the sinks' transconductance (rppd wcs), the pair's gm/ID,
+and 1/C (cap_cmim wcs). The crossover spreads 2.8:1 over the corners, against the 2.86:1 of the
+0.35 to 1 MHz window. The start-up row needs about 0.45 MHz at ss_hot, where the loop starts to
+acquire only after the back end settles (near 250 ns), so the cutoff sits at 0.50 MHz there and
+1.37 MHz at ff_cold, over the window's top (`ac`, schematic). A tail that tracks temperature was
+tried in scratch runs and dropped: the difference of a strong- and a weak-inversion Vgs across rppd
+rose 19 % from 0 to 85 C at ss, but sat 25 % higher at ff_cold than at ss_cold, so the spread grew
+to 3.4:1.
+
 ## Back end
 
 The back end departs from the plan in five ways. They came out of its sizing (`sizing/back_end.py`)

@@ -120,3 +120,52 @@ Note that the 12 uA average on `inp` alone shifts the output by 12 uA times the 
 the "1" level sits off the balance point of every back-end stage. The first back end compressed
 there (110 mV of 170 mV of reach at ss_cold) and made 179 ps of jitter; the linear range above was
 sized for it (`doc/attempts/eye_jitter.md`).
+
+## Offset-cancellation loop (`sizing/offset_loop.py`)
+
+Two sinks at `d1` take the DC photocurrent and the amplifier's own offset, so that R_f and the back
+end carry no DC difference. The error amplifier senses the buffer outputs and integrates their
+difference onto a capacitor between the sink gates. The loop's crossover is the transimpedance's low
+cutoff, Zt G_s g / (2 pi C), with G_s the sinks' degenerated transconductance and g the amplifier's.
+
+| Device | Size (W / L um, ng) | Current | Reason |
+|---|---|---|---|
+| XMSp/XMSn (core) | 6 / 1, 6, on 7.5 kOhm rppd | 20 uA each | 40 nA of noise for both, 5.5 fF at `d1`, six units for the replicas |
+| XT | 10 / 0.5, 2 | 0.1 mA | two fingers of the vbn diode |
+| XA/XB | 60 / 1, 6, 0.8 kOhm in each source | 50 uA | weak inversion for 0.12 V of Vds margin under 0.65 V outputs; the sources' resistors widen the linear range for the start-up error |
+| XPad, XPax (a side) | 80 / 1, 20 and 40 / 1, 10 | 33 and 17 uA | diode and cross-coupled device, differential gain 3 |
+| XPao/XPbo | 8 / 1, 2 | 3.3 uA | outputs into the sink gates |
+| XNp/XNn | 2 / 2, 2, on 60 kOhm rhigh | 3.3 uA | output sinks on the common-mode line, degenerated for the DC gain |
+| XUp/XUn | 1 / 1, 1, on 45 kOhm rppd | 3.3 uA | one sink unit on each gate, the common-mode sense |
+| XPc, XPc2, XNd | 8 / 2, 2; 4 / 2, 1; 2 / 2, 2 | 6.7, 3.3, 3.3 uA | the units' pMOS line `vbs` and the line to the output sinks |
+| XCLa/XCLb | cap_cmim 39.9 um, two swapped | 4.8 pF | the loop capacitor |
+| XCp/XCn | cap_cmim 18.3 um | 0.5 pF each | the common mode's own pole, crossover near 4 MHz |
+| XRfp/XRfn | rhigh 10 kOhm | | keeps the pair's 0.3 pF off the outputs |
+| XSp, XSd, XSa (bias) | 4 / 2, 1; 1 / 1, 1 | 3.3 uA | I_s/6 into the vbi diode, so that I1 feeds the sinks |
+
+The gates' common mode is held by the units: their summed current, mirrored to the output sinks,
+settles where each carries a sixth of 20 uA, so the sinks carry 40 uA together at any difference.
+The range reaches 40 uA on one sink with 59 mV of margin at ss_hot. The need (27 uA of difference)
+takes the lower output sink into triode, which lowers the DC gain there. The offset loop draws
+0.16 mA at tt, the sinks' 40 uA through I1 included.
+
+The page's crossover lies within 10 % of the loop bench's and its DC gain is about 0.6 of the
+bench's. The figures below are the benches' (`signoff sim signoff/rgc_tia.toml BENCH --schematic`,
+four corners; the offset row's samples are 12 fixed seeds):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| crossover `fu_oc_mhz` (loop) | 0.85 | 0.47 | 0.78 | 1.29 |
+| phase margin `pm_oc_deg` (loop) | 88.4 | 89.6 | 88.3 | 87.6 |
+| DC loop gain (loop, 1 kHz) | 129 | 72 | 134 | 163 |
+| low cutoff `fhp_khz` (ac) | 908 | 495 | 832 | 1374 |
+| residual offset, nominal (offset, mV) | 0.94 | 1.29 | 1.07 | 0.78 |
+| residual offset, 12 samples (offset, mV) | | -1.2 to 5.3 | | -1.6 to 4.5 |
+| start-up (power, ns, outside the step check) | 586 | 896 | 745 | 414 |
+| noise added in quadrature (noise, nA) | 39 | 49 | 24 | 39 |
+
+The crossover spreads 2.8:1, so the cutoff misses the 1 MHz budget at ff_cold ("Changes to the
+planned architecture", the offset loop's section). The start-up figures come from the power
+bench's record with the same 5 mV rule as `dhara.startup`; that bench's step check, written for a
+circuit without the loop, expects the DC step (0.6 to 1.0 mV) and stops the figure. The noise is the `noise` bench's rms
+with the loop against the same circuit before it, at the same corner.
