@@ -1,39 +1,56 @@
 * rgc_tia: the whole amplifier, top level (signoff supplies the leaves; decks include this file)
-.subckt rgc_tia_open inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn vdd vdd_back vss
-* The back end has a supply pin of its own, vdd_back, so that the psrr bench can split the supply.
-* rgc_tia joins it to vdd. The instances keep their order, which sets each mismatch sample's draws.
-Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn vbi vss vss vbn vbi vbb vrb vbg vdd vss rgc_core
+.subckt rgc_tia_open inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn cmo vbi olp oln ocp ocn vdd vdd_back vss
+* The back end and the offset loop have a supply pin of their own, vdd_back, so that the psrr bench
+* can split the supply; rgc_tia joins it to vdd. The instances keep their order, which sets each
+* mismatch sample's draws, so the loop comes last.
+Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdd vss rgc_core
 Xls   x2p x2n lop lon vbp vdd_back vss lshift
 Xbuf  lop lon outp outn vbn vdd_back vss cml_buf
-Xbias iref vbn vbp vbi vbb vrb vbg vdd vss bias
+Xbias iref vbn vbp vbi vbb vrb vbg vbs vdd vss bias
+Xloop outp outn olp oln vbs vbn vdd_back vss offset_loop
 
 * WIRE LOADS
-* About 0.1 fF/um of Metal2-3 over field, with the core at the pads, lshift and cml_buf in a row
-* beside it and bias below.
-* core to level shifter: 60 um each side
-XCwx2p x2p vss cparasitic c=8f
-XCwx2n x2n vss cparasitic c=8f
-* the top-level joins of the RGC loop pins b-g1: 10 um each
-XCwbp bp vss cparasitic c=1.5f
-XCwbn bn vss cparasitic c=1.5f
-* level shifter to buffer: 40 um each side
+* About 0.1 fF/um of Metal2-3 over field. The core stands at the input pads with bias below it and
+* lshift above it, cml_buf and offset_loop beside lshift; the core's lengths run from its drawn pins
+* (doc/layout.md).
+* inputs to their pads: 19 um each
+XCwinp inp vss cparasitic c=1.9f
+XCwinn inn vss cparasitic c=1.9f
+* core to lshift: 21 um each side
+XCwx2p x2p vss cparasitic c=2.1f
+XCwx2n x2n vss cparasitic c=2.1f
+* loop-break straps beside the core's pins: b-g1 and x2-fb 1.8 um, cmo-vbi 0.8 um
+XCwbp bp vss cparasitic c=0.2f
+XCwbn bn vss cparasitic c=0.2f
+XCwfbp fbp vss cparasitic c=0.2f
+XCwfbn fbn vss cparasitic c=0.2f
+XCwcmo cmo vss cparasitic c=0.1f
+* lshift to cml_buf: 40 um each side
 XCwlop lop vss cparasitic c=5f
 XCwlon lon vss cparasitic c=5f
-* bias distribution: 250 um runs to all blocks
-XCwvbn vbn vss cparasitic c=30f
+* bias to the core: vbn 159 um, vbi 242 um, vbb 120 um, vrb 109 um, vbg 111 um
+XCwvbn vbn vss cparasitic c=15.9f
+XCwvbi vbi vss cparasitic c=24.2f
+XCwvbb vbb vss cparasitic c=12f
+XCwvrb vrb vss cparasitic c=10.9f
+XCwvbg vbg vss cparasitic c=11.1f
+* bias to the back end and the offset loop: vbn 250 um on, vbp 250 um, vbs 250 um
+XCwvbn2 vbn vss cparasitic c=25f
 XCwvbp vbp vss cparasitic c=30f
-* core lines: 150 um each
-XCwvbi vbi vss cparasitic c=18f
-XCwvbb vbb vss cparasitic c=18f
-XCwvrb vrb vss cparasitic c=18f
-XCwvbg vbg vss cparasitic c=18f
+XCwvbs vbs vss cparasitic c=25f
 * buffer outputs to their pads: 80 um each side, wide Metal3
 XCwop outp vss cparasitic c=12f
 XCwon outn vss cparasitic c=12f
+* outputs to the offset loop's filter: 40 um each side
+XCwsp outp vss cparasitic c=4f
+XCwsn outn vss cparasitic c=4f
+* offset loop to the sink gates in the core: 145 um each side
+XCwocp ocp vss cparasitic c=14.5f
+XCwocn ocn vss cparasitic c=14.5f
 .ends rgc_tia_open
 
 * The loop-break pin pairs and the two supply pins joined. The loop bench opens the pin pairs on
 * rgc_tia_open.
 .subckt rgc_tia inp inn outp outn iref vdd vss
-Xo inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vdd vdd vss rgc_tia_open
+Xo inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vbi vbi ocp ocn ocp ocn vdd vdd vss rgc_tia_open
 .ends rgc_tia
