@@ -11,7 +11,7 @@ import pya
 # in a net becomes that letter. MOS: w (total, um), l, ng, PCells in parallel, (drain, gate, source).
 # Resistors: w, l, segments in series, (end, end). Capacitors: w, l, (top plate, bottom plate).
 HALF = {
-    "MS":  ("nmos", 4,     1,    2,  1, ("d1{h}", "oc{h}", "s{h}")),  # offset sink
+    "MS":  ("nmos", 6,     1,    6,  1, ("d1{h}", "oc{h}", "s{h}")),  # offset sink
     "RS":  ("rppd", 0.5,   14.49, 1,    ("s{h}", "vss")),
     "M1":  ("nmos", 96,    0.2,  12, 2, ("d1{h}", "g1{h}", "in{h}")),
     "IB":  ("nmos", 30,    0.5,  6,  2, ("in{h}", "vbn", "vss")),
