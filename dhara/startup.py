@@ -2,14 +2,15 @@
 
 startup.dat holds, each with its time column: d1p, d1n, x2p, x2n, outp, outn and the supply
 power. expected.txt, written by the deck, holds the DC step of outp - outn from 12 to 21.5 uA with
-the offset loop held (step_v), the loop's low cutoff (fhp_hz) and the share of the transimpedance
-that it leaves at DC (floor), the photocurrent ramp's start and end (step) and the window in which
-the step is judged (judge). The settled value of each node is its mean over the window before the
+the offset loop held (step_v), the share of it that the closed loop leaves at DC (floor), the
+photocurrent ramp's start and end (step) and the window in which the step is judged (judge).
+lowcut.dat is the transimpedance swept from 1 kHz at 12 uA, from which the loop's low cutoff comes. The settled value of each node is its mean over the window before the
 photocurrent step, across which it may drift by 1 mV at most. startup_ns is the last time that any
 node lies outside +-TOL of it, counted from the start of the ramp. It is printed only when every
 node settles before the window and the step then moves outp - outn by the expected amount (within
 10 %), where the expected amount is step_v times the high-pass's computed response to the ramp,
-averaged over the judged window.
+averaged over the judged window. Just after the step the chain sits at the "1" level, where its
+gain, and so the loop's cutoff, is compress times that at 12 uA.
 """
 import argparse
 import pathlib
@@ -17,13 +18,14 @@ import sys
 
 import numpy as np
 
+from dhara import fit
 from dhara.wrdata import read_columns
 
 NODES = ("d1p", "d1n", "x2p", "x2n", "outp", "outn")
 TOL = 5e-3                  # V
 DRIFT = 1e-3                # V, across the settled window
 WINDOW = (2.5e-6, 2.95e-6)  # settled, before the step
-EXPECTED = {"step_v": 1, "fhp_hz": 1, "floor": 1, "step": 2, "judge": 2}
+EXPECTED = {"step_v": 1, "floor": 1, "compress": 1, "step": 2, "judge": 2}
 
 
 class StartupError(Exception):
@@ -63,10 +65,19 @@ def read_expected(path):
     if missing:
         raise StartupError(f"{path}: no {', '.join(missing)} line")
     e = found
-    if not (e["fhp_hz"] > 0 and 0 <= e["floor"] < 1 and WINDOW[1] <= e["step"][0] < e["step"][1]
+    if not (0 <= e["floor"] < 1 and 0 < e["compress"] <= 1.5 and WINDOW[1] <= e["step"][0] < e["step"][1]
             <= e["judge"][0] < e["judge"][1]):
         raise StartupError(f"{path}: inconsistent values {e}")
     return e
+
+
+def low_cutoff(path):
+    """The loop's low cutoff (Hz) from the deck's sweep of the transimpedance."""
+    try:
+        f, (zt,) = fit.read_complex(path, 1)
+        return fit.low_cutoff(f, zt)
+    except fit.FitError as e:
+        raise StartupError(f"{path}: {e}")
 
 
 def droop(t, fhp, floor, ramp):
@@ -102,7 +113,8 @@ def measure(t, nodes, supply, expected):
     diff = nodes["outp"] - nodes["outn"]
     judge = expected["judge"]
     step = window_mean(t, diff, judge) - window_mean(t, diff, WINDOW)
-    kept = window_mean(t, droop(t, expected["fhp_hz"], expected["floor"], expected["step"]), judge)
+    fhp = expected["fhp_hz"] * expected["compress"]
+    kept = window_mean(t, droop(t, fhp, expected["floor"], expected["step"]), judge)
     want = expected["step_v"] * kept
     if not (want > 0 and 0.9 * want <= step <= 1.1 * want):
         raise StartupError(f"the photocurrent step moved the output by {step * 1e3:.1f} mV, "
@@ -118,6 +130,7 @@ def main(argv=None):
     d = pathlib.Path(a.dir)
     try:
         expected = read_expected(d / "expected.txt")
+        expected["fhp_hz"] = low_cutoff(d / "lowcut.dat")
         t, nodes, supply = read_record(d / "startup.dat", expected["judge"][1])
         m = measure(t, nodes, supply, expected)
     except StartupError as e:
@@ -127,6 +140,7 @@ def main(argv=None):
     print(f"startup_ns = {m['startup_ns']:.4g}")
     print(f"step_mv = {m['step_mv']:.4g}")
     print(f"step_expected_mv = {m['step_expected_mv']:.4g}")
+    print(f"fhp_khz = {expected['fhp_hz'] / 1e3:.4g}")
     return 0
 
 

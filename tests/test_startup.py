@@ -9,12 +9,19 @@ from dhara import startup
 T = np.arange(0, 3.5e-6, 1e-9)
 STEP = (3.0e-6, 3.08e-6)
 JUDGE = (3.10e-6, 3.14e-6)
-FHP, FLOOR = 600e3, 0.02
+FHP, FLOOR, COMPRESS = 600e3, 0.02, 0.9
 
 
-def expected_text(step_v=0.05, fhp=FHP, floor=FLOOR, step=STEP, judge=JUDGE):
-    return (f"step_v {step_v}\nfhp_hz {fhp}\nfloor {floor}\n"
+def expected_text(step_v=0.05, floor=FLOOR, compress=COMPRESS, step=STEP, judge=JUDGE):
+    return (f"step_v {step_v}\nfloor {floor}\ncompress {compress}\n"
             f"step {step[0]} {step[1]}\njudge {judge[0]} {judge[1]}\n")
+
+
+def write_lowcut(path, fhp):
+    """A one-pole high-pass of corner fhp on 6 kOhm, as the deck's wrdata writes it."""
+    f = np.logspace(3, 8, 201)
+    z = 6000 * (1j * f / fhp) / (1 + 1j * f / fhp)
+    np.savetxt(path, np.column_stack([f, z.real, z.imag]))
 
 
 def record(tmp_path, settle_ns, step_v=0.05, supply=0.012, fhp=FHP):
@@ -23,7 +30,7 @@ def record(tmp_path, settle_ns, step_v=0.05, supply=0.012, fhp=FHP):
     cols = []
     after = T >= STEP[1]
     ramp = np.clip((T - STEP[0]) / (STEP[1] - STEP[0]), 0, 1)
-    response = np.where(after, startup.droop(np.maximum(T, STEP[1]), fhp, FLOOR, STEP), ramp)
+    response = np.where(after, startup.droop(np.maximum(T, STEP[1]), fhp * COMPRESS, FLOOR, STEP), ramp)
     for name, level in zip(startup.NODES, (0.6, 0.6, 0.58, 0.6, 0.8, 0.75)):
         tau = settle_ns.get(name, 100) * 1e-9 / np.log(0.5 / startup.TOL)
         v = level - 0.5 * np.exp(-T / tau)
@@ -33,6 +40,7 @@ def record(tmp_path, settle_ns, step_v=0.05, supply=0.012, fhp=FHP):
     cols += [T, np.full_like(T, supply)]
     np.savetxt(tmp_path / "startup.dat", np.column_stack(cols))
     (tmp_path / "expected.txt").write_text(expected_text())
+    write_lowcut(tmp_path / "lowcut.dat", fhp)
     return tmp_path
 
 
@@ -63,10 +71,11 @@ def test_known_answer(tmp_path):
     assert r.returncode == 0, r.stderr
     assert float(out["startup_ns"]) == pytest.approx(700, abs=3)
     assert float(out["power_mw"]) == pytest.approx(12, rel=1e-6)
-    kept = startup.droop(np.array([3.12e-6]), FHP, FLOOR, STEP)[0]
+    kept = startup.droop(np.array([3.12e-6]), FHP * COMPRESS, FLOOR, STEP)[0]
     assert 0.6 < kept < 0.9
     assert float(out["step_mv"]) == pytest.approx(50 * kept, rel=0.01)
     assert float(out["step_expected_mv"]) == pytest.approx(50 * kept, rel=0.01)
+    assert float(out["fhp_khz"]) == pytest.approx(600, rel=0.01)
 
 
 def test_slowest_node_in_both_orders(tmp_path):
@@ -82,22 +91,33 @@ def test_no_figure_when_not_settled_or_wrong_step(tmp_path):
     assert r.returncode != 0 and "step" in r.stderr
     r, out = run(record(tmp_path, {}, step_v=-0.05))
     assert r.returncode != 0
-    # a step that did not droop (the loop did not act) is not the expected one either
-    r, out = run(record(tmp_path, {}, fhp=1e3))
-    assert r.returncode != 0 and "step" in r.stderr
+    # a step that drooped at a quarter of the loop's cutoff, or at twice it, is not the expected one
+    for fhp in (FHP / 4, 2 * FHP):
+        record(tmp_path, {}, fhp=fhp)
+        write_lowcut(tmp_path / "lowcut.dat", FHP)
+        r, out = run(tmp_path)
+        assert r.returncode != 0 and "step" in r.stderr
 
 
 def test_missing_and_garbled(tmp_path):
     r, _ = run(tmp_path)
     assert r.returncode != 0
     record(tmp_path, {})
-    for text in ("zt 5\n", expected_text().replace("fhp_hz 600000.0\n", ""),
+    for text in ("zt 5\n", expected_text().replace("floor 0.02\n", ""),
                  expected_text().replace("floor 0.02", "floor x"),
                  expected_text(judge=(3.05e-6, 3.14e-6)), expected_text() + "step_v 0.05\n",
-                 expected_text(fhp=float("nan"))):
+                 expected_text(floor=float("nan")), expected_text(compress=0),
+                 expected_text().replace("compress 0.9\n", "")):
         (tmp_path / "expected.txt").write_text(text)
         r, _ = run(tmp_path)
         assert r.returncode != 0, text
+    record(tmp_path, {})
+    (tmp_path / "lowcut.dat").unlink()
+    assert run(tmp_path)[0].returncode != 0
+    f = np.logspace(3, 8, 201)
+    np.savetxt(tmp_path / "lowcut.dat", np.column_stack([f, 6000 + 0 * f, 0 * f]))
+    r, _ = run(tmp_path)
+    assert r.returncode != 0 and "lowcut" in r.stderr
     record(tmp_path, {})
     with open(tmp_path / "startup.dat", "a") as f:
         f.write("1e-6 0.5 x\n")
