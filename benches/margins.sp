@@ -110,6 +110,8 @@ echo "pre_tail_margin = $&pre_tail_margin"
 echo "buf_tail_margin = $&buf_tail_margin"
 
 * OFFSET LOOP
+let out_cm = (v(outp) + v(outn)) / 2
+echo "out_cm = $&out_cm"
 let ol_tail_margin = @n.xdut.xo.xloop.xt.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xt.nsg13_lv_nmos[vdss]
 let ol_pair_margin_p = @n.xdut.xo.xloop.xa.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xa.nsg13_lv_nmos[vdss]
 let ol_pair_margin_n = @n.xdut.xo.xloop.xb.nsg13_lv_nmos[vds] - @n.xdut.xo.xloop.xb.nsg13_lv_nmos[vdss]

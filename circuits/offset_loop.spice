@@ -10,18 +10,18 @@ XRfp outp sp vss rhigh w=0.5u l=2.99u                                           
 XRfn outn sn vss rhigh w=0.5u l=2.99u
 
 * SENSE PAIR
-XT   tl vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u          ; two vbn fingers, 0.1 mA
+XT   tl vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u            ; one vbn finger, 50 uA
 XA   a sp sa vss sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u             ; weak inversion under 0.65 V at ss_cold
-XRsa sa tl vss rppd w=2u l=5.92u                                                               ; 0.8 kOhm, linear range at start-up
+XRsa sa tl vss rhigh w=4u l=10.26u                                                              ; 3.6 kOhm, its -2300 ppm/K lifts the gain at 85 C
 XB   b sn sb vss sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
-XRsb sb tl vss rppd w=2u l=5.92u
+XRsb sb tl vss rhigh w=4u l=10.26u
 
 * LOADS
 * Cross-coupled at half the diodes' width, so the differential gain to the outputs is three times the mirror's.
-XPad a a vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-XPax a b vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-XPbd b b vdd vdd sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-XPbx b a vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XPad a a vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XPax a b vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+XPbd b b vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XPbx b a vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 * OUTPUTS
 * outp up drives ocp up, so the sink at d1p takes the photocurrent's share.
@@ -35,8 +35,8 @@ XRnn nn vss vss rhigh w=0.5u l=18.43u
 * LOOP CAPACITOR
 * Differential between the sink gates, so that the gates rise together at power-up and the loop
 * starts balanced. Two plates swapped to keep the halves alike.
-XCLa ocp ocn cap_cmim w=39.9u l=39.9u                                                          ; 2.4 pF each
-XCLb ocn ocp cap_cmim w=39.9u l=39.9u
+XCLa ocp ocn cap_cmim w=33.2u l=33.2u                                                          ; 1.65 pF each
+XCLb ocn ocp cap_cmim w=33.2u l=33.2u
 XCp  ocp vss cap_cmim w=18.3u l=18.3u                                                          ; 0.5 pF
 XCn  ocn vss cap_cmim w=18.3u l=18.3u
 

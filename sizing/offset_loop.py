@@ -34,6 +34,11 @@ I_PD = 12e-6
 # schematic (signoff sim signoff/rgc_tia.toml ac --schematic). A current at d1 sees the same Zt.
 ZT_DBOHM = {"tt": 77.85, "ss_hot": 76.21, "ss_cold": 78.91, "ff_cold": 78.42}
 
+# OUTPUT COMMON MODE
+# With the loop closed and the back end balanced, from the margins bench (make margins, schematic,
+# out_cm). The back end's page puts it 30 to 50 mV lower, and the pair's tail sits under it.
+OUT_CM = {"tt": 0.799, "ss_hot": 0.679, "ss_cold": 0.691, "ff_cold": 0.920}
+
 # PASSIVES AT THE CORNERS
 RPPD = {"tt": 1.0, "ss_hot": 1.1, "ss_cold": 1.1, "ff_cold": 0.9}
 RHIGH = {"tt": 1.0, "ss_hot": 1700 / 1360, "ss_cold": 1700 / 1360, "ff_cold": 1020 / 1360}
@@ -41,25 +46,27 @@ RHIGH_TC = (-2300e-6, 2.1e-6)
 CMIM = {"tt": 1.0, "ss_hot": 1.1, "ss_cold": 1.1, "ff_cold": 0.9}
 A_VT = {"nmos": 3.9e-3, "pmos": 2.2e-3}     # V um, the kit's mismatch library
 RPPD_SMM = 0.015                            # relative, for 1 um2
+RHIGH_SMM = 0.05
 
 # DEVICES: (type, W um, L um, ng)
 SINK = ("nmos", 6.0, 1.0, 6)            # one unit a 1 um finger, so that a unit copies a sixth
 R_SINK = 7.5e3                          # rppd w 0.5
 UNIT = ("nmos", 1.0, 1.0, 1)            # common-mode sense, one sink finger
 R_UNIT = 6 * R_SINK
-TAIL = ("nmos", 10.0, 0.5, 2)           # two fingers of the vbn diode (5 um, 50 uA each)
-I_TAIL = 100e-6
+TAIL = ("nmos", 5.0, 0.5, 1)            # one finger of the vbn diode
+I_TAIL = 50e-6
 PAIR = ("nmos", 60.0, 1.0, 6)           # weak inversion: headroom under 0.65 V at ss_cold, matching
-R_PAIR = 0.8e3                          # rppd w 2, each source: linear range for the start-up error
+R_PAIR = 3.6e3                          # rhigh, each source: its -2300 ppm/K offsets the fall of Zt at 85 C
+W_RPAIR = 4.0                           # um, area for matching
 LOAD_F = 4.0                            # pMOS finger, weak inversion for the pair's margin
-N_DIODE, N_CROSS, N_OUT = 20, 10, 2     # load diode, cross-coupled device, output, fingers a side
+N_DIODE, N_CROSS, N_OUT = 10, 5, 2      # load diode, cross-coupled device, output, fingers a side
 L_P = 1.0                               # loads and outputs: the a/b pole above 30 MHz
 L_LINE = 2.0                            # the units' pMOS line and its copies
 NS = ("nmos", 2.0, 2.0, 2)              # output sinks on the common-mode line, 1.67 uA a finger
 R_NS = 60e3                             # rhigh, 0.2 V: output resistance for the DC gain
 ND_FINGERS, PC_FINGERS = 2, 2           # common-mode line diode, units' pMOS diode (4 um fingers)
 R_FILTER = 10e3                         # rhigh, each input
-C_LOOP_SIDE = 39.9                      # cap_cmim, two, antiparallel between the sink gates
+C_LOOP_SIDE = 33.2                      # cap_cmim, two, antiparallel between the sink gates
 C_CM = 0.5e-12                          # cap_cmim from each sink gate to vss: the common-mode line's own pole
 C_GATE_OTHER = 80e-15                   # each sink gate: its sink, wire (20 fF), unit and drains
 VBS_WIRE = 25e-15                       # the vbs line to bias, 250 um
@@ -130,12 +137,12 @@ def corner(c, d1, out_cm):
     for _ in range(30):
         qp = point("nmos", c, PAIR[2], jp, a - src, src)
         src = out_cm - qp["vgs"]
-    tl = src - i_p * R_PAIR * kp
+    tl = src - i_p * R_PAIR * kh
     qt = point("nmos", c, TAIL[2], I_TAIL / TAIL[1], tl)
     m["XT"] = tl - qt["vdsat"]
     m["XA/XB"] = a - src - qp["vdsat"]
     gm_p, gmb_p = qp["gm_per_um"] * PAIR[1], qp["gmb_per_um"] * PAIR[1]
-    gm_eff = gm_p / (1 + (gm_p + gmb_p) * R_PAIR * kp)
+    gm_eff = gm_p / (1 + (gm_p + gmb_p) * R_PAIR * kh)
     m["XPax/XPbx"] = q_load["vgs"] - q_load["vdsat"]
 
     # outputs, common-mode line and loop capacitor
@@ -184,7 +191,7 @@ def corner(c, d1, out_cm):
     gain_ab = (N_DIODE + N_CROSS) / (N_DIODE - N_CROSS)
     parts = {
         "pair": math.sqrt(2) * sigma_vt("nmos", PAIR[1], PAIR[2]),
-        "pair degeneration": math.sqrt(2) * RPPD_SMM / math.sqrt(2 * rppd_length(R_PAIR, 2.0)) * i_p * R_PAIR * kp,
+        "pair degeneration": math.sqrt(2) * RHIGH_SMM / math.sqrt(W_RPAIR * rhigh_length(R_PAIR, W_RPAIR)) * i_p * R_PAIR * kh,
         "loads": math.sqrt(2) * sigma_vt("pmos", (N_DIODE + N_CROSS) * LOAD_F, L_P) * gm_load * (N_DIODE + N_CROSS) / gm_eff,
         "outputs": math.sqrt(2) * sigma_vt("pmos", N_OUT * LOAD_F, L_P) * q_po["gm_id"] / (gmid_eff * gain_ab),
         "output sinks": math.sqrt(2) * sigma_vt("nmos", NS[1], NS[2])
@@ -209,7 +216,7 @@ def corner(c, d1, out_cm):
     return dict(out_cm=out_cm, d1=d1, gate_cm=gate_cm, gate_hi=gate_hi, range_margin=range_margin, need_ns=need_ns, g_s=g_s, noise=noise, c_d1=c_d1,
                 tl=tl, a=a, gm_eff=gm_eff, g_e=g_e, c_loop=c_loop, fu=fu, a0=a0, f_filter=f_filter, f_ab=f_ab,
                 pm=pm, residual=residual, parts=parts, sigma_os=sigma_os, g_cm=g_cm, f_cm=f_cm, f_line=f_line,
-                pm_cm=pm_cm, supply=supply,
+                pm_cm=pm_cm, supply=supply, gm_raw=gm_p,
                 margins=m, swing=swing, vbs=vbs, vbid=vbid, gmid_pair=qp["gm_id"], i_o=i_o)
 
 
@@ -217,7 +224,7 @@ def corner(c, d1, out_cm):
 def main():
     misses = 0
     levels = back_end_levels()
-    res = {c: corner(c, *levels[c]) for c in CORNERS}
+    res = {c: corner(c, levels[c][0], OUT_CM[c]) for c in CORNERS}
     tt = res["tt"]
 
     print("Offset-cancellation loop: sinks at d1, error amplifier on the outputs, loop capacitor at the sink gates")
@@ -229,7 +236,7 @@ def main():
     print("\nSIZES (gm/ID at tt)")
     rows = [
         ("XMSp/XMSn", SINK, I_S, "sinks at d1, six 1 um units; R_s for noise, range at 40 uA"),
-        ("XT", TAIL, I_TAIL, "pair tail, two fingers of the vbn diode"),
+        ("XT", TAIL, I_TAIL, "pair tail, one finger of the vbn diode"),
         ("XA/XB", PAIR, I_TAIL / 2, "pair, weak inversion for its headroom at 0.65 V; area for offset"),
         ("XPad/XPbd", ("pmos", N_DIODE * LOAD_F, L_P, N_DIODE), I_TAIL / 2 * N_DIODE / (N_DIODE + N_CROSS), "load diodes"),
         ("XPax/XPbx", ("pmos", N_CROSS * LOAD_F, L_P, N_CROSS), I_TAIL / 2 * N_CROSS / (N_DIODE + N_CROSS),
@@ -249,8 +256,8 @@ def main():
         print(f"  {name:12s} {dev} W {w:5.1f} um L {l:3.1f} um ng {ng:2d}  I {i * 1e6:6.2f} uA  gm/ID {q['gm_id']:5.1f}  ; {why}")
     print(f"  XRSp/XRSn    R_s {R_SINK / 1e3:g} kOhm rppd w 0.5 l {rppd_length(R_SINK, 0.5)} um; units {R_UNIT / 1e3:g} kOhm "
           f"l {rppd_length(R_UNIT, 0.5)} um")
-    print(f"  XRsa/XRsb    {R_PAIR / 1e3:g} kOhm rppd w 2 l {rppd_length(R_PAIR, 2.0)} um: linear range "
-          f"{I_TAIL / 2 * R_PAIR * 1e3:.0f} mV beyond the pair's own")
+    print(f"  XRsa/XRsb    {R_PAIR / 1e3:g} kOhm rhigh w {W_RPAIR:g} l {rhigh_length(R_PAIR, W_RPAIR)} um: gm R "
+          f"{tt['gm_raw'] * R_PAIR:.1f}, so the pair's gain follows 1/R, which rises at 85 C where Zt falls")
     print(f"  XRnp/XRnn    {R_NS / 1e3:g} kOhm rhigh w 0.5 l {rhigh_length(R_NS, 0.5)} um; XRnd "
           f"{R_NS * NS[3] / ND_FINGERS / 1e3:g} kOhm l {rhigh_length(R_NS * NS[3] / ND_FINGERS, 0.5)} um")
     print(f"  XRfp/XRfn    {R_FILTER / 1e3:g} kOhm rhigh w 0.5 l {rhigh_length(R_FILTER, 0.5)} um: the pair's input "
@@ -314,8 +321,9 @@ def main():
             misses += 1
     spread = max(r["fu"] for r in res.values()) / min(r["fu"] for r in res.values())
     print(f"f_u spreads {spread:.2f}:1 over the corners, against {FHP[1] / FHP[0]:.2f}:1 allowed. Zt, G_s and the pair's")
-    print("gm/ID all fall at 85 C, and rppd and cap_cmim both rise at the slow corners. The loop bench's crossover")
-    print("(schematic) lies within 10 % of this f_u, and its DC gain about 1.6 times this A0.")
+    print("gm/ID all fall at 85 C, and rppd and cap_cmim both rise at the slow corners; the pair's rhigh")
+    print("degeneration takes back part of the temperature, and adds its own corner. Compare the page's f_u")
+    print("with the ac bench's fhp_khz, which is the figure that counts.")
     print("\nCOMMON MODE OF THE SINK GATES (units, XPc, XPc2, XNd, output sinks)")
     for c in CORNERS:
         r = res[c]
