@@ -136,3 +136,38 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     record quoted, through the copy's own mismatch draws. Fixed: one `bias` and one amplifier with
     the back end on its own supply pin (`vdd_back` of `rgc_tia_open`), so the shares add exactly to
     the whole figure. The instance order of `rgc_tia_open` is kept, since it sets each sample's draws.
+32. **The offset loop peaked Zt by 1.3 to 1.7 dB near 1.6 MHz** (1.70 dB at ss_cold, `ac`,
+    schematic) with a 100 kOhm, 0.25 pF filter at the error amplifier's input: its pole, 2 to 3 MHz
+    with the pair's capacitance, sat just above the loop's crossover. Fixed: 10 kOhm and no filter
+    capacitor, which puts the pole near 50 MHz.
+33. **Start-up took 1434 ns at ss_hot** (crossover 0.27 MHz) and 1018 ns at ss_cold with an
+    undegenerated pair, whose crossover spread 3.1:1. The loop only starts to acquire once the back
+    end settles, near 250 ns. Fixed with a degenerated pair and the crossover set for ss_hot
+    (`doc/attempts/fhp_window.md`); ff_cold's cutoff stays over 1 MHz.
+34. **Split tails with a resistor between the sources turned tail mismatch into offset** in the
+    error amplifier: 4.1 mV rms, 9.4 mV worst at ss_hot (`offset`, 12 samples, schematic). Fixed: a
+    common tail with a resistor in each source.
+35. **The bias share device had negative Vds - Vdsat at ss** on L = 2 um and 60 kOhm, because the
+    vbi diode sits at 0.29 V there. Fixed: one finger of the units' pMOS line mirrored into an
+    undegenerated L = 1 um pair.
+36. **The sink gates' common-mode impedance peaked four times near 30 MHz**, where the common-mode
+    line crossed at its own diode poles. Fixed: 0.5 pF from each gate to vss, crossover near 4 MHz.
+37. **The loop's phase at 10 MHz lifted the 10 MHz Zt by 0.45 dB**, so the bandwidth row read
+    824 MHz against 868 with the sink gates held (tt, schematic). Fixed in part: the 10 kOhm filter
+    and L = 1 um loads (0.27 dB).
+38. **A failed `meas` for `fhp` in `ac` made signoff discard zt, bw and peaking** on the sense-swap
+    fault's copy. Fixed: the first rising crossing is found by a loop over the sweep.
+39. **The eye's jitter read 208 ps at tt with the loop** (scratch run before the stimulus change):
+    the deck solved its operating point at the stimulus' first value, 21.5 uA, and the loop drifted
+    to the average during the 284 ns record. Fixed: every PRBS stimulus starts at its own average
+    (`dhara/prbs.py`), 26 to 42 ps at the four corners.
+40. **The model's PRBS-15 jitter reached 180.5 ps at ss_cold** (`model`, attempt 3 of
+    `doc/attempts/fhp_window.md`), over the locked 176 ps: the high-pass's baseline wander grows with
+    the cutoff, and the cutoff at ss_cold stood 1.68 times that at ss_hot, which the start-up row
+    holds up. Fixed: rhigh degeneration in the error amplifier, 1.38 times, 167.2 ps.
+41. **The power bench's step read 6 to 10 % over the expected value** once the expected value took
+    the droop from the loop's small-signal cutoff (20 to 60 ns after an 80 ns ramp; ff_cold failed
+    at 10.2 %). Just after the step the chain sits at the "1" level, where its gain is 9 to 11 % lower
+    than at 12 uA, and the loop's own poles near 40 to 50 MHz delay its answer. Fixed in the bench:
+    the ratio of the two held gains scales the cutoff, and the step, now a 0.2 ns edge, is judged
+    5 to 15 ns after it (2.6 to 5.8 % over, `power`, extracted).
