@@ -17,7 +17,8 @@ XRSn sn vss vss rppd w=0.5u l=14.49u
 * I1 and IB meet at d1 from unlike Vds, so no replica holds them within 2 % over the corners. This
 * loop trims vbi until the common mode of fb (= x2) equals that of d1, which zeroes the common-mode
 * current in R_f. It senses fb, not x2, so that a loop-break at x2/fb leaves it closed on the loaded
-* side alone. Its crossover, about 15 MHz, is set by R_v and vbi's decoupling in bias.
+* side alone. Its crossover, 7 to 17 MHz, is set by R_v and vbi's decoupling in bias; its output cmo
+* is a pin of its own so that the loop bench can break it there.
 XCa1 ca fbp tcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 1 uA, weak inversion
 XCa2 ca fbn tcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCb1 cb d1p tcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -161,11 +161,11 @@ def plot_zt_corners(spec, out, corners=CORNERS):
     for c in corners:
         f, zt = _curve(spec / "ac" / c / "zt.dat")
         label = (f"{c}: {figure(values, 'zt_10mhz', c):.1f} dBohm, "
-                 f"{figure(values, 'bw_3db', c):.0f} MHz")
+                 f"{figure(values, 'fhp_low', c):.0f} kHz to {figure(values, 'bw_3db', c):.0f} MHz")
         ax.semilogx(f, zt, color=COLOURS[c], label=label)
     ax.set_xlabel("frequency (Hz)"); ax.set_ylabel("Zt, differential (dBohm)")
     top = ax.get_ylim()[1]
-    ax.set_xlim(1e6, 5e9); ax.set_ylim(top - 35, top)
+    ax.set_xlim(1e3, 5e9); ax.set_ylim(top - 35, top)
     ax.legend(loc="lower left", fontsize=9)
     ax.set_title(f"Transimpedance, ac bench\n{_corners_title(values, corners)}")
     _finish(fig, ax, out)

@@ -9,10 +9,10 @@ circuit. Cases C1 to C9 were measured on the first circuit, and P1 to P5 came fr
 revised plan. Cases A1 to A5 come from a review of the changes that the circuits make to the plan
 (``doc/architecture_changes.md``), by a reviewer with the requirements, the plan and the change,
 working by hand calculation, and B1 to B5 from a fresh review of the back end's changes, made
-the same way. Cases M1 to M3 are the model's own, measured while it was built. D1 comes from the
-review of the drawn channel and N1 and N4 from the review of the plan's next steps; they are listed
-with the offset-cancellation loop that they concern. The last column names what in this project covers each case; where
-that is not built yet, signoff/pending lists it.
+the same way. Cases M1 to M3 are the model's own, measured while it was built. D1 to D3 come
+from a review of the drawn channel, and N1, N2 and N4 from a review of the plan's next steps; N3 and
+N5 concern the four-channel array and join the table when it is built. The last column names what
+in this project covers each case; where that is not built yet, signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -209,10 +209,12 @@ that is not built yet, signoff/pending lists it.
      - The common-mode loop's stability is shown by no loop-break; by hand its crossover is 10 to
        15 MHz with about 85 degrees.
      - minor
-     - Both R_f breaks driven together open the loop where it closes through ``fb``, with the R_f
-       loops' common mode in parallel: 96.6 to 97.6 degrees in the whole run, no winding of 1 + T.
-     - ``loop`` (``cm_both``), project row ``pm_cm_loop`` at every corner; the ``power`` bench's
-       photocurrent step.
+     - The loop is broken at its own output (``cmo`` to ``vbi``, case D1) and swept from 1 kHz: its
+       crossover is 7 to 17 MHz with 59.2 to 76.5 degrees (whole run, extracted core), lower than
+       the hand estimate. Both R_f breaks driven together, the first stand-in, read the R_f loops'
+       common mode instead (98 to 100 degrees) and stay printed only.
+     - ``loop`` (``pm_cm_deg`` on the ``cmo`` break), project row ``pm_cm_loop`` at every corner;
+       the ``power`` bench's photocurrent step.
    * - A3
      - The loop is judged on I1 - IB, which it sets to minus half the photocurrent (2 %) by
        design, and the text claimed 0.5 % and 25 mV.
@@ -318,30 +320,78 @@ that is not built yet, signoff/pending lists it.
    * - D1
      - The common-mode loop's phase-margin row read another loop: driving both ``x2``/``fb``
        probes also opens the common mode of the two R_f loops, whose crossover (446 MHz, 96.6 deg
-       at ss_cold) was taken for the common-mode loop's; the sweeps started at 1 MHz, above that
-       loop's dominant pole.
+       at ss_cold) was taken for the common-mode loop's, and the sweeps started at 1 MHz, above
+       that loop's dominant pole.
      - serious
      - The common-mode loop's output is its own core pin ``cmo``, which ``rgc_tia`` joins to
-       ``vbi``; the loop bench breaks it there from 1 kHz. The both-R_f drive stays printed as
-       ``pm_cm_both_deg``.
-     - ``loop`` (``pm_cm_deg`` and ``fu_cm_mhz`` on the new break, 85 to 95 deg at 7.8 to 19.6 MHz,
-       schematic); ``tests/test_loop.py`` (the row reads its own break, in both orders).
+       ``vbi`` by a 0.8 um strap; the loop bench breaks it there, and every break sweeps from
+       1 kHz. The both-R_f drive stays printed as ``pm_cm_both_deg`` (98 to 100 deg). The loop's
+       own margin is 59.2 to 76.5 deg at a crossover of 7 to 17 MHz (extracted core), where case
+       A2 had estimated 85 deg at 10 to 15 MHz by hand.
+     - ``loop`` (``pm_cm_deg``, ``fu_cm_mhz``), project row ``pm_cm_loop`` at every corner;
+       ``tests/test_loop.py`` (the row reads its own break, in both orders).
+   * - D2
+     - The ``b``–``g1`` join was costed as 10 um (1.5 fF) at the top, but the drawn pins stood about
+       165 um apart: about 17 fF on M1's gate, inside the RGC loop, crossing the p half's spines.
+     - serious
+     - The core was redrawn with the booster (XCC, R_b, R_g, ML, M2) under M1, so that the ``b``
+       spine ends 1.8 um from ``g1``'s pin; the top-level strap is 1.8 um of Metal3 (0.2 fF) a half.
+       ``b`` and ``g1`` with the strap carry 31.9 / 32.5 fF (p / n). Every top-level wire load in
+       ``circuits/rgc_tia.spice`` is re-estimated from the drawn pin positions, with its length
+       beside it (``doc/layout.md``).
+     - ``loop`` (``pm_rgc_deg``) and ``ac`` (``bw_mhz``) at every corner on the extraction.
+   * - D3
+     - The halves were not drawn alike on gain2's load lines: the shared spines stood on the p side
+       only, and ``vbl`` to vss read 20.7 against 11.1 fF, ``vbl``–``ca`` 10.7 against 1.8 fF,
+       ``gt`` to vdd 5.1 against 11.4 fF. A supply path that needs no mismatch.
+     - serious
+     - Shared spines mirrored on both sides, the channels drawn so that p and n see the same
+       neighbours, and the halves taking the upper track in turn. Every p/n pair of nets agrees
+       within 0.98 fF in total and in each coupling (``signoff extract signoff/rgc_core.toml
+       rgc_core``). ``x2dm_db`` of the nominal circuit at tt went from -35.0 to -37.0 dB on the
+       extraction, against -38.2 dB on the schematic (``psrr --samples 0``).
+     - ``psrr`` (``x2dm_db``) on the nominal circuit, extracted against schematic; the pair table in
+       ``doc/layout.md``.
    * - N1
      - The offset loop's time constant breaks every transient that does not start settled: the
        ``power`` bench has 12 uA on ``inp`` from t = 0, and settling 36 mV to 5 mV in 1 us needs
-       f_hp of at least 313 kHz.
+       f_hp of at least 313 kHz; the model's PRBS-15 opens with 15 ones.
      - blocker
-     - f_hp of 0.35 to 1 MHz. The loop only starts to acquire once the back end settles, near
-       250 ns, so ss_hot needs about 0.45 MHz; the crossover spreads 2.8:1 over the corners and
-       ff_cold sits at 1.37 MHz ("Changes to the planned architecture", the offset loop's section).
-     - ``ac`` (``fhp_khz``: 495 to 1374 kHz) and ``power`` (start-up 414 to 896 ns from the record,
-       schematic); the ``power`` bench's step check still expects the DC step.
+     - f_hp held between 0.35 and 1 MHz, and every PRBS stimulus starts at its pattern's average,
+       so that the eyes' operating points leave the loop settled. The ``power`` bench judges its
+       step 5 to 15 ns after a 0.2 ns edge, against the DC transfer with the loop held times the
+       droop computed from the measured cutoff (``dhara/startup.py``). The loop only starts to
+       acquire once the back end settles, near 250 ns, so start-up holds f_hp at about 490 kHz or
+       more at ss_hot, and the model's PRBS-15 jitter holds it near 680 kHz at ss_cold: the cutoff
+       is 493 to 1417 kHz, over 1 MHz at ff_cold after four attempts
+       (``doc/attempts/fhp_window.md``).
+     - ``ac`` (``fhp_khz``), project rows ``fhp_low`` and ``fhp_high`` (pending); row ``startup``
+       (406 to 897 ns); ``model`` (jitter 161 to 170 ps); ``tests/test_startup.py`` and
+       ``tests/test_prbs.py``.
+   * - N2
+     - The supply-rejection budget did not add up at the worst sample: ideal cancellation gave
+       -36.5 dB on one sample but -20.8 dB on another, four input paths at -60 dB add in phase to
+       -48 dB, and a differential current at ``d1`` (I1's ripple times its mismatch) is invisible
+       to ``vin_db``.
+     - blocker
+     - A scratch deck with an ideal loop (analysis only) took the back end to -40.8 dB at the worst
+       sample, so cml_buf did not change. The ``psrr`` bench now splits the supply (``vdd_back``
+       of ``rgc_tia_open``) and prints the back end's and the core's shares, the photodiode path
+       and the current at ``d1`` from a Norton run. With the transistor loop the back end is
+       -37.9 dB or lower at every sample, and the row, 21.0 dB, is set by the core's share
+       (photodiode path -23.2 dB, ``d1`` -27.3 dB at ss_cold).
+     - ``psrr`` at every corner with 12 samples (``share_backend_db``, ``share_pd_db``,
+       ``share_d1_db``, ``d1_current_na``); row ``psrr_100mhz`` in ``signoff/pending``;
+       ``doc/attempts/psrr_100mhz.md`` (attempts 5 and 6).
    * - N4
-     - The planted fault "sense inputs swapped" was expected to pass ``ac`` and ``eye``, since the
+     - The planted fault "sense inputs swapped" cannot be caught by ``ac`` or ``eye``, since the
        balanced state is a DC solution for either sign.
      - major
-     - The fault is aimed at ``pm_oc_deg``. In ngspice the operating point lands latched instead
-       (one sink off, the other at 66 to 80 uA), so ``ac`` (24 to 47 dBOhm) and ``eye`` (1 to 5 mV
-       of opening at tt and ss_hot) see it as well.
-     - ``tests/faults/offset_loop_sense_swap.patch``: no ``pm_oc_deg`` at any corner on a patched
-       copy (``loop``, schematic); ``tests/test_loop.py`` (positive feedback gives no figure).
+     - The balanced state is a DC solution, but with the photocurrent on ``inp`` alone ngspice's
+       operating point lands latched at most corners, with the sink gates about 1 V apart. The
+       loop bench's break then finds no loop gain (or an encircling one) and prints no
+       ``pm_oc_deg``, which signoff counts as an error rather than a caught fault, so the fault is
+       aimed at the residual offset, which reads 0.17 to 0.24 V.
+     - ``[[fault]]`` ``offset_loop_sense_swap`` on row ``offset_residual``; ``loop`` prints no
+       ``pm_oc_deg`` on the patched copy; ``tests/test_loop.py`` (positive feedback gives no
+       figure).

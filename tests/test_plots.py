@@ -169,7 +169,7 @@ def whole_run(tmp_path, verdict="OPEN"):
         t, v = record(pattern[: int(284e-9 * RATE)], hi, lo)
         (spec / "eye" / c).mkdir(parents=True)
         np.savetxt(spec / "eye" / c / "eye.dat", np.column_stack([t, v]), fmt=" %.10e")
-        rows += [("zt_10mhz", c, 76.0), ("bw_3db", c, 700.0), ("noise_in", c, 0.45),
+        rows += [("zt_10mhz", c, 76.0), ("bw_3db", c, 700.0), ("fhp_low", c, 600.0), ("noise_in", c, 0.45),
                  ("eye_open", c, (hi - lo) * 1e3)]
     return run, spec, rows
 

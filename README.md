@@ -8,31 +8,38 @@ CMOS transimpedance amplifier in multichip on oxide technology for optical inter
 Journal of Solid-State Circuits, 2004) from 2.5 V to 1.2 V.
 
 **Status: not signed off.** Every block is transistors sized from the project's gm/ID tables, and
-the core (both RGC inputs, both second stages and the common-mode loop) is drawn, DRC-clean and
-LVS-matched (`signoff run signoff/rgc_core.toml` ends SIGNOFF PASS). With the drawn core's
-extraction in every bench, the whole amplifier meets 12 of its 13 binding transistor rows at every
-corner. Supply rejection misses after four recorded attempts. The Verilog-A model
-(`model/rgc_tia.va`), fitted at each corner from the blocks' own runs, meets its three rows, and
-`doc/datasheet.md` is the datasheet. `signoff/pending` lists what is open with its figure and
-reason.
+the core (both RGC inputs, both second stages, the common-mode loop and the offset sinks) is drawn,
+DRC-clean and LVS-matched (`signoff run signoff/rgc_core.toml` ends SIGNOFF PASS). A DC
+offset-cancellation loop balances the chain. With the drawn core's extraction in every bench, the
+whole amplifier meets 12 of its 13 binding transistor rows at every corner. Supply rejection
+misses (21.0 dB against 30) after six recorded attempts, and the loop's low cutoff stands at
+1417 kHz at ff_cold against the 1 MHz of its project row. The transimpedance also misses at one
+crossing outside the locked corners (slow MOS at 85 °C with fast passives, `make crossings`). The
+Verilog-A model (`model/rgc_tia.va`), fitted at each corner from the blocks' own runs, meets its
+three rows, and `doc/datasheet.md` is the datasheet. `signoff/pending` lists what is open with its
+figure and reason.
 
 ## Block diagram
 
 ```
-            vdd ─────────────┬──────────────┬──────────────┐
- PD 1 pF+25Ω    ┌────────────┴─────────┐ ┌──┴─────────┐ ┌──┴──────────┐
- pad 0.7 pF ─inp┤ rgc_core (drawn)     ├─┤ lshift     ├─┤ cml_buf     ├─outp ┐ 0.7 pF pads,
- pad 0.7 pF ─inn┤ RGC input + gain2, ×2├─┤ cascoded   ├─┤ pre-driver, ├─outn ┘ 100 Ω differential
-                │ common-mode loop     │ │ pair, rppd │ │ rppd loads  │
-                └─────┬────────────────┘ └──┬─────────┘ └──┬──────────┘
-   iref ──► bias ─────┴── vbn vbi vbb vrb vbg; vbp ────────┘          vss
+            vdd ─────────────┬──────────────┬──────────────┬────────────────┐
+ PD 1 pF+25Ω    ┌────────────┴─────────┐ ┌──┴─────────┐ ┌──┴───────────┐    │
+ pad 0.7 pF ─inp┤ rgc_core (drawn)     ├─┤ lshift     ├─┤ cml_buf      ├─outp─┬──► 100 Ω diff
+ pad 0.7 pF ─inn┤ RGC input + gain2, ×2├─┤ cascoded   ├─┤ pre-driver + ├─outn─┤
+                │ common-mode loop,    │ │ pair, rppd │ │ 8 mA stage   │      │
+                │ offset sinks at d1   │ └────────────┘ └──────────────┘      │
+                └──▲──────────▲────────┘                                      │
+                ocp│      ocn │◄──────────── offset_loop ◄────────────────────┘
+   iref ──► bias ── vbn vbi vbb vrb vbg vbp vbs                               vss
 ```
 
 Each half of `rgc_core`: M1 common gate (source at the input), M2 common-source booster whose drain
 drives M1's gate through a 1 pF coupling capacitor, a long-L pMOS booster load, R_b to a quiet
 level, the sink IB and the source I1, then gain2 (M5 with a TLC load and R_f). A slow common-mode
-loop sets I1 so that R_f carries no common-mode current. `doc/architecture_changes.md` explains
-where this departs from the plan and why.
+loop sets I1 so that R_f carries no common-mode current. The offset loop senses the outputs and
+steers two degenerated sinks at the `d1` nodes, so that the 12 µA average and the amplifier's own
+offset leave every stage balanced; it puts a high-pass of 0.49 to 1.42 MHz on the transimpedance.
+`doc/architecture_changes.md` explains where this departs from the plan and why.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -43,17 +50,20 @@ where this departs from the plan and why.
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
 Inner bias lines of the core (`rgc_core` ports): `vbn` (IB), `vbi` (I1), `vbb` (booster load),
-`vrb` (R_b's level), `vbg` (M1's gate DC).
+`vrb` (R_b's level), `vbg` (M1's gate DC), and the offset sinks' gates `ocp`/`ocn`; `cmo` is the
+common-mode loop's output, which the top level joins to `vbi`. `vbs` is the offset loop's line
+that `bias` copies into I1's replica.
 
 ## Results
 
 Last whole run: `signoff run signoff/rgc_tia.toml` (configuration rgc_tia, kind models, corners
 tt, ss_hot, ss_cold, ff_cold). The core is simulated from its Magic extraction of the drawn layout
-(capacitance only), and lshift, cml_buf and bias from their schematics; signoff's table calls such a
-mixed run "on the schematic", and the last column says which netlist each row stands on. The model
-rows come from the `model` bench, which fits the Verilog-A model to that corner's block runs and
-judges the model. Supply rejection runs 12 mismatch samples a corner, and the two mismatch rows 12
-samples at ss_hot and ff_cold. The last three rows are the project's own.
+(capacitance only), and lshift, cml_buf, bias and offset_loop from their schematics; signoff's
+table calls such a mixed run "on the schematic", and the last column says which netlist each row
+stands on. The model rows come from the `model` bench, which fits the Verilog-A model to that
+corner's block runs and judges the model. Supply rejection runs 12 mismatch samples a corner, and
+the offset and the two eye mismatch rows 12 samples at ss_hot and ff_cold. The last seven rows are
+the project's own.
 
 The table is signoff's own (`build/signoff/rgc_tia/spec/table.md` of that run) with the netlist
 column added by `make datasheet`:
@@ -61,26 +71,30 @@ column added by `make datasheet`:
 <!-- generated by `make datasheet` (dhara/sheet.py) from the last whole run: results -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Differential transimpedance at 10 MHz | at least 72 | 75.061 | dBohm | ss_hot | 75.061 | 76.985 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| -3 dB bandwidth of the transimpedance | at least 550 | 651.59 | MHz | ss_hot | 651.59 | 903.99 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Transimpedance peaking above its 10 MHz value | at most 1.5 | 0.64103 | dB | ss_cold | 0.3066 | 0.64103 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Input-referred noise current, 10 to 700 MHz, rms | at most 0.5 | 0.4776 | uA | ss_hot | 0.3985 | 0.4776 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Peak-to-peak jitter at the eye's own midline, 1 Gb/s PRBS-7 | at most 176 | 101.8 | ps | ss_cold | 54.42 | 101.8 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Vertical eye opening, differential, 1 Gb/s PRBS-7 | at least 50 | 104.2 | mV | ss_hot | 104.2 | 128.8 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Vertical eye opening, differential, 1.25 Gb/s PRBS-7 (stretch) | at least 25 | 99.28 | mV | ss_hot | 99.28 | 125.9 | met on the schematic (stretch) | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Bit errors over the PRBS-7 record at typical | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Bit errors over the PRBS-7 record | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Supply-to-differential-output rejection at 100 MHz, worst mismatch sample | at least 30 | 14.518 | dB | ss_cold sample 12 | 14.518 | 25.273 | missed on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Phase margin of the R_f loop, worse half | at least 50 | 92.07 | deg | tt | 92.07 | 93 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Phase margin of the RGC local loop, worse half | at least 45 | 88.91 | deg | ff_cold | 88.91 | 96.13 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Time for the outputs to settle after vdd ramps up from 0 V | at most 1000 | 443.2 | ns | ss_cold | 290.9 | 443.2 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Supply power at typical | at most 16 | 14.84 | mW | tt | 14.84 | 14.84 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Model bandwidth against the transistors, relative error | at most 10 | 3.7661 | % | ss_hot | 3.2408 | 3.7661 | met on the schematic | model, fitted to the run's blocks |
-| Vertical eye opening of the model, 1 Gb/s PRBS-15 | at least 50 | 105.11 | mV | ss_hot | 105.11 | 131.55 | met on the schematic | model, fitted to the run's blocks |
-| Peak-to-peak jitter of the model's eye, 1 Gb/s PRBS-15 | at most 176 | 110.17 | ps | ss_cold | 54.1 | 110.17 | met on the schematic | model, fitted to the run's blocks |
-| Phase margin of the common-mode loop (both R_f breaks driven together) | at least 45 | 96.55 | deg | ss_cold | 96.55 | 97.55 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Vertical eye opening, 1 Gb/s PRBS-7, worst of 12 mismatch samples | at least 50 | 91.54 | mV | ss_hot sample 1 | 91.54 | 153.3 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Bit errors over the PRBS-7 record, worst of 12 mismatch samples | at most 0 | 0 | errors | ss_hot sample 1 | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
+| Differential transimpedance at 10 MHz | at least 72 | 76.082 | dBohm | ss_hot | 76.082 | 78.66 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| -3 dB bandwidth of the transimpedance | at least 550 | 632.92 | MHz | ss_hot | 632.92 | 867.44 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Transimpedance peaking above its 10 MHz value | at most 1.5 | 0.37566 | dB | ss_cold | 0.02415 | 0.37566 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Input-referred noise current, 10 to 700 MHz, rms | at most 0.5 | 0.4842 | uA | ss_hot | 0.4029 | 0.4842 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Peak-to-peak jitter at the eye's own midline, 1 Gb/s PRBS-7 | at most 176 | 41.47 | ps | ss_hot | 26.92 | 41.47 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Vertical eye opening, differential, 1 Gb/s PRBS-7 | at least 50 | 114 | mV | ss_hot | 114 | 149.8 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Vertical eye opening, differential, 1.25 Gb/s PRBS-7 (stretch) | at least 25 | 107.6 | mV | ss_hot | 107.6 | 146.6 | met on the schematic (stretch) | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Bit errors over the PRBS-7 record at typical | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Bit errors over the PRBS-7 record | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Supply-to-differential-output rejection at 100 MHz, worst mismatch sample | at least 30 | 20.991 | dB | ss_cold sample 1 | 20.991 | 28.338 | missed on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Phase margin of the R_f loop, worse half | at least 50 | 93.94 | deg | tt | 93.94 | 95.53 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Phase margin of the RGC local loop, worse half | at least 45 | 89.76 | deg | ff_cold | 89.76 | 96.91 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Time for the outputs to settle after vdd ramps up from 0 V | at most 1000 | 897 | ns | ss_hot | 406 | 897 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Supply power at typical | at most 16 | 14.96 | mW | tt | 14.96 | 14.96 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Model bandwidth against the transistors, relative error | at most 10 | 2.6497 | % | ss_hot | 1.1365 | 2.6497 | met on the schematic | model, fitted to the run's blocks |
+| Vertical eye opening of the model, 1 Gb/s PRBS-15 | at least 50 | 96.393 | mV | ss_hot | 96.393 | 123.89 | met on the schematic | model, fitted to the run's blocks |
+| Peak-to-peak jitter of the model's eye, 1 Gb/s PRBS-15 | at most 176 | 169.52 | ps | ss_hot | 160.95 | 169.52 | met on the schematic | model, fitted to the run's blocks |
+| Phase margin of the common-mode loop, broken at its own output (cmo to vbi) | at least 45 | 59.21 | deg | ff_cold | 59.21 | 76.53 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Phase margin of the offset-cancellation loop, broken at the sink gates | at least 60 | 87.74 | deg | ff_cold | 87.74 | 90.01 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Low cutoff of the transimpedance, lower bound | at least 350 | 492.94 | kHz | ss_hot | 492.94 | 1417.3 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Low cutoff of the transimpedance, upper bound | at most 1000 | 1417.3 | kHz | ff_cold | 492.94 | 1417.3 | missed on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Differential output offset with 12 uA DC on inp, worst of 12 mismatch samples | at least -10, at most 10 | 4.4067 | mV | ss_hot sample 6 | -1.339 | 4.4067 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Vertical eye opening, 1 Gb/s PRBS-7, worst of 12 mismatch samples | at least 50 | 108.7 | mV | ss_hot sample 3 | 108.7 | 141.3 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Bit errors over the PRBS-7 record, worst of 12 mismatch samples | at most 0 | 0 | errors | ss_hot sample 1 | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
 <!-- end of generated results -->
 
 `signoff run signoff/rgc_core.toml` holds the drawn core to DRC (the kit's KLayout deck), LVS

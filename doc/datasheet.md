@@ -4,26 +4,30 @@ dhara-front is a fully differential regulated-cascode (RGC) transimpedance ampli
 side of a 1 Gb/s optical link. It takes the current of a 1 pF photodiode on `inp`, leaves the unused
 input `inn` with its own pad and no dummy capacitor, and drives a CML output into 100 Ω
 differential. It is built from sg13_lv MOS, rppd, rhigh and cap_cmim of the IHP SG13G2 kit, runs
-from 1.08 to 1.32 V over 0 to 85 °C, and draws 14.84 mW at tt (`power` bench of the whole run
+from 1.08 to 1.32 V over 0 to 85 °C, and draws 14.96 mW at tt (`power` bench of the whole run
 below). It ports the RGC amplifier of Park, Lee and Yoo ("1-Gb/s 80-dBΩ fully differential CMOS
 transimpedance amplifier in multichip on oxide technology for optical interconnects", IEEE Journal
 of Solid-State Circuits, 2004), a 2.5 V design in 0.25 µm CMOS, to 1.2 V.
 
 The transistor circuit meets every binding row of its specification at the four locked corners
-except supply rejection at 100 MHz, which reaches 14.5 dB against 30 dB (ss_cold, mismatch sample
-12, whole run). The section on supply rejection below says why. The Verilog-A model and its rows are
-described in their own section.
+except supply rejection at 100 MHz, which reaches 21.0 dB against 30 dB (ss_cold, mismatch sample
+1, whole run). The section on supply rejection below says why. A DC offset-cancellation loop holds
+the outputs balanced; its low cutoff meets the 350 kHz floor but stands at 1417 kHz at ff_cold,
+over the 1 MHz that the plan allows. The Verilog-A model and its rows are described in their own
+section.
 
 ## Block diagram
 
 ```
-            vdd ─────────────┬──────────────┬──────────────┐
- PD 1 pF+25Ω    ┌────────────┴─────────┐ ┌──┴─────────┐ ┌──┴──────────┐
- pad 0.7 pF ─inp┤ rgc_core (drawn)     ├─┤ lshift     ├─┤ cml_buf     ├─outp ┐ 0.7 pF pads,
- pad 0.7 pF ─inn┤ RGC input + gain2, ×2├─┤ cascoded   ├─┤ pre-driver, ├─outn ┘ 100 Ω differential
-                │ common-mode loop     │ │ pair, rppd │ │ rppd loads  │
-                └─────┬────────────────┘ └──┬─────────┘ └──┬──────────┘
-   iref ──► bias ─────┴── vbn vbi vbb vrb vbg; vbp ────────┘          vss
+            vdd ─────────────┬──────────────┬──────────────┬────────────────┐
+ PD 1 pF+25Ω    ┌────────────┴─────────┐ ┌──┴─────────┐ ┌──┴───────────┐    │
+ pad 0.7 pF ─inp┤ rgc_core (drawn)     ├─┤ lshift     ├─┤ cml_buf      ├─outp─┬──► 100 Ω diff
+ pad 0.7 pF ─inn┤ RGC input + gain2, ×2├─┤ cascoded   ├─┤ pre-driver + ├─outn─┤
+                │ common-mode loop,    │ │ pair, rppd │ │ 8 mA stage   │      │
+                │ offset sinks at d1   │ └────────────┘ └──────────────┘      │
+                └──▲──────────▲────────┘                                      │
+                ocp│      ocn │◄──────────── offset_loop ◄────────────────────┘
+   iref ──► bias ── vbn vbi vbb vrb vbg vbp vbs                               vss
 ```
 
 Each half of `rgc_core` has the common-gate input M1 and the common-source booster M2, whose drain
@@ -31,8 +35,10 @@ drives M1's gate through a 1 pF coupling capacitor. The booster has a long-L pMO
 a quiet level. IB sinks the input's bias current and I1 feeds M1's drain `d1`. The second stage
 gain2 (M5 with a threshold-loss-compensated load and R_f from `x2` back to `d1`) follows. A slow
 common-mode loop trims I1 so that R_f carries no common-mode current. `lshift` is an nMOS pair
-cascoded into rppd loads, and `cml_buf` is a degenerated pre-driver and an 8 mA output pair. `bias`
-makes every line from the 50 µA on `iref`.
+cascoded into rppd loads, and `cml_buf` is a degenerated pre-driver and an 8 mA output pair. The
+offset loop senses the outputs and steers two degenerated sinks at the `d1` nodes, which takes the
+12 µA average and the amplifier's own offset out of every stage. `bias` makes every line from the
+50 µA on `iref`.
 
 ## Pins
 
@@ -67,34 +73,76 @@ The four locked corners:
 | ss_cold | ss | 1.08 | 0 | wcs |
 | ff_cold | ff | 1.32 | 0 | bcs |
 
-There is no offset trim. The 12 µA average on `inp` alone shifts the differential output by 12 µA
-times the transimpedance, so eyes are judged about their own midline.
+There is no offset trim. The offset-cancellation loop below nulls the output's DC, so the 12 µA
+average on `inp` and the amplifier's own offset leave a few mV at the outputs. Eyes are still
+judged about their own midline.
+
+## Offset-cancellation loop
+
+The 12 µA average photocurrent enters `inp` alone, so without a loop it moves the outputs by about
+70 mV, and each mismatch sample adds its own offset. The loop removes both. An nMOS pair in
+`offset_loop` senses `outp − outn` behind a 10 kΩ filter, and its push-pull outputs charge a
+3.3 pF capacitor between the gates of two degenerated nMOS sinks in the core (20 µA each on
+7.5 kΩ). The sinks draw their difference from the `d1` nodes, where a current acts exactly as
+input current, so every stage of the chain sits balanced at DC. The gates' common mode is held by
+one sink unit on each gate, so the sinks carry 40 µA together at any difference, and `bias` adds a
+sixth of one sink's current to I1's replica, so that I1 feeds the sinks.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|
+| Low cutoff of the transimpedance (kHz) | 871 | 493 | 679 | 1417 | `ac` |
+| Loop crossover (MHz), phase margin (deg) | 0.81, 88.8 | 0.46, 90.0 | 0.64, 89.3 | 1.33, 87.7 | `loop` |
+| Output offset, nominal (mV) | 1.37 | 1.81 | 1.79 | 1.06 | `offset` |
+| Output offset, 12 mismatch samples (mV) | | −1.3 to 4.4 | | −1.3 to 4.4 | `offset` |
+| Start-up with 12 µA present (ns) | 601 | 897 | 847 | 406 | `power` |
+| Noise added in quadrature, 10 to 700 MHz (nA) | 40 | 56 | 29 | 40 | `noise` |
+
+Every figure is from the whole run (drawn core extracted, the other blocks from their schematics),
+except two. The nominal offset is `signoff sim signoff/rgc_tia.toml offset --samples 0` on the same
+netlists, since the whole run runs that bench on its samples only, and the noise row compares the
+`noise` bench with a scratch top level without the loop.
+The loop draws 0.11 mA. Its range reaches ±40 µA of difference, twice what the average and three
+sigma of the offset need.
+
+The loop's cutoff is one time constant. After power-up it must acquire about 20 mV a side once
+the back end settles, which sets the cutoff's floor near 490 kHz at ss_hot. The data it passes
+droops by 2π · f_hp · t of the step over a run of length t, so a run of N equal bits at 1 Gb/s
+keeps 1 − 2π · f_hp · N · 1 ns of its level: with f_hp at 1.4 MHz, a 15-bit run (PRBS-15) droops
+13 % and a 7-bit run (PRBS-7) 6 %. Over a long pattern the droops add up to a baseline wander,
+which is what sets the model's PRBS-15 jitter (161 to 170 ps) against the transistors' PRBS-7
+eye (27 to 41 ps). For a droop of at most 10 % at the highest cutoff, runs should stay within 11
+bits.
+
 
 ## Results at every corner
 
 <!-- generated by `make datasheet` (dhara/sheet.py) from the last whole run: results -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Differential transimpedance at 10 MHz | at least 72 | 75.061 | dBohm | ss_hot | 75.061 | 76.985 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| -3 dB bandwidth of the transimpedance | at least 550 | 651.59 | MHz | ss_hot | 651.59 | 903.99 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Transimpedance peaking above its 10 MHz value | at most 1.5 | 0.64103 | dB | ss_cold | 0.3066 | 0.64103 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Input-referred noise current, 10 to 700 MHz, rms | at most 0.5 | 0.4776 | uA | ss_hot | 0.3985 | 0.4776 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Peak-to-peak jitter at the eye's own midline, 1 Gb/s PRBS-7 | at most 176 | 101.8 | ps | ss_cold | 54.42 | 101.8 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Vertical eye opening, differential, 1 Gb/s PRBS-7 | at least 50 | 104.2 | mV | ss_hot | 104.2 | 128.8 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Vertical eye opening, differential, 1.25 Gb/s PRBS-7 (stretch) | at least 25 | 99.28 | mV | ss_hot | 99.28 | 125.9 | met on the schematic (stretch) | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Bit errors over the PRBS-7 record at typical | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Bit errors over the PRBS-7 record | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Supply-to-differential-output rejection at 100 MHz, worst mismatch sample | at least 30 | 14.518 | dB | ss_cold sample 12 | 14.518 | 25.273 | missed on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Phase margin of the R_f loop, worse half | at least 50 | 92.07 | deg | tt | 92.07 | 93 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Phase margin of the RGC local loop, worse half | at least 45 | 88.91 | deg | ff_cold | 88.91 | 96.13 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Time for the outputs to settle after vdd ramps up from 0 V | at most 1000 | 443.2 | ns | ss_cold | 290.9 | 443.2 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Supply power at typical | at most 16 | 14.84 | mW | tt | 14.84 | 14.84 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Model bandwidth against the transistors, relative error | at most 10 | 3.7661 | % | ss_hot | 3.2408 | 3.7661 | met on the schematic | model, fitted to the run's blocks |
-| Vertical eye opening of the model, 1 Gb/s PRBS-15 | at least 50 | 105.11 | mV | ss_hot | 105.11 | 131.55 | met on the schematic | model, fitted to the run's blocks |
-| Peak-to-peak jitter of the model's eye, 1 Gb/s PRBS-15 | at most 176 | 110.17 | ps | ss_cold | 54.1 | 110.17 | met on the schematic | model, fitted to the run's blocks |
-| Phase margin of the common-mode loop (both R_f breaks driven together) | at least 45 | 96.55 | deg | ss_cold | 96.55 | 97.55 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Vertical eye opening, 1 Gb/s PRBS-7, worst of 12 mismatch samples | at least 50 | 91.54 | mV | ss_hot sample 1 | 91.54 | 153.3 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
-| Bit errors over the PRBS-7 record, worst of 12 mismatch samples | at most 0 | 0 | errors | ss_hot sample 1 | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift schematic |
+| Differential transimpedance at 10 MHz | at least 72 | 76.082 | dBohm | ss_hot | 76.082 | 78.66 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| -3 dB bandwidth of the transimpedance | at least 550 | 632.92 | MHz | ss_hot | 632.92 | 867.44 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Transimpedance peaking above its 10 MHz value | at most 1.5 | 0.37566 | dB | ss_cold | 0.02415 | 0.37566 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Input-referred noise current, 10 to 700 MHz, rms | at most 0.5 | 0.4842 | uA | ss_hot | 0.4029 | 0.4842 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Peak-to-peak jitter at the eye's own midline, 1 Gb/s PRBS-7 | at most 176 | 41.47 | ps | ss_hot | 26.92 | 41.47 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Vertical eye opening, differential, 1 Gb/s PRBS-7 | at least 50 | 114 | mV | ss_hot | 114 | 149.8 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Vertical eye opening, differential, 1.25 Gb/s PRBS-7 (stretch) | at least 25 | 107.6 | mV | ss_hot | 107.6 | 146.6 | met on the schematic (stretch) | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Bit errors over the PRBS-7 record at typical | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Bit errors over the PRBS-7 record | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Supply-to-differential-output rejection at 100 MHz, worst mismatch sample | at least 30 | 20.991 | dB | ss_cold sample 1 | 20.991 | 28.338 | missed on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Phase margin of the R_f loop, worse half | at least 50 | 93.94 | deg | tt | 93.94 | 95.53 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Phase margin of the RGC local loop, worse half | at least 45 | 89.76 | deg | ff_cold | 89.76 | 96.91 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Time for the outputs to settle after vdd ramps up from 0 V | at most 1000 | 897 | ns | ss_hot | 406 | 897 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Supply power at typical | at most 16 | 14.96 | mW | tt | 14.96 | 14.96 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Model bandwidth against the transistors, relative error | at most 10 | 2.6497 | % | ss_hot | 1.1365 | 2.6497 | met on the schematic | model, fitted to the run's blocks |
+| Vertical eye opening of the model, 1 Gb/s PRBS-15 | at least 50 | 96.393 | mV | ss_hot | 96.393 | 123.89 | met on the schematic | model, fitted to the run's blocks |
+| Peak-to-peak jitter of the model's eye, 1 Gb/s PRBS-15 | at most 176 | 169.52 | ps | ss_hot | 160.95 | 169.52 | met on the schematic | model, fitted to the run's blocks |
+| Phase margin of the common-mode loop, broken at its own output (cmo to vbi) | at least 45 | 59.21 | deg | ff_cold | 59.21 | 76.53 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Phase margin of the offset-cancellation loop, broken at the sink gates | at least 60 | 87.74 | deg | ff_cold | 87.74 | 90.01 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Low cutoff of the transimpedance, lower bound | at least 350 | 492.94 | kHz | ss_hot | 492.94 | 1417.3 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Low cutoff of the transimpedance, upper bound | at most 1000 | 1417.3 | kHz | ff_cold | 492.94 | 1417.3 | missed on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Differential output offset with 12 uA DC on inp, worst of 12 mismatch samples | at least -10, at most 10 | 4.4067 | mV | ss_hot sample 6 | -1.339 | 4.4067 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Vertical eye opening, 1 Gb/s PRBS-7, worst of 12 mismatch samples | at least 50 | 108.7 | mV | ss_hot sample 3 | 108.7 | 141.3 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
+| Bit errors over the PRBS-7 record, worst of 12 mismatch samples | at most 0 | 0 | errors | ss_hot sample 1 | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
 <!-- end of generated results -->
 
 ## Curves
@@ -116,8 +164,8 @@ an input is missing or garbled.
 
 Differential transimpedance from the photocurrent to `outp − outn` (`ac` bench, tt, ss_hot,
 ss_cold and ff_cold). The 10 MHz value and the −3 dB bandwidth of each corner stand in the legend.
-ss_hot is the slowest corner at 651.6 MHz and the lowest at 75.06 dBΩ. ss_cold peaks most, by
-0.64 dB.
+ss_hot is the slowest corner at 632.9 MHz and the lowest at 76.08 dBΩ. ss_cold peaks most, by
+0.38 dB. Below 1 MHz the offset loop's high-pass sets in; each legend gives its cutoff.
 
 ### Input-referred noise
 
@@ -125,7 +173,7 @@ ss_hot is the slowest corner at 651.6 MHz and the lowest at 75.06 dBΩ. ss_cold 
 
 Input-referred noise current density (`noise` bench, .noise with the photodiode source as input,
 four corners). The legend gives the rms current from 10 to 700 MHz that the bench's post printed.
-It ranges from 0.399 µA (ff_cold) to 0.478 µA (ss_hot). Above about 300 MHz the density rises
+It ranges from 0.403 µA (ff_cold) to 0.484 µA (ss_hot). Above about 300 MHz the density rises
 as the f² terms of the RGC noise equation take over (Park, Lee and Yoo, equation (2)).
 
 ### Supply rejection
@@ -137,23 +185,25 @@ with the locked 30 dB at 100 MHz marked. The whole run has no nominal psrr run. 
 bench without mismatch only for a row without samples, and the psrr bench's only row has 12. It
 writes the samples as `psrr/CORNER_sample_K` (seed K) and would write a nominal run as
 `psrr/CORNER`. The solid curve of each corner is therefore the median of its 12 samples, and the
-dashed curve the sample that `values.csv` names worst at 100 MHz (sample 12 at every corner in
+dashed curve the sample that `values.csv` names worst at 100 MHz (sample 1 at every corner in
 this run). `dhara/plots.py` draws the nominal run instead wherever a whole run has one. For
 reference, `signoff sim signoff/rgc_tia.toml psrr --samples 0` (the same decks, no mismatch) gives
-19.7, 19.6, 16.6 and 19.9 dB at 100 MHz at tt, ss_hot, ss_cold and ff_cold. That sim is not
+26.6, 25.4, 23.6 and 28.1 dB at 100 MHz at tt, ss_hot, ss_cold and ff_cold. That sim is not
 plotted.
 
-The row is missed at every corner, 14.5 dB at worst (ss_cold, sample 12). Two paths set it, as
-the attempt record "Supply rejection at 100 MHz" shows (sections "Combined result" and "Why the
-row is out of reach in the back end"):
+The row is missed at every corner, 21.0 dB at worst (ss_cold, sample 1). The bench splits the
+supply between the core with `bias` and the back end with the offset loop, and prints each share
+at the output (the attempt record "Supply rejection at 100 MHz", attempt 6):
 
-- cml_buf's tails turn their own supply ripple into differential current under the 12 µA offset,
-  −14 to −21 dB at the output.
-- Ripple on the input node drives the photodiode's 1 pF, which the amplifier takes as signal. With
-  `vin_db` at −37.5 to −42.8 dB this alone caps the row near 22 dB.
+- The back end's share is −37.9 dB or lower at every sample. The offset loop balances cml_buf, so
+  its tails no longer turn their own ripple into differential current.
+- The core's share, −20.6 to −27.7 dB, sets the row. Ripple on the input node drives the
+  photodiode's 1 pF, which the amplifier takes as signal (−23.2 to −28.3 dB, with `vin_db` at
+  −37.2 to −42.4 dB), and I1's supply ripple enters `d1` as a differential current through the
+  halves' mismatch (up to 5.3 µA per volt, −27.3 dB at ss_cold).
 
-Closing the row needs the input's supply path at −45 dB and the DC offset-cancellation loop that
-the plan leaves for later work.
+Closing the row needs `vin_db` near −50 dB and the `d1` share near −40 dB, which is work on the
+RGC input's supply paths.
 
 ### Eye at 1 Gb/s
 
@@ -164,14 +214,15 @@ the plan leaves for later work.
 PRBS-7 eye at 1 Gb/s, `outp − outn` folded on two bit periods about the eye centre after the
 first 30 ns (`eye` bench, noiseless transient). The upper plot is tt, and the lower one is the
 corner with the least opening among the four, picked from `values.csv` (ss_hot in this run,
-104.2 mV and 86.6 ps). ss_cold has the most jitter, 101.8 ps. The horizontal line is the eye's
-own midline, which the 12 µA average and the amplifier's own offset lift above zero.
+114.0 mV and 41.5 ps, also the most jitter). The horizontal line is the eye's own midline, which the
+offset loop holds within a few mV of zero.
 
 ### Layout
 
 ![rgc_core layout](img/rgc_core_layout.png)
 
-The drawn core, both RGC inputs, both gain2 stages and the common-mode loop, 62.1 × 244.5 µm
+The drawn core, both RGC inputs, both gain2 stages, the common-mode loop and the offset sinks,
+75.9 × 260.2 µm
 (`make layout-png`, which `make datasheet` runs). "Layout of rgc_core" gives its floorplan and
 matching.
 
@@ -188,6 +239,8 @@ loads it as an OSDI device. It reads as its equations:
   lshift and cml_buf, each `K (1 + b1 p + b2 p²) / (1 + a1 p + a2 p² + a3 p³)` with p = s·t0 and
   t0 = 1/(2π · 1 GHz), written as `ddt` state equations.
 - cml_buf's limiting is `v_lim · tanh(v / v_lim)` of the differential output.
+- The offset loop is a lossy integrator from that output back to the input current,
+  `oc_g / (1 + s · oc_tz)`, subtracted from the pin currents' difference.
 - The output is two loads `r_l` to vdd and a tail `i_t` whose split puts the limited voltage
   across `2 r_l ‖ 100 Ω`.
 - The input-referred noise current on `inp` is a white term and an f² term. The f² term is the
@@ -205,6 +258,9 @@ The model is fitted at each corner from the blocks' own runs (`dhara/fit.py`, de
 - cml_buf runs at lshift's output levels through lshift's output resistance, into the termination.
   A differential DC sweep gives the tanh's `v_lim`, and its linear gain is its small-signal gain
   at the operating point divided by the tanh's slope there.
+- The offset loop is fitted first, from the whole amplifier's transimpedance from 1 kHz to 3 MHz,
+  as `K (1 + s·tz) / (1 + T0 + s·tz)`. Its loop gain T0 over the chain's own DC gain is `oc_g`, and
+  the core's transfer is fitted with that high-pass divided out.
 - Each block takes the lowest order, up to two zeros and three poles, that is stable and within
   2 % of its run from 5 MHz to 4 GHz, or else its best stable fit. The input impedance is fitted
   from 50 MHz to 5 GHz (below 50 MHz the common-mode loop lifts R_in, which the model leaves out),
@@ -214,10 +270,12 @@ The model is fitted at each corner from the blocks' own runs (`dhara/fit.py`, de
 The `model` bench (`python3 -m dhara.model`) then runs the model's AC and noise in the bench of the
 `ac` and `noise` rows and a 1 Gb/s PRBS-15 eye on the model alone (32,767 bits judged after 30 ns,
 19 µA peak-to-peak on 12 µA, 80 ps edges, from `dhara/prbs.py`). Its rows are in the table of
-results above. In the whole run the model's bandwidth reads 3.2 to 3.8 % under the transistors' at
-the same corner (761 against 790 MHz at tt, 627 against 651 MHz at ss_hot), its 10 MHz
-transimpedance within 0.05 dB of theirs, and its rms noise from 10 to 700 MHz 3 to 4 % over theirs
-(0.491 against 0.478 µA at ss_hot). The model has no supply pin behaviour beyond its loads, so it
+results above. In the whole run the model's bandwidth reads 1.1 to 2.6 % under the transistors' at
+the same corner (747 against 764 MHz at tt, 616 against 633 MHz at ss_hot), its 10 MHz
+transimpedance within 0.23 dB of theirs, its low cutoff within 2.1 % of theirs (483 against
+493 kHz at ss_hot), and its rms noise from 10 to 700 MHz 3 to 4 % over theirs (0.498 against
+0.484 µA at ss_hot). Its PRBS-15 stimulus starts at the pattern's average, as the transistor eyes'
+do, so that the loop starts settled. The model has no supply pin behaviour beyond its loads, so it
 says nothing about supply rejection or start-up.
 
 The planted fault `rf_length_slip` (R_f at 32.56 µm in place of 12.56 µm, schematic and layout)
@@ -243,26 +301,29 @@ written as −Re(s)/2π ± j Im(s)/2π in GHz, so a negative figure lies in the 
 <!-- generated by `make datasheet` (dhara/sheet.py) from the last whole run: model parameters -->
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| R_in at DC, r_hf ‖ r_b (Ω) | 59.6 | 75.0 | 58.2 | 50.9 |
-| r_hf, r_b (Ω) | 133, 108 | 163, 139 | 140, 100 | 114, 92 |
-| l_b (nH) | 70.9 | 115.2 | 74.4 | 49.3 |
-| c_in (fF) | 310 | 306 | 296 | 321 |
-| v_in0 (V) | 0.335 | 0.338 | 0.382 | 0.317 |
-| core gain, pin current to x2 (Ω) | -2188 | -2304 | -2289 | -2019 |
-| core poles (GHz) | 2.33, 0.824 ± j0.892 | 2.06, 0.652 ± j0.707 | 2.68, 0.693 ± j0.729 | 2.37, 1.01 ± j1.11 |
-| core zeros (GHz) | -2.96 ± j8.61 | -2.43 ± j8.73 | -2.92 ± j8.74 | -3.44 ± j8.75 |
-| lshift gain | -3.492 | -3.113 | -3.470 | -3.790 |
-| lshift poles (GHz) | 9.83, 2.05 | 8.22, 1.89 | 8.88, 1.85 | 11.1, 2.23 |
-| lshift zeros (GHz) | -14.7 | -12.8 | -13.2 | -16.7 |
-| cml_buf linear gain | 0.965 | 0.873 | 1.057 | 1.005 |
-| cml_buf poles (GHz) | 10.6, 2.98, 0.741 | 9.96, 2.94, 0.636 | 10.2, 2.81, 0.639 | 6.22, 3.82, 0.799 |
-| cml_buf zeros (GHz) | 0.566, -34 | 0.488, -31.8 | 0.482, -33.4 | 0.627 |
+| R_in at DC, r_hf ‖ r_b (Ω) | 60.5 | 75.8 | 59.1 | 51.8 |
+| r_hf, r_b (Ω) | 130, 113 | 159, 145 | 137, 104 | 112, 96 |
+| l_b (nH) | 72.0 | 119.2 | 76.0 | 49.2 |
+| c_in (fF) | 315 | 312 | 300 | 327 |
+| v_in0 (V) | 0.336 | 0.338 | 0.383 | 0.317 |
+| core gain, pin current to x2 (Ω) | -2196 | -2287 | -2282 | -2047 |
+| core poles (GHz) | 1.64, 0.861 ± j0.94 | 1.63, 0.658 ± j0.708 | 1.97, 0.717 ± j0.729 | 1.54, 1.04 ± j1.24 |
+| core zeros (GHz) | -2.99 ± j9.3 | -2.44 ± j9.08 | -2.94 ± j9.44 | -3.56 ± j9.83 |
+| lshift gain | -3.571 | -3.185 | -3.593 | -3.863 |
+| lshift poles (GHz) | 9.74, 2.03 | 8.15, 1.88 | 8.7, 1.84 | 11.1, 2.22 |
+| lshift zeros (GHz) | -14.6 | -12.8 | -13.3 | -16.6 |
+| cml_buf linear gain | 0.953 | 0.864 | 1.030 | 0.992 |
+| cml_buf poles (GHz) | 10.3, 2.96, 0.753 | 9.7, 2.93, 0.643 | 9.82, 2.78, 0.653 | 6.1, 3.82, 0.814 |
+| cml_buf zeros (GHz) | 0.566, -34.3 | 0.489, -32.3 | 0.482, -34.1 | 0.63 |
+| offset loop's DC gain T0 | 64 | 40 | 55 | 88 |
+| offset loop's own pole (kHz) | 13.15 | 11.81 | 11.96 | 15.93 |
+| low cutoff of the transistors (kHz) | 871 | 493 | 679 | 1417 |
 | v_lim (mV) | 253 | 241 | 243 | 261 |
-| r_l (Ω), i_t (mA) | 80.5, 9.98 | 87.5, 9.19 | 90.7, 8.60 | 73.5, 10.90 |
-| white noise (pA/√Hz) | 13.83 | 14.35 | 13.55 | 13.66 |
-| f² noise at 1 GHz (pA/√Hz) | 22.15 | 28.95 | 22.20 | 18.47 |
-| worst transfer fit error (%) | 4.6 (input) | 4.3 (input) | 5.3 (input) | 6.1 (input) |
-| noise density fit error (%) | 13.3 | 15.8 | 14.7 | 12.7 |
+| r_l (Ω), i_t (mA) | 80.4, 9.99 | 87.3, 9.20 | 90.0, 8.64 | 73.6, 10.88 |
+| white noise (pA/√Hz) | 13.96 | 14.51 | 13.63 | 13.81 |
+| f² noise at 1 GHz (pA/√Hz) | 22.44 | 29.43 | 22.54 | 18.68 |
+| worst transfer fit error (%) | 5.1 (input) | 4.9 (input) | 6.0 (input) | 7.0 (input) |
+| noise density fit error (%) | 13.8 | 15.7 | 14.7 | 13.4 |
 <!-- end of generated model parameters -->
 
 ## Changes from the 0.25 µm original
@@ -295,7 +356,7 @@ The stack was then sized from the project's gm/ID tables ("Sizing", RGC input):
   R_b (526 Ω of rppd) to the quiet level `vrb` sets A_b to 3 and the loop's Q to 0.85 to 0.95.
 
 The coupling costs about 15 % of A_b, and the RGC loop has no gain below about 2.5 MHz, where the
-1.7 pF at the input is an open circuit next to 1/gm1. The RGC loop keeps 88.9 to 96.1 degrees of
+1.7 pF at the input is an open circuit next to 1/gm1. The RGC loop keeps 89.8 to 96.9 degrees of
 phase margin in the whole run. The `vbg` branch that copies the stack in `bias` reaches 0.89 V at
 ss_cold, so its source runs in weak inversion on a line of its own ("Design failures", item 12).
 
@@ -324,7 +385,7 @@ capacitance instead: 135.6 µm at L = 0.3 µm, 0.3 mA at gm/ID 19, with C_gs2 = 
 C_T/3 = 567 fF ("Sizing", RGC input). The second condition (C_gs1 ≈ C_gd2) comes close without
 being aimed at, with 105 fF against 81 fF.
 
-The noise stays inside its row, 0.399 to 0.478 µA from 10 to 700 MHz over the corners (whole run),
+The noise stays inside its row, 0.403 to 0.484 µA from 10 to 700 MHz over the corners (whole run),
 against 0.5 µA and the original's measured 0.54 µA. At tt the four current sources IB and I1 make
 about two thirds of the output noise power and M2 of the `inp` half 7.8 % ("Sizing", Noise), so
 the booster is not where the noise comes from.
@@ -345,14 +406,15 @@ where the CML pair needs 0.95 V ("Design failures", item 4). We use:
 - An output pair of 8 mA into 97.5 Ω rppd loads, 264 mV of full switch, 1.84 times the "1" level.
 
 With the first back end, which compressed at the "1" level, the jitter at ss_cold was 179 ps
-("Design failures", item 21). The whole run gives 54.4 to 101.8 ps. cml_buf alone takes 9.2 mA
-("Sizing", Back end), about 11 mW of the 14.84 mW at tt. The whole amplifier draws a little over
+("Design failures", item 21). The whole run gives 26.9 to 41.5 ps, now with the offset loop
+balancing the chain. cml_buf alone takes 9.2 mA ("Sizing", Back end), about 11 mW of the 14.96 mW
+at tt. The whole amplifier draws a little over
 half of the original's 27 mW.
 
 ### What the extraction moved
 
-The drawn core adds 35 to 37 fF of wiring on each `d1`, 28 to 30 fF on each `x2` and 56 to 60 fF
-on each booster drain ("Layout of rgc_core", Wiring capacitance), where the schematic had
+The drawn core adds 39 fF of wiring and sink drain on each `d1`, 38 to 39 fF on each `x2` and
+50 fF on each booster drain ("Layout of rgc_core", Wiring capacitance), where the schematic had
 estimated 4 fF on `d1`. The first drawn core dropped the bandwidth at ss_hot from 568 to 520 MHz.
 The circuit gave the margin back with I1 at L = 0.5 µm and R_f at 3.3 kΩ in place of 3.8 kΩ, which
 cost 0.7 dB of transimpedance ("Design failures", item 20).
@@ -362,10 +424,10 @@ signoff/rgc_tia.toml ac --schematic`, four corners) beside the whole run's extra
 
 | Corner | Bandwidth, schematic (MHz) | Bandwidth, extracted (MHz) | Zt at 10 MHz, schematic / extracted (dBΩ) | Peaking, schematic / extracted (dB) |
 |---|---|---|---|---|
-| tt | 862.3 | 789.7 | 76.30 / 76.28 | 0.34 / 0.38 |
-| ss_hot | 719.3 | 651.6 | 75.08 / 75.06 | 0.33 / 0.38 |
-| ss_cold | 829.9 | 747.4 | 77.00 / 76.99 | 0.60 / 0.64 |
-| ff_cold | 974.4 | 904.0 | 76.65 / 76.64 | 0.27 / 0.31 |
+| tt | 840.9 | 764.0 | 77.63 / 77.61 | 0.11 / 0.07 |
+| ss_hot | 705.1 | 632.9 | 76.10 / 76.08 | 0.16 / 0.16 |
+| ss_cold | 816.3 | 727.3 | 78.68 / 78.66 | 0.42 / 0.38 |
+| ff_cold | 941.5 | 867.4 | 78.07 / 78.06 | 0.02 / 0.02 |
 
-The extraction takes 7 to 10 % of the bandwidth at every corner and adds about 0.04 dB of peaking.
-It leaves the 10 MHz transimpedance within 0.02 dB, since it adds capacitance only.
+The extraction takes 8 to 11 % of the bandwidth at every corner. It leaves the 10 MHz
+transimpedance within 0.02 dB, since it adds capacitance only.

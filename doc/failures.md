@@ -33,8 +33,10 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
    at a copy of `in` cannot feed I1's diode, which sits below `in` at ss_cold with I1 at gm/ID 5,
    and with its drain on the diode the two sinks see different Vds (`ac`, first run of the new
    core). Fixed in part: a common-mode loop trims vbi. It sets I1 - IB to minus half the
-   photocurrent by design, and its finite gain leaves the rest: -2.3 to -3.0 % of IB at ss_hot and
-   ss_cold (`make margins`, schematic), over the plan's 2 %, listed as `i1-ib` in `signoff/pending`.
+   photocurrent by design, and its finite gain leaves the rest. With the offset sinks' share of I1
+   budgeted in the vbi replica, the common-mode current left in R_f is -1.0 to +2.8 % of IB
+   (`make margins`, `i1_ib_is_trim_pct`, schematic), over the plan's 2 % at ff_cold, listed as
+   `i1-ib` in `signoff/pending`.
 10. **The R_f loop-break read 450 degrees at ff_cold.** The common-mode loop first sensed `x2`, on
     the driving side of the break, and closed through the open stage; the return ratio rang near
     245 MHz. Fixed: the loop senses `fb`, and `dhara.loop` refuses a 1 + T that winds about the

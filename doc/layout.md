@@ -15,7 +15,7 @@ like every other device, so their sizes can change without touching the floorpla
 
 ## Floorplan
 
-The core is 67.2 x 260.2 um (17,473 um², `signoff run signoff/rgc_core.toml`). Twelve rows are
+The core is 75.9 x 260.2 um (19,736 um², `signoff run signoff/rgc_core.toml`). Twelve rows are
 stacked from the bottom, each centred on the vertical axis between the halves:
 
 | Row | Devices | Kind |
@@ -131,7 +131,7 @@ SIGNOFF PASS.
 |---|---|
 | drc | no violation in the kit's KLayout decks (main and maximal; density and antennas not run) |
 | lvs | 49 devices and 20 ports match |
-| pex | 922 fF of wiring capacitance, capacitance only; 17,473 um² |
+| pex | 972 fF of wiring capacitance, capacitance only; 19,736 um² |
 | faults | `tests/faults/core_m5_gate_on_g1.patch` caught by lvs |
 
 The core row, `benches/core_zt.sp`: the extracted core biased by `bias`, the photodiode model on
@@ -158,21 +158,21 @@ PCells' own Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the model
 
 | Net | Previous layout, p / n (fF) | This layout, p / n (fF) |
 |---|---|---|
-| inp / inn | 45.0 / 40.0 | 52.0 / 52.2 |
-| d1 | 33.9 / 32.9 | 37.3 / 37.4 |
+| inp / inn | 45.0 / 40.0 | 52.2 / 52.4 |
+| d1 | 33.9 / 32.9 | 39.2 / 39.4 |
 | g1 | 9.7 / 9.1 | 15.7 / 16.3 |
 | b | 15.0 / 14.9 | 16.2 / 16.2 |
 | d2 | 55.9 / 59.3 | 49.9 / 49.8 |
-| x2 | 27.0 / 29.6 | 38.3 / 37.8 |
-| gt | 29.8 / 33.7 | 38.2 / 39.2 |
-| vbl | 49.5 / 41.8 | 59.1 / 58.8 |
+| x2 | 27.0 / 29.6 | 38.9 / 38.5 |
+| gt | 29.8 / 33.7 | 46.3 / 47.2 |
+| vbl | 49.5 / 41.8 | 62.6 / 62.2 |
 
-- d1 gains 3.4 and 4.5 fF, within the 10 fF that the offset sinks may add. The sinks' drains, their
+- d1 gains 5.3 and 6.5 fF, within the 10 fF that the offset sinks may add. The sinks' drains, their
   gate wiring (1.2 to 1.5 fF to `ocp`, `ocn`) and the shielded channels make it up.
 - `b` and `g1` now carry the whole join between them: 31.9 and 32.5 fF with the 0.2 fF strap,
   against 24.7 and 23.9 fF plus the 165 um that the top level would have needed.
 - x2 gains the 48 um of spine up to the top edge, which replaces most of its top-level wire, and
-  its coupling to its twin falls from 6.0 to 1.4 fF.
+  its coupling to its twin falls from 6.0 to 1.5 fF.
 
 ## Symmetry of the halves
 
@@ -183,17 +183,17 @@ vss, each bias line, each shared net, each net of the other half).
 
 | Pair | Total | To vss | To vdd | To bias lines | To the other half | Between the pair | Largest p - n |
 |---|---|---|---|---|---|---|---|
-| inp / inn | 52.0 / 52.2 | 26.0 / 26.1 | 0.0 / 0.0 | 3.5 / 3.3 | 0.3 / 0.5 | 7.7 | 0.19 |
-| d1p / d1n | 37.3 / 37.4 | 10.8 / 10.8 | 4.5 / 4.5 | 1.6 / 2.1 | 1.3 / 0.3 | 3.0 | 0.57 |
+| inp / inn | 52.2 / 52.4 | 26.1 / 26.2 | 0.0 / 0.0 | 3.5 / 3.3 | 0.3 / 0.5 | 7.7 | 0.19 |
+| d1p / d1n | 39.2 / 39.4 | 12.3 / 12.1 | 4.5 / 4.5 | 1.6 / 2.1 | 0.9 / 0.3 | 3.0 | 0.57 |
 | bp / bn | 16.2 / 16.2 | 9.0 / 9.0 | 0.1 / 0.1 | 0.3 / 0.3 | 0.1 / 0.0 | 1.0 | 0.01 |
 | g1p / g1n | 15.7 / 16.3 | 8.7 / 8.6 | 0.0 / 0.0 | 0.1 / 0.1 | 0.2 / 0.2 | 2.0 | 0.55 |
 | d2p / d2n | 49.9 / 49.8 | 26.1 / 26.1 | 7.5 / 7.5 | 2.7 / 2.8 | 0.1 / 0.1 | 5.2 | 0.15 |
-| x2p / x2n | 38.3 / 37.8 | 11.6 / 12.4 | 11.0 / 10.6 | 0.0 / 0.0 | 0.9 / 1.0 | 1.4 | 0.72 |
-| fbp / fbn | 13.8 / 13.9 | 3.8 / 3.9 | 0.0 / 0.0 | 0.2 / 0.2 | 0.0 / 0.0 | 0.0 | 0.06 |
-| gtp / gtn | 38.2 / 39.2 | 13.4 / 13.5 | 8.8 / 8.8 | 0.5 / 0.6 | 0.3 / 1.1 | 7.4 | 0.98 |
-| vblp / vbln | 59.1 / 58.8 | 14.1 / 14.1 | 20.2 / 20.3 | 3.0 / 3.1 | 0.3 / 0.2 | 1.7 | 0.45 |
-| sp / sn | 15.3 / 15.5 | 6.3 / 6.8 | 0.5 / 0.5 | 0.0 / 0.0 | 0.2 / 0.2 | 0.0 | 0.52 |
-| ocp / ocn | 9.6 / 9.4 | 1.7 / 1.8 | 1.9 / 1.9 | 0.0 / 0.0 | 0.2 / 0.1 | 0.0 | 0.24 |
+| x2p / x2n | 38.9 / 38.5 | 14.3 / 15.0 | 11.2 / 10.8 | 0.1 / 0.1 | 0.9 / 0.6 | 1.5 | 0.76 |
+| fbp / fbn | 15.2 / 15.2 | 3.7 / 3.7 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 / 0.0 | 0.0 | 0.06 |
+| gtp / gtn | 46.3 / 47.2 | 15.2 / 15.3 | 10.2 / 10.1 | 0.5 / 0.6 | 0.3 / 1.1 | 8.8 | 0.95 |
+| vblp / vbln | 62.6 / 62.2 | 15.1 / 15.2 | 22.1 / 22.2 | 2.5 / 2.6 | 0.3 / 0.2 | 1.7 | 0.45 |
+| sp / sn | 17.2 / 17.3 | 7.5 / 7.7 | 0.3 / 0.3 | 0.0 / 0.0 | 0.1 / 0.2 | 0.0 | 0.21 |
+| ocp / ocn | 13.2 / 13.1 | 3.2 / 3.3 | 2.7 / 2.7 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.24 |
 
 Every pair agrees within 1 fF in total and in each coupling. The previous layout differed by up to
 10.7 fF (`vbl` to `ca`), with `vbl` to vss at 20.7 against 11.1 fF and `gt` to vdd at 5.1 against
@@ -202,12 +202,11 @@ couplings of 0.1 to 0.6 fF each.
 
 ## Bandwidth and supply rejection with the drawn core
 
-`signoff sim signoff/rgc_tia.toml` at the corners named, the core extracted, lshift, cml_buf and
-bias from their schematics, and the top level's wire loads of `circuits/rgc_tia.spice` as they
-stand (8 fF on each `x2`, 1.5 fF on each `b`). The previous layout's figures come from the same
-benches run on the previous commit (its layout with its own schematic).
+With the sinks at four fingers (this layout's first cut), no offset loop and the old top-level wire
+loads (8 fF on each `x2`, 1.5 fF on each `b`), the same benches as on the previous layout gave
+(`signoff sim signoff/rgc_tia.toml`, core extracted, lshift, cml_buf and bias from their schematics):
 
-| Figure | Previous layout | This layout |
+| Figure | Previous layout | This layout, first cut |
 |---|---|---|
 | `ac` bw, ss_hot | 651.6 MHz | 639.6 MHz |
 | `ac` bw, tt | 789.7 MHz | 774.3 MHz |
@@ -217,15 +216,16 @@ benches run on the previous commit (its layout with its own schematic).
 | `psrr` x2dm_db, tt (`--samples 0`) | -35.0 dB | -37.0 dB |
 | `psrr` x2dm_db, ss_cold (`--samples 0`) | -32.3 dB | -33.4 dB |
 
-On the schematic, x2dm_db is -38.2 dB at tt and -34.3 dB at ss_cold, with or without the sinks.
+On the schematic, x2dm_db was -38.2 dB at tt and -34.3 dB at ss_cold, with or without the sinks.
 It is not zero there because the photodiode loads `inp` alone. With every coupling capacitor of
-the extraction set to the mean of its p and n values (a scratch deck, analysis only), tt gives
+the extraction set to the mean of its p and n values (a scratch deck, analysis only), tt gave
 -37.4 dB, so the halves' remaining differences account for 0.4 dB and the extra wiring itself for
-the rest.
+the rest. The sinks' devices, held off, cost 3.1 MHz at ss_hot (a scratch deck without them).
 
-The sinks' devices, held off, cost 3.1 MHz at ss_hot (a scratch deck without them). With the
-top-level wire loads of the table above in place of the present ones (a scratch deck), the
-bandwidth is 641.8 MHz at ss_hot and 775.5 MHz at tt.
+With the six-finger sinks, the offset loop and the wire loads from the drawn pins, the whole run
+(`signoff run signoff/rgc_tia.toml`) gives 632.9 MHz at ss_hot and 764.0 MHz at tt, 89.8 to 96.9
+degrees for the RGC loop, and an `x2dm_db` of -37.1 dB at tt and -34.9 dB at ss_cold on the nominal
+circuit (`psrr --samples 0`).
 
 The first drawn core missed the bandwidth row at ss_hot (477 MHz, then 520 MHz once the drains and
 d1's spines were moved), and the circuit then gave the margin ("Design failures", item 20).

@@ -131,14 +131,14 @@ cutoff, Zt G_s g / (2 pi C), with G_s the sinks' degenerated transconductance an
 | Device | Size (W / L um, ng) | Current | Reason |
 |---|---|---|---|
 | XMSp/XMSn (core) | 6 / 1, 6, on 7.5 kOhm rppd | 20 uA each | 40 nA of noise for both, 5.5 fF at `d1`, six units for the replicas |
-| XT | 10 / 0.5, 2 | 0.1 mA | two fingers of the vbn diode |
-| XA/XB | 60 / 1, 6, 0.8 kOhm in each source | 50 uA | weak inversion for 0.12 V of Vds margin under 0.65 V outputs; the sources' resistors widen the linear range for the start-up error |
-| XPad, XPax (a side) | 80 / 1, 20 and 40 / 1, 10 | 33 and 17 uA | diode and cross-coupled device, differential gain 3 |
+| XT | 5 / 0.5, 1 | 50 uA | one finger of the vbn diode |
+| XA/XB | 60 / 1, 6, 3.6 kOhm rhigh in each source | 25 uA | weak inversion under 0.68 V outputs; gm R about 2.2, so the pair follows 1/R, whose -2300 ppm/K lifts the loop's gain at 85 C where Zt falls |
+| XPad, XPax (a side) | 40 / 1, 10 and 20 / 1, 5 | 17 and 8 uA | diode and cross-coupled device, differential gain 3 |
 | XPao/XPbo | 8 / 1, 2 | 3.3 uA | outputs into the sink gates |
 | XNp/XNn | 2 / 2, 2, on 60 kOhm rhigh | 3.3 uA | output sinks on the common-mode line, degenerated for the DC gain |
 | XUp/XUn | 1 / 1, 1, on 45 kOhm rppd | 3.3 uA | one sink unit on each gate, the common-mode sense |
 | XPc, XPc2, XNd | 8 / 2, 2; 4 / 2, 1; 2 / 2, 2 | 6.7, 3.3, 3.3 uA | the units' pMOS line `vbs` and the line to the output sinks |
-| XCLa/XCLb | cap_cmim 39.9 um, two swapped | 4.8 pF | the loop capacitor |
+| XCLa/XCLb | cap_cmim 33.2 um, two swapped | 3.3 pF | the loop capacitor, set for about 490 kHz at ss_hot |
 | XCp/XCn | cap_cmim 18.3 um | 0.5 pF each | the common mode's own pole, crossover near 4 MHz |
 | XRfp/XRfn | rhigh 10 kOhm | | keeps the pair's 0.3 pF off the outputs |
 | XSp, XSd, XSa (bias) | 4 / 2, 1; 1 / 1, 1 | 3.3 uA | I_s/6 into the vbi diode, so that I1 feeds the sinks |
@@ -146,26 +146,25 @@ cutoff, Zt G_s g / (2 pi C), with G_s the sinks' degenerated transconductance an
 The gates' common mode is held by the units: their summed current, mirrored to the output sinks,
 settles where each carries a sixth of 20 uA, so the sinks carry 40 uA together at any difference.
 The range reaches 40 uA on one sink with 59 mV of margin at ss_hot. The need (27 uA of difference)
-takes the lower output sink into triode, which lowers the DC gain there. The offset loop draws
-0.16 mA at tt, the sinks' 40 uA through I1 included.
+takes the lower output sink into triode, which lowers the DC gain there. The loop draws 0.11 mA at
+tt, the sinks' 40 uA through I1 included. The page takes the outputs' common mode from the margins
+bench (`out_cm`), because the back end's page puts it 30 to 50 mV lower, and the pair's tail
+margin sits under it.
 
-The page's crossover lies within 10 % of the loop bench's and its DC gain is about 0.6 of the
-bench's. The figures below are the benches' (`signoff sim signoff/rgc_tia.toml BENCH --schematic`,
-four corners; the offset row's samples are 12 fixed seeds):
+The figures below are the benches' (whole run, `signoff run signoff/rgc_tia.toml`, drawn core
+extracted, the rest from schematics; the offset row's samples are 12 fixed seeds):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| crossover `fu_oc_mhz` (loop) | 0.85 | 0.47 | 0.78 | 1.29 |
-| phase margin `pm_oc_deg` (loop) | 88.4 | 89.6 | 88.3 | 87.6 |
-| DC loop gain (loop, 1 kHz) | 129 | 72 | 134 | 163 |
-| low cutoff `fhp_khz` (ac) | 908 | 495 | 832 | 1374 |
-| residual offset, nominal (offset, mV) | 0.94 | 1.29 | 1.07 | 0.78 |
-| residual offset, 12 samples (offset, mV) | | -1.2 to 5.3 | | -1.6 to 4.5 |
-| start-up (power, ns, outside the step check) | 586 | 896 | 745 | 414 |
-| noise added in quadrature (noise, nA) | 39 | 49 | 24 | 39 |
+| crossover `fu_oc_mhz` (loop) | 0.81 | 0.46 | 0.64 | 1.33 |
+| phase margin `pm_oc_deg` (loop) | 88.8 | 90.0 | 89.3 | 87.7 |
+| low cutoff `fhp_khz` (ac) | 871 | 493 | 679 | 1417 |
+| residual offset, nominal (offset, mV) | 1.37 | 1.81 | 1.79 | 1.06 |
+| residual offset, 12 samples (offset, mV) | | -1.3 to 4.4 (both corners) | | |
+| start-up (power, ns) | 601 | 897 | 847 | 406 |
+| noise added in quadrature (noise, nA) | 40 | 56 | 29 | 40 |
 
-The crossover spreads 2.8:1, so the cutoff misses the 1 MHz budget at ff_cold ("Changes to the
-planned architecture", the offset loop's section). The start-up figures come from the power
-bench's record with the same 5 mV rule as `dhara.startup`; that bench's step check, written for a
-circuit without the loop, expects the DC step (0.6 to 1.0 mV) and stops the figure. The noise is the `noise` bench's rms
-with the loop against the same circuit before it, at the same corner.
+The noise row compares the `noise` bench with a scratch copy of the top level without the loop
+and with the sinks off (same corner, same extraction). The cutoff spreads 2.9:1 and misses the
+1 MHz budget at ff_cold (`doc/attempts/fhp_window.md`); the pair's rhigh degeneration brings
+ss_cold down to 1.38 times ss_hot, which keeps the model's PRBS-15 jitter under 176 ps there.

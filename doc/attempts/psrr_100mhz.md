@@ -2,9 +2,11 @@
 
 The locked row asks 30 dB from vdd to the differential output at 100 MHz, at the worst of 12
 fixed-seed mismatch samples at each corner, with 12 uA of DC photocurrent on `inp`. The first
-circuit gave 12.3 dB (ss_cold, sample 9). After three attempts on the back end and one on the
-RGC input's supply path the row is still missed: 14.5 dB at ss_cold, sample 12, in the whole run
-with the drawn core.
+circuit gave 12.3 dB (ss_cold, sample 9). After three attempts on the back end, one on the RGC
+input's supply path and two with the offset-cancellation loop (an ideal one for analysis, then the
+transistor loop) the row is still missed: 21.0 dB at ss_cold, sample 1, in the whole run with the
+drawn core. The back end's share is now -37.9 dB or lower at every sample, and the core's share,
+mostly the photodiode path and the differential current at `d1`, sets the row.
 
 ## How the shares were measured
 
@@ -333,3 +335,38 @@ With an ideal loop the row reaches 18.6 dB at ss_cold. Meeting 30 dB now needs t
 12 dB lower at ss_cold: `vin_db` near -50 dB (photodiode path near -35 dB), and the `x2` and `d1`
 entries each near -40 dB. The offset loop itself must leave at most about 4 mV of output offset
 (or cml_buf must convert less), and it stays open at 100 MHz easily.
+
+## Attempt 6: the offset-cancellation loop as transistors (kept)
+
+The loop of `circuits/offset_loop.spice` senses the buffer outputs, integrates their difference on
+the capacitor between the two sink gates and steers the sinks at `d1` (`doc/sizing.md`). It leaves
+-1.3 to +4.4 mV of output offset over 12 samples at ss_hot and ff_cold (row `offset_residual`),
+inside the 4 mV or so that attempt 5 found the back end to need at all but one sample. The core
+also changed with it: the sinks add 5 to 6 fF at each `d1`, and the halves are now drawn alike
+(review case D3), which took `x2dm_db` of the nominal circuit at tt from -35.0 to -37.0 dB.
+
+Whole run (`signoff run signoff/rgc_tia.toml`, `psrr` bench, drawn core extracted, lshift, cml_buf,
+bias and offset_loop from their schematics, 12 samples a corner, dB of vdd at the output at
+100 MHz; the current at `d1` in nA per volt of vdd):
+
+| Corner | psrr_db | Back end | Core | Photodiode path | `d1` | Current at `d1` | `vin_db` |
+|---|---|---|---|---|---|---|---|
+| tt | 25.2 to 26.7 | -56.1 to -39.1 | -26.2 to -24.7 | -27.0 to -26.1 | -39.2 to -35.1 | 450 to 1540 | -40.3 to -39.9 |
+| ss_hot | 23.5 to 25.5 | -60.3 to -38.1 | -25.1 to -23.0 | -25.9 to -25.2 | -36.5 to -29.8 | 650 to 5340 | -37.6 to -37.2 |
+| ss_cold | 21.0 to 23.9 | -55.7 to -37.9 | -23.5 to -20.6 | -24.2 to -23.2 | -35.3 to -27.3 | 810 to 5230 | -38.4 to -37.8 |
+| ff_cold | 27.0 to 28.3 | -55.0 to -39.9 | -27.7 to -26.0 | -28.3 to -27.5 | -41.0 to -36.3 | 360 to 740 | -42.4 to -42.0 |
+
+At each corner's worst sample (sample 1 everywhere) the back end stands at -48.2 to -48.9 dB, and
+the worst back end (sample 5) at -37.9 dB (ss_cold) to -39.9 dB (ff_cold). The row moved from 14.5
+to 21.0 dB, 2.4 dB over the ideal loop's 18.6 dB at ss_cold. Attempt 5 ran on the previous drawn
+core and wire loads, so the two runs differ in the core as well as in the loop, and the difference
+was not split further. It is the core's share that remains:
+
+- The photodiode path, -23.2 to -28.3 dB, follows `vin_db` and the transimpedance. It alone caps
+  the row near 23 dB at ss_cold.
+- The differential current at `d1` reaches 5.3 uA per volt at the slow corners and -27.3 dB at the
+  output, against the plan's -40 dB.
+
+The next issue's input paths are what the row needs: `vin_db` near -50 dB at every corner and the
+`d1` share near -40 dB. The offset loop and the back end are no longer the limit.
+
