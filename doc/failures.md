@@ -173,3 +173,7 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     than at 12 uA, and the loop's own poles near 40 to 50 MHz delay its answer. Fixed in the bench:
     the ratio of the two held gains scales the cutoff, and the step, now a 0.2 ns edge, is judged
     5 to 15 ns after it (2.6 to 5.8 % over, `power`, extracted).
+42. **The mismatch record's DC transfer read nonsense with the loop closed** (`make mismatch`): the
+    loop nulls the DC transfer, so every stage's balance point and window came out at the sweep's
+    ends. Fixed: `signoff/records/transfer.sp` holds the sink gates at their 12 uA operating point
+    for the sweep, as the `power` bench does for its expected step.

@@ -1,16 +1,17 @@
 # Output range under mismatch
 
-There is no offset trim, and the photodiode sits on `inp` alone, so the outputs carry the
-amplifier's own offset plus the 12 uA average photocurrent times the transimpedance. This record
-(review case S1) measures both on fixed-seed mismatch samples and sets them against the linear range
-of each stage. `make mismatch` remakes it: the tables below are written by `python3 -m dhara.records
+There is no offset trim, and the photodiode sits on `inp` alone. The offset-cancellation loop takes
+the 12 uA average photocurrent and the amplifier's own offset out at `d1`, so the outputs sit within
+a few mV of balance. This record (review case S1) measures what is left on fixed-seed mismatch
+samples and sets the data's levels against the linear range of each stage. `make mismatch` remakes it: the tables below are written by `python3 -m dhara.records
 mismatch`, and the text describes the run of the commit that holds them.
 
 ## Runs
 
 Every figure below comes from configuration `rgc_tia_records`
 (`signoff/records/rgc_tia_records.toml`, which includes the locked configuration whole), with the
-drawn core's extraction (capacitance only) and the schematics of lshift, cml_buf and bias, at
+drawn core's extraction (capacitance only) and the schematics of lshift, cml_buf, bias and
+offset_loop, at
 ss_hot and ff_cold, with 12 mismatch samples a corner. Sample
 k is the run with seed k, so a row names its run by configuration, bench, corner and sample. Three
 benches run on every sample:
@@ -20,7 +21,9 @@ benches run on every sample:
   and stops if they differ from what the bench's post printed. The midline is the output's offset.
 - `ac`, for the transimpedance at 10 MHz of the same sample.
 - `transfer` (`signoff/records/transfer.sp`), a DC sweep of the photocurrent on `inp` from −80 to
-  100 uA that writes the differential `x2`, `lop` and outputs. Its post prints, for each node, the
+  100 uA that writes the differential `x2`, `lop` and outputs. The offset loop is held for the
+  sweep, its sink gates at their operating point with 12 uA, since a closed loop would null the
+  DC transfer; the sweep then shows each stage about the data's own average. Its post prints, for each node, the
   balance point (the photocurrent at which the node reads zero), the node's offset with no
   photocurrent, its shift at 12 uA, its levels at 2.5 and 21.5 uA, and its 1 dB window: the
   photocurrent about the balance point over which the node's swing stays within 1 dB of the
@@ -38,94 +41,101 @@ are not independent of each other.
 <!-- records:eye -->
 | Corner | Sample | Opening (mV) | Jitter (ps) | Bit errors | Midline (mV) | Zt at 10 MHz (dBOhm) | Eye rows |
 |---|---|---|---|---|---|---|---|
-| ss_hot | nominal | 104.2 | 86.6 | 0 | 67.1 | 75.06 | holds |
-| ss_hot | 1 (seed 1) | 91.5 | 111.2 | 0 | 97.8 | 73.91 | holds |
-| ss_hot | 2 (seed 2) | 111.8 | 72.0 | 0 | 43.7 | 75.69 | holds |
-| ss_hot | 3 (seed 3) | 123.6 | 42.7 | 0 | 3.8 | 76.60 | holds |
-| ss_hot | 4 (seed 4) | 104.9 | 81.6 | 0 | 58.4 | 75.13 | holds |
-| ss_hot | 5 (seed 5) | 107.8 | 70.9 | 0 | 40.5 | 75.37 | holds |
-| ss_hot | 6 (seed 6) | 112.0 | 72.8 | 0 | 47.2 | 75.70 | holds |
-| ss_hot | 7 (seed 7) | 116.2 | 58.1 | 0 | 31.3 | 76.03 | holds |
-| ss_hot | 8 (seed 8) | 110.9 | 67.7 | 0 | 38.3 | 75.62 | holds |
-| ss_hot | 9 (seed 9) | 105.6 | 88.3 | 0 | 67.4 | 75.19 | holds |
-| ss_hot | 10 (seed 10) | 95.3 | 89.5 | 0 | 65.7 | 74.31 | holds |
-| ss_hot | 11 (seed 11) | 113.9 | 72.1 | 0 | 49.1 | 75.87 | holds |
-| ss_hot | 12 (seed 12) | 100.5 | 96.1 | 0 | 78.0 | 74.72 | holds |
-| ff_cold | nominal | 125.1 | 54.4 | 0 | 80.3 | 76.64 | holds |
-| ff_cold | 1 (seed 1) | 108.6 | 74.2 | 0 | 113.3 | 75.36 | holds |
-| ff_cold | 2 (seed 2) | 135.8 | 39.5 | 0 | 51.7 | 77.38 | holds |
-| ff_cold | 3 (seed 3) | 153.3 | 9.5 | 0 | -6.1 | 78.47 | holds |
-| ff_cold | 4 (seed 4) | 127.6 | 48.5 | 0 | 66.9 | 76.83 | holds |
-| ff_cold | 5 (seed 5) | 130.4 | 37.0 | 0 | 42.7 | 77.02 | holds |
-| ff_cold | 6 (seed 6) | 135.5 | 40.6 | 0 | 53.7 | 77.34 | holds |
-| ff_cold | 7 (seed 7) | 144.1 | 26.5 | 0 | 30.7 | 77.90 | holds |
-| ff_cold | 8 (seed 8) | 136.1 | 33.9 | 0 | 39.6 | 77.39 | holds |
-| ff_cold | 9 (seed 9) | 126.5 | 53.5 | 0 | 76.1 | 76.74 | holds |
-| ff_cold | 10 (seed 10) | 114.2 | 54.0 | 0 | 71.4 | 75.87 | holds |
-| ff_cold | 11 (seed 11) | 139.2 | 37.9 | 0 | 52.5 | 77.62 | holds |
-| ff_cold | 12 (seed 12) | 115.7 | 66.7 | 0 | 103.4 | 75.89 | holds |
+| ss_hot | nominal | 114.0 | 41.5 | 0 | 1.5 | 76.08 | holds |
+| ss_hot | 1 (seed 1) | 114.9 | 41.7 | 0 | -0.4 | 76.16 | holds |
+| ss_hot | 2 (seed 2) | 114.5 | 44.4 | 0 | -1.0 | 76.14 | holds |
+| ss_hot | 3 (seed 3) | 108.7 | 43.3 | 0 | 1.5 | 75.67 | holds |
+| ss_hot | 4 (seed 4) | 115.7 | 43.1 | 0 | 1.4 | 76.22 | holds |
+| ss_hot | 5 (seed 5) | 110.0 | 42.2 | 0 | 0.4 | 75.75 | holds |
+| ss_hot | 6 (seed 6) | 112.8 | 41.8 | 0 | 3.9 | 75.97 | holds |
+| ss_hot | 7 (seed 7) | 114.6 | 43.7 | 0 | -0.2 | 76.15 | holds |
+| ss_hot | 8 (seed 8) | 117.6 | 42.3 | 0 | 3.4 | 76.35 | holds |
+| ss_hot | 9 (seed 9) | 112.8 | 41.8 | 0 | 2.7 | 75.99 | holds |
+| ss_hot | 10 (seed 10) | 110.1 | 43.5 | 0 | -0.5 | 75.78 | holds |
+| ss_hot | 11 (seed 11) | 108.8 | 44.0 | 0 | 3.7 | 75.66 | holds |
+| ss_hot | 12 (seed 12) | 108.9 | 41.7 | 0 | 2.6 | 75.66 | holds |
+| ff_cold | nominal | 136.8 | 26.9 | 0 | 0.8 | 78.06 | holds |
+| ff_cold | 1 (seed 1) | 137.8 | 26.1 | 0 | -0.9 | 78.10 | holds |
+| ff_cold | 2 (seed 2) | 137.4 | 27.0 | 0 | -1.5 | 78.12 | holds |
+| ff_cold | 3 (seed 3) | 128.0 | 28.5 | 0 | 0.9 | 77.38 | holds |
+| ff_cold | 4 (seed 4) | 139.4 | 29.1 | 0 | 0.4 | 78.24 | holds |
+| ff_cold | 5 (seed 5) | 131.4 | 25.9 | 0 | -0.6 | 77.62 | holds |
+| ff_cold | 6 (seed 6) | 136.6 | 27.0 | 0 | 2.8 | 78.02 | holds |
+| ff_cold | 7 (seed 7) | 137.6 | 26.5 | 0 | -0.6 | 78.09 | holds |
+| ff_cold | 8 (seed 8) | 141.3 | 27.0 | 0 | 2.3 | 78.35 | holds |
+| ff_cold | 9 (seed 9) | 135.0 | 26.6 | 0 | 2.0 | 77.91 | holds |
+| ff_cold | 10 (seed 10) | 130.6 | 26.3 | 0 | -1.1 | 77.64 | holds |
+| ff_cold | 11 (seed 11) | 129.6 | 28.4 | 0 | 3.0 | 77.51 | holds |
+| ff_cold | 12 (seed 12) | 129.6 | 25.6 | 0 | 1.9 | 77.51 | holds |
 <!-- records:end -->
 
-No sample closes, none errs and none misses the jitter limit: the least opening is 91.5 mV and the
-largest jitter 111.2 ps (both ss_hot, sample 1), against 50 mV and 176 ps. The samples whose balance
-point moves toward negative photocurrent (the offset adds to the "1", samples 1 and 12) lose
-opening and gain jitter, and sample 3, whose offset goes the other way, gains opening and loses
-jitter. The whole run holds the opening and the bit errors of these samples as project rows
-(`eye_open_mismatch`, `function_mismatch`).
+No sample closes, none errs and none misses the jitter limit: the least opening is 108.7 mV (ss_hot,
+sample 3) and the largest jitter 44.4 ps (ss_hot, sample 2), against 50 mV and 176 ps. Every
+midline lies within 4 mV of zero, so the samples no longer differ by their offset, and the opening
+spreads by 9 mV at ss_hot (17 mV at ff_cold) through each sample's transimpedance alone. Before
+the loop the same samples spread from 91.5 to 123.6 mV with jitter up to 111.2 ps. The whole run
+holds the opening and the bit errors of these samples as project rows (`eye_open_mismatch`,
+`function_mismatch`), and the outputs' residual offset as `offset_residual`.
 
 ## Offset of each stage on each sample
 
 <!-- records:offset -->
 | Corner | Sample | Balance (uA) | Core (uA) | lshift (uA) | cml_buf (uA) | x2 (mV) | lop (mV) | out (mV) | out at "0" / "1" (mV) | out 1 dB window (uA) | lop margin (uA) | out margin (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | nominal | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 15.5 / 119.9 | -21.8 to 22.2 | 25.3 | 0.7 |
-| ss_hot | 1 | -6.0 | -5.1 | -0.8 | -0.1 | -11.6 | 43.1 | 37.5 | 52.5 / 144.5 | -28.0 to 15.7 | 20.2 | -5.8 |
-| ss_hot | 2 | 4.3 | 4.0 | -0.8 | 1.1 | 9.2 | -22.9 | -27.3 | -11.6 / 100.4 | -18.4 to 25.8 | 28.5 | 4.3 |
-| ss_hot | 3 | 11.3 | 9.7 | 1.0 | 0.7 | 21.9 | -81.1 | -73.1 | -57.7 / 66.2 | -10.3 to 31.9 | 36.6 | 10.4 |
-| ss_hot | 4 | 1.5 | 0.4 | 0.8 | 0.3 | 0.9 | -8.4 | -9.0 | 6.3 / 111.6 | -20.8 to 23.5 | 25.7 | 2.0 |
-| ss_hot | 5 | 4.6 | 3.9 | 0.6 | 0.2 | 8.7 | -31.6 | -27.8 | -12.8 / 95.0 | -17.6 to 26.6 | 30.4 | 5.1 |
-| ss_hot | 6 | 3.8 | 1.6 | 2.8 | -0.7 | 3.7 | -33.0 | -23.7 | -8.0 / 103.7 | -17.3 to 25.7 | 29.4 | 4.2 |
-| ss_hot | 7 | 6.6 | 6.5 | 0.8 | -0.7 | 14.7 | -52.1 | -41.9 | -26.3 / 90.2 | -15.2 to 29.0 | 31.8 | 7.5 |
-| ss_hot | 8 | 5.2 | 7.0 | -1.9 | 0.1 | 15.8 | -36.7 | -31.7 | -16.5 / 94.2 | -16.5 to 27.4 | 31.7 | 5.9 |
-| ss_hot | 9 | 0.1 | 1.0 | 0.6 | -1.6 | 2.2 | -11.9 | -0.4 | 15.2 / 120.9 | -20.3 to 22.7 | 26.9 | 1.2 |
-| ss_hot | 10 | -0.6 | 0.8 | -1.6 | 0.2 | 1.7 | 6.1 | 3.7 | 18.1 / 114.2 | -22.9 to 21.8 | 23.7 | 0.3 |
-| ss_hot | 11 | 3.7 | 6.0 | -1.6 | -0.8 | 13.8 | -32.5 | -23.4 | -7.4 / 106.8 | -17.3 to 25.9 | 30.7 | 4.4 |
-| ss_hot | 12 | -2.1 | -5.7 | 1.8 | 1.8 | -12.9 | 27.5 | 13.1 | 28.6 / 128.9 | -25.3 to 19.3 | 21.2 | -2.2 |
-| ff_cold | nominal | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 19.0 / 143.5 | -20.1 to 20.0 | 26.9 | -1.5 |
-| ff_cold | 1 | -5.5 | -4.6 | -0.8 | -0.1 | -9.2 | 42.3 | 42.0 | 60.3 / 168.4 | -25.7 to 14.0 | 22.1 | -7.5 |
-| ff_cold | 2 | 4.4 | 4.4 | -0.9 | 1.0 | 8.8 | -26.5 | -34.1 | -15.0 / 120.2 | -16.5 to 23.9 | 30.2 | 2.4 |
-| ff_cold | 3 | 12.7 | 11.3 | 0.9 | 0.6 | 22.5 | -99.4 | -100.0 | -81.8 / 70.7 | -6.8 to 31.2 | 40.2 | 9.3 |
-| ff_cold | 4 | 1.9 | 0.9 | 0.8 | 0.2 | 1.9 | -13.2 | -14.6 | 4.2 / 131.4 | -18.6 to 21.9 | 27.6 | 0.4 |
-| ff_cold | 5 | 5.4 | 4.5 | 0.7 | 0.2 | 9.0 | -39.2 | -39.2 | -21.3 / 108.4 | -15.2 to 25.3 | 32.8 | 3.8 |
-| ff_cold | 6 | 4.1 | 1.6 | 3.2 | -0.6 | 3.2 | -37.6 | -31.7 | -12.6 / 121.8 | -15.3 to 23.9 | 31.7 | 2.4 |
-| ff_cold | 7 | 7.6 | 7.4 | 0.9 | -0.7 | 14.8 | -62.9 | -59.2 | -40.2 / 103.3 | -12.5 to 27.8 | 34.2 | 6.3 |
-| ff_cold | 8 | 6.1 | 8.1 | -2.0 | 0.0 | 16.1 | -47.1 | -45.5 | -27.1 / 108.1 | -13.8 to 26.1 | 34.4 | 4.6 |
-| ff_cold | 9 | 0.6 | 1.4 | 0.6 | -1.4 | 2.7 | -15.7 | -4.7 | 14.2 / 139.9 | -18.4 to 20.9 | 29.2 | -0.6 |
-| ff_cold | 10 | 0.3 | 1.9 | -1.8 | 0.2 | 3.8 | -0.9 | -2.2 | 15.0 / 129.3 | -20.3 to 20.7 | 25.8 | -0.8 |
-| ff_cold | 11 | 4.5 | 6.9 | -1.7 | -0.7 | 13.9 | -40.9 | -35.4 | -15.9 / 122.8 | -15.0 to 24.4 | 33.1 | 2.9 |
-| ff_cold | 12 | -3.7 | -7.2 | 1.9 | 1.6 | -14.3 | 40.1 | 28.5 | 47.2 / 161.9 | -24.9 to 15.7 | 21.0 | -5.8 |
+| ss_hot | nominal | 11.7 | 11.7 | 0.0 | 0.0 | 26.2 | -82.7 | -69.5 | -55.4 / 58.9 | -10.3 to 34.1 | 36.7 | 12.6 |
+| ss_hot | 1 | 12.0 | 11.9 | -0.2 | 0.3 | 26.8 | -83.8 | -72.0 | -57.8 / 57.6 | -9.5 to 34.3 | 36.3 | 12.0 |
+| ss_hot | 2 | 12.1 | 13.6 | -0.9 | -0.6 | 30.8 | -90.4 | -72.4 | -58.3 / 57.0 | -9.4 to 34.7 | 35.8 | 11.9 |
+| ss_hot | 3 | 11.7 | 10.1 | 1.5 | 0.1 | 22.7 | -79.9 | -66.3 | -52.8 / 56.2 | -10.7 to 33.5 | 36.4 | 12.0 |
+| ss_hot | 4 | 11.7 | 12.2 | -1.3 | 0.8 | 27.4 | -77.9 | -70.8 | -56.4 / 59.7 | -10.8 to 33.3 | 37.0 | 11.8 |
+| ss_hot | 5 | 11.9 | 13.3 | -1.6 | 0.2 | 29.7 | -81.2 | -67.7 | -54.1 / 55.5 | -10.8 to 34.1 | 36.3 | 12.6 |
+| ss_hot | 6 | 11.3 | 11.4 | -0.1 | 0.0 | 25.3 | -77.1 | -66.5 | -52.3 / 60.7 | -11.5 to 34.4 | 36.4 | 12.9 |
+| ss_hot | 7 | 12.0 | 10.2 | 1.4 | 0.5 | 22.6 | -81.5 | -71.4 | -57.3 / 57.4 | -9.8 to 34.5 | 37.0 | 12.3 |
+| ss_hot | 8 | 11.4 | 11.9 | -0.7 | 0.3 | 26.4 | -80.4 | -69.9 | -55.3 / 62.6 | -10.4 to 33.3 | 36.8 | 11.8 |
+| ss_hot | 9 | 11.5 | 9.9 | 1.5 | 0.1 | 22.1 | -78.9 | -67.4 | -53.5 / 59.4 | -10.6 to 34.5 | 36.8 | 13.0 |
+| ss_hot | 10 | 12.0 | 10.7 | 1.1 | 0.3 | 24.2 | -81.8 | -69.2 | -55.6 / 55.1 | -10.4 to 34.8 | 35.8 | 12.9 |
+| ss_hot | 11 | 11.3 | 10.0 | 1.1 | 0.1 | 22.5 | -76.3 | -64.3 | -50.6 / 58.5 | -11.7 to 33.5 | 35.5 | 12.0 |
+| ss_hot | 12 | 11.5 | 13.7 | -1.1 | -1.1 | 30.6 | -86.9 | -64.9 | -51.5 / 57.5 | -10.0 to 35.3 | 34.4 | 12.5 |
+| ff_cold | nominal | 11.9 | 11.9 | 0.0 | 0.0 | 23.5 | -90.0 | -86.2 | -69.1 / 71.0 | -8.2 to 31.9 | 38.5 | 10.4 |
+| ff_cold | 1 | 12.1 | 12.0 | -0.2 | 0.3 | 23.9 | -90.7 | -88.2 | -71.1 / 69.8 | -7.7 to 32.0 | 38.7 | 10.2 |
+| ff_cold | 2 | 12.2 | 13.7 | -1.0 | -0.5 | 27.3 | -96.8 | -88.8 | -71.7 / 69.3 | -7.7 to 32.3 | 39.0 | 10.2 |
+| ff_cold | 3 | 11.8 | 10.3 | 1.5 | 0.0 | 20.4 | -86.5 | -79.9 | -63.9 / 66.1 | -8.8 to 31.6 | 37.8 | 10.1 |
+| ff_cold | 4 | 11.9 | 12.3 | -1.2 | 0.8 | 24.6 | -85.9 | -88.5 | -71.0 / 72.0 | -8.6 to 31.1 | 38.3 | 9.6 |
+| ff_cold | 5 | 12.0 | 13.7 | -1.9 | 0.2 | 27.0 | -88.3 | -83.5 | -67.1 / 66.4 | -8.6 to 32.0 | 38.2 | 10.5 |
+| ff_cold | 6 | 11.6 | 11.7 | -0.1 | 0.0 | 23.2 | -85.2 | -84.2 | -66.9 / 72.8 | -9.1 to 32.2 | 37.4 | 10.7 |
+| ff_cold | 7 | 12.1 | 10.1 | 1.5 | 0.5 | 19.8 | -87.5 | -87.5 | -70.5 / 69.9 | -7.8 to 32.2 | 38.9 | 10.3 |
+| ff_cold | 8 | 11.7 | 12.2 | -0.8 | 0.2 | 24.1 | -88.8 | -87.8 | -70.0 / 74.7 | -8.3 to 31.1 | 39.8 | 9.6 |
+| ff_cold | 9 | 11.7 | 10.0 | 1.6 | 0.1 | 19.9 | -86.2 | -83.5 | -66.7 / 71.2 | -8.5 to 32.4 | 37.9 | 10.9 |
+| ff_cold | 10 | 12.1 | 10.7 | 1.3 | 0.2 | 21.3 | -88.3 | -84.2 | -67.8 / 66.0 | -8.7 to 32.7 | 37.0 | 11.2 |
+| ff_cold | 11 | 11.5 | 10.2 | 1.2 | 0.1 | 20.3 | -83.2 | -79.4 | -63.0 / 69.0 | -9.7 to 31.4 | 36.4 | 9.9 |
+| ff_cold | 12 | 11.7 | 13.9 | -1.1 | -1.1 | 27.5 | -93.7 | -79.8 | -63.7 / 68.2 | -8.2 to 33.1 | 36.8 | 10.7 |
 <!-- records:end -->
 
-Balance is the photocurrent at which the outputs read zero, which is the amplifier's offset referred
-to its input. Core, lshift and cml_buf split it by stage: the core's share is the balance point of
-`x2`, lshift's is that of `lop` less that of `x2`, and cml_buf's is that of the outputs less that of
-`lop`. The three mV columns are the differential at each node with no photocurrent.
+Balance is the photocurrent at which the outputs read zero with the loop held at its 12 uA point,
+so 12 uA less the residual offset referred to the input. Core, lshift and cml_buf split it by
+stage: the core's share is the balance point of `x2`, lshift's is that of `lop` less that of `x2`,
+and cml_buf's is that of the outputs less that of `lop`. The core's share holds the loop's
+correction, 12 uA plus the core's own offset, and the back end's shares are the back end's own
+offsets, which the loop corrects at `d1` as well. The three mV columns are the differential at
+each node with no photocurrent, so they are mostly the 12 uA shift.
 
 ## Offset budget
 
 <!-- records:budget -->
 | Corner | Stage (node) | Own offset, rms (uA) | Own offset, worst (uA) | Offset at node, rms (mV) | 12 uA shift at node (mV) | 1 dB range at node (mV) | Full switch, nominal / least (mV) | Margin, nominal (uA) | Margin, worst sample (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | RGC input and gain2 (x2) | 5.13 | 9.67 | 11.6 | -27.3 | past the sweep |  | >= 78.5 | >= 78.5 |
-| ss_hot | lshift (lop) | 1.43 | 2.84 | 37.8 | 85.8 | -293.5 to 300.5 |  | 25.3 | 20.2 |
-| ss_hot | cml_buf (out) | 0.88 | 1.79 | 32.2 | 72.1 | -120.9 to 123.1 | 205.8 / 193.7 | 0.7 | -5.8 |
-| ff_cold | RGC input and gain2 (x2) | 5.90 | 11.28 | 11.7 | -23.9 | past the sweep |  | >= 78.5 | >= 78.5 |
-| ff_cold | lshift (lop) | 1.53 | 3.16 | 45.8 | 91.5 | -336.7 to 331.0 |  | 26.9 | 21.0 |
-| ff_cold | cml_buf (out) | 0.78 | 1.61 | 44.1 | 87.5 | -136.3 to 135.8 | 229.7 / 212.7 | -1.5 | -7.5 |
+| ss_hot | RGC input and gain2 (x2) | 11.65 | 13.71 | 26.1 | -26.9 | past the sweep |  | >= 78.5 | >= 78.5 |
+| ss_hot | lshift (lop) | 1.14 | -1.62 | 81.4 | 84.8 | -291.9 to 299.7 |  | 36.7 | 34.4 |
+| ss_hot | cml_buf (out) | 0.49 | -1.12 | 68.6 | 71.4 | -120.5 to 122.9 | 205.9 / 195.6 | 12.6 | 11.8 |
+| ff_cold | RGC input and gain2 (x2) | 11.82 | 13.91 | 23.5 | -23.8 | past the sweep |  | >= 78.5 | >= 78.5 |
+| ff_cold | lshift (lop) | 1.23 | -1.86 | 88.5 | 91.1 | -333.8 to 327.8 |  | 38.5 | 36.4 |
+| ff_cold | cml_buf (out) | 0.46 | -1.06 | 84.7 | 87.2 | -135.7 to 135.2 | 229.7 / 214.1 | 10.4 | 9.6 |
 <!-- records:end -->
 
-The hand budget below, from the kit's mismatch parameters, was made for the first back end, and it
-agrees with the spread of the samples within a factor of 1.5 for the RGC input and gain2. The kit
+The hand budget below, from the kit's mismatch parameters, was made for the first back end. With
+the loop held, the budget table's core column holds the loop's 12 uA correction, and about the
+nominal sample the core's own offset spans -1.8 to +2.0 uA (ss_hot), less than the hand budget's
+sigma, because the loop's correction was set on each sample's own offset before the sweep. lshift
+(1.1 uA rms against 0.85) and cml_buf (0.5 against 0.6) agree with it within a factor of 1.5. The kit
 gives a threshold sigma of 3.9 mV·um (nMOS) and 2.2 mV·um (pMOS) over the root of the gate area,
 and 1.5 % of sheet resistance for each rppd with 0.01 um on its width and length. One sigma,
 referred to the input at ss_hot, by hand:
@@ -141,13 +151,12 @@ common-mode loop removes only the part common to both halves, so IB's mismatch d
 at 3.3 kOhm the same current error is a larger share of the core's offset in uA than before. Twelve
 samples fix an rms to about 20 %.
 
-The stages compare as follows at ss_hot (ff_cold in parentheses):
+The stages compare as follows at ss_hot (ff_cold in parentheses), with the loop held at its
+12 uA point:
 
 - gain2 is linear past the sweep (±78 uA), so `x2` is never the limit.
-- lshift keeps the "1" 25.3 uA (26.9 uA) inside its ±46 uA (±49 uA) window with no mismatch, and
-  20.2 uA (21.0 uA) in the worst sample.
-- cml_buf limits. Its 1 dB window is ±22 uA (±20 uA) about the balance point, so the "1" lies
-  0.7 uA inside it (1.5 uA past it) with no mismatch, and 5.8 uA (7.5 uA) past it in the worst
-  sample. The 12 uA average alone moves the outputs by 72 mV (88 mV), and the mismatch by 32 mV
-  (44 mV) rms more. The eye holds because the back end's linear range now reaches close to the "1";
-  the offset-cancellation loop of later work would bring the "1" well inside it.
+- lshift keeps the "1" 36.7 uA (38.5 uA) inside its window with no mismatch, and 34.4 uA (36.4 uA)
+  in the worst sample.
+- cml_buf still limits first, but its 1 dB window now stands about the average: the "1" lies
+  12.6 uA (10.4 uA) inside it with no mismatch and 11.8 uA (9.6 uA) in the worst sample, where it
+  lay 0.7 uA inside (1.5 uA past) and 5.8 uA (7.5 uA) past before the loop.
