@@ -40,7 +40,8 @@ echo "ls_tail_vds = $&ls_tail_vds"
 echo "buf_tail_vds = $&buf_tail_vds"
 
 * TRANSIMPEDANCE
-* The sweep starts at 1 kHz, below the offset loop's high-pass.
+* The sweep starts at 1 kHz, below the offset loop's high-pass, whose cutoff dhara.lowcut reads
+* from zt.dat.
 save v(outp) v(outn)
 ac dec 50 1e3 20e9
 let zt = db(v(outp)-v(outn))
@@ -49,27 +50,6 @@ meas ac z10 find zt at=10e6
 meas ac zmax max zt
 meas ac bw when zt=z10-3 fall=last
 
-* LOW CUTOFF
-* The first rising crossing of z10 - 3 dB, interpolated in log f; a sweep that never crosses leaves
-* fhp at 0, so no figure is printed.
-let f = real(frequency)
-let lim = z10 - 3
-let fhp = 0
-let k = 0
-let last = length(zt) - 1
-while k < last
-  let za = zt[k]
-  let zb = zt[k+1]
-  if za < lim
-    if zb >= lim
-      let fa = f[k]
-      let fb = f[k+1]
-      let fhp = exp(ln(fa) + (lim - za) / (zb - za) * (ln(fb) - ln(fa)))
-      break
-    end
-  end
-  let k = k + 1
-end
 if z10 > 0
   echo "zt_dbohm = $&z10"
   let pk = zmax - z10
@@ -80,10 +60,6 @@ if z10 > 0
   if bw > 0
     let bwm = bw/1e6
     echo "bw_mhz = $&bwm"
-  end
-  if fhp > 0
-    let fhpk = fhp/1e3
-    echo "fhp_khz = $&fhpk"
   end
 end
 wrdata zt.dat zt

@@ -136,6 +136,23 @@ def test_low_cutoff():
         fit.low_cutoff(f, 6000 / (1 + 1j * f / 700e6))
 
 
+def test_lowcut_command(tmp_path):
+    f = np.logspace(3, 10, 351)
+    path = tmp_path / "zt.dat"
+    np.savetxt(path, np.column_stack([f, 20 * np.log10(np.abs(loop_response(f)))]))
+    r = subprocess.run([sys.executable, "-m", "dhara.lowcut", str(path)], capture_output=True, text=True)
+    assert r.returncode == 0
+    assert float(r.stdout.split(" = ")[1]) == pytest.approx(61 / (2 * np.pi * 20e-6) / 1e3, rel=0.01)
+    flat = 20 * np.log10(np.abs(6000 / (1 + 1j * f / 700e6)))
+    for text in ("", "1e3 70\n2e3 x\n", "\n".join(f"{x:g} {y:g}" for x, y in zip(f[::-1], flat))):
+        path.write_text(text)
+        r = subprocess.run([sys.executable, "-m", "dhara.lowcut", str(path)], capture_output=True, text=True)
+        assert r.returncode != 0 and "fhp_khz" not in r.stdout
+    np.savetxt(path, np.column_stack([f, flat]))
+    r = subprocess.run([sys.executable, "-m", "dhara.lowcut", str(path)], capture_output=True, text=True)
+    assert r.returncode != 0 and "never rises" in r.stderr
+
+
 def test_bad_outputs(tmp_path):
     with pytest.raises(fit.FitError, match="cannot read"):
         fit.read_complex(tmp_path / "none.dat", 1)

@@ -158,7 +158,8 @@ is named where it was a committed bench, and "scratch deck" means a deck outside
     824 MHz against 868 with the sink gates held (tt, schematic). Fixed in part: the 10 kOhm filter
     and L = 1 um loads (0.27 dB).
 38. **A failed `meas` for `fhp` in `ac` made signoff discard zt, bw and peaking** on the sense-swap
-    fault's copy. Fixed: the first rising crossing is found by a loop over the sweep.
+    fault's copy. Fixed: the cutoff is read from the bench's `zt.dat` by its post, `dhara.lowcut`
+    (the tested `fit.low_cutoff`), which prints no figure when the sweep never rises through it.
 39. **The eye's jitter read 208 ps at tt with the loop** (scratch run before the stimulus change):
     the deck solved its operating point at the stimulus' first value, 21.5 uA, and the loop drifted
     to the average during the 284 ns record. Fixed: every PRBS stimulus starts at its own average
