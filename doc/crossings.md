@@ -1,9 +1,11 @@
 # Crossings
 
-The locked corners move process, supply, temperature and passives together. The crossings below take
-them apart: passives against transistors, fast and hot at the low supply, and the n/p skews. Each of
-the whole circuit's short benches runs once at each crossing, outside CI, with tt beside them as the
-reference. `make crossings` remakes this record: the tables are written by `python3 -m dhara.records
+The locked corners move process, supply, temperature and passives together. The crossings take
+them apart. They set the passives against the transistors, put fast MOS and heat at the low supply,
+and skew n against p. Each of the whole circuit's short benches runs once at each crossing, outside
+CI, with tt beside them as the reference.
+
+`make crossings` remakes this record. The tables are written by `python3 -m dhara.records
 crossings`, and the text describes the run of the commit that holds them.
 
 ## Runs
@@ -12,10 +14,10 @@ Every figure comes from configuration `rgc_tia_records` (`signoff/records/rgc_ti
 which includes the locked configuration whole and adds the corners below), with no mismatch. The
 core is the drawn core's extraction (capacitance only), and lshift, cml_buf and bias are their
 schematics. The benches are the locked decks `ac`, `noise`, `loop`, `power` and `eye`, and
-`transfer` (`signoff/records/transfer.sp`, the DC sweep of the photocurrent described in the
-mismatch record), each run named by bench and crossing. The levels and device margins come from
-`margins` (`benches/margins.sp`) on the schematic, because the extraction renumbers the core's
-devices and adds capacitance only.
+`transfer` (`signoff/records/transfer.sp`, the DC sweep of the photocurrent described in "Output
+range under mismatch", Runs). Each run is named by bench and crossing. The levels and device
+margins come from `margins` (`benches/margins.sp`) on the schematic, because the extraction
+renumbers the core's devices and adds capacitance only.
 
 | Crossing | MOS | vdd (V) | Temperature (C) | rppd and cap_cmim |
 |---|---|---|---|---|
@@ -27,7 +29,7 @@ devices and adds capacitance only.
 | fs_tt | fs | 1.2 | 27 | typ |
 
 The HBT corner stays typical, since the circuit has no HBT. The eye is not a short bench, but it
-takes about 1.5 min a run, so it runs too. The `psrr` and `eye1g25` benches were not run here.
+takes only about 1.5 min a run and is run too. The `psrr` and `eye1g25` benches were not run here.
 
 ## Rows
 
@@ -50,14 +52,17 @@ takes about 1.5 min a run, so it runs too. The `psrr` and `eye1g25` benches were
 One row is missed, at one crossing:
 
 - `zt_10mhz` gives 70.64 dBOhm at ss_hot_bcs against 72. The plan expected slow MOS at 85 C with
-  fast passives to lose about 4.5 dB from tt; the `ac` bench measures 5.64 dB (76.28 at tt), and
-  the DC transfer at 12 uA 5.55 dB.
+  fast passives to lose about 4.5 dB from tt. The `ac` bench measures 5.64 dB (76.28 at tt), and
+  the DC transfer at 12 uA measures 5.55 dB.
 
 Every other row holds at every crossing. Power is a row at tt alone, so the other columns are
-printed and not judged; ff_cold_wcs draws 18.2 mW. The least bandwidth is 632 MHz (ss_hot_bcs),
+printed and not judged. ff_cold_wcs draws 18.2 mW. The least bandwidth is 632 MHz (ss_hot_bcs),
 the largest noise 0.492 uA (ss_hot_bcs) and the largest jitter 110.8 ps (ff_cold_wcs).
 
 ## Gain of each stage
+
+The stage gains are incremental, at the 12 uA average, from `transfer`. gain2 is taken from the
+photocurrent to `x2`, lshift from `x2` to `lop` and cml_buf from `lop` to the outputs.
 
 <!-- records:stages -->
 | Stage (transfer) | tt | ss_cold_bcs | ff_hot_lv | ss_hot_bcs | ff_cold_wcs | sf_tt | fs_tt |
@@ -77,24 +82,28 @@ the largest noise 0.492 uA (ss_hot_bcs) and the largest jitter 110.8 ps (ff_cold
 | out margin (uA) | -1.5 | 3.8 | 1.8 | 11.2 | -8.4 | -1.4 | -2.0 |
 <!-- records:end -->
 
-The stage gains are incremental, at the 12 uA average, from `transfer`: gain2 from the photocurrent
-to `x2`, lshift from `x2` to `lop`, cml_buf from `lop` to the outputs.
+### Transimpedance at ss_hot_bcs
 
-**Transimpedance at ss_hot_bcs.** Every margin that `margins` prints holds at this crossing, so
-the loss is the gm·R budget of the plan, and it falls on every stage: gain2 loses 1.38 dB (R_f at
-bcs, and the self-biased M5 at lower current), lshift 2.52 dB (its pair's gm on a tail mirrored
-from iref, times R_d at bcs) and cml_buf 1.65 dB (the degenerated pre-driver and the output pair,
-both gm·R). None of these currents follows rppd, so the gains move as gm·R with gm at slow MOS and
-85 C and R at bcs. The back end's linear range, which the jitter row needed, costs gain here, and
-R_f at 3.3 kOhm (bandwidth with the drawn core) leaves tt at 76.28 dBOhm, so the crossing misses
-by 1.36 dB. Tail currents that follow a V/R_ppd reference would take the passive share out of
-lshift and cml_buf (review case B3); this is not built, and the miss is listed in
+Every margin that `margins` prints holds at this crossing. The loss is therefore the gm·R budget of
+the plan, and it falls on every stage:
+
+- gain2 loses 1.38 dB (R_f at bcs, and the self-biased M5 at lower current).
+- lshift loses 2.52 dB (its pair's gm on a tail mirrored from iref, times R_d at bcs).
+- cml_buf loses 1.65 dB (the degenerated pre-driver and the output pair, both gm·R).
+
+None of these currents follows rppd, so the gains move as gm·R with gm at slow MOS and 85 C and R
+at bcs. The back end's linear range, which the jitter row needed, costs gain here. R_f at 3.3 kOhm
+(for bandwidth with the drawn core) leaves tt at 76.28 dBOhm, and the crossing misses by 1.36 dB.
+
+Tail currents that follow a V/R_ppd reference would take the passive share out of lshift and
+cml_buf ("Design review", case B3). They are not built, and the miss is listed in
 `signoff/pending`.
 
-**Jitter at ff_cold_wcs.** This crossing has the most gain (79.85 dBOhm), so the "1" level reaches
-211 mV of cml_buf's 258 mV full switch and the output's 1 dB window shrinks to ±13 uA about the
-balance point. The jitter is 110.8 ps, inside the row. The least-gain crossing (ss_hot_bcs) has
-the least opening, 63.5 mV.
+### Jitter at ff_cold_wcs
+
+This crossing has the most gain (79.85 dBOhm). The "1" level reaches 211 mV of cml_buf's 258 mV
+full switch, and the output's 1 dB window shrinks to ±13 uA about the balance point. The jitter is
+110.8 ps, inside the row. The least-gain crossing (ss_hot_bcs) has the least opening, 63.5 mV.
 
 ## Levels and margins
 
@@ -129,10 +138,11 @@ the least opening, 63.5 mV.
 
 Every device that `margins` reports keeps the plan's 50 mV of Vds − Vdsat except IB at ff_hot_lv,
 with 46 mV (`inp` half) and 43 mV (`inn` half). Fast MOS at 85 C gives the booster M2 its lowest
-Vgs at its fixed 0.3 mA, so `in` falls near 0.26 V, under the plan's window of 0.32 to 0.42 V,
-while IB's Vdsat rises. IB stays saturated, so no row moves, but the plan's margin rule is missed
-there (listed in `signoff/pending`). The booster load keeps at least 0.60 V of Vsd (ss_cold_bcs),
-and I1 − IB stays within 3.3 % of IB.
+Vgs at its fixed 0.3 mA. `in` then falls near 0.26 V, under the plan's window of 0.32 to 0.42 V,
+while IB's Vdsat rises. IB stays saturated and no row moves, but the plan's margin rule is missed
+there (listed in `signoff/pending`).
+
+The booster load keeps at least 0.60 V of Vsd (ss_cold_bcs), and I1 − IB stays within 3.3 % of IB.
 
 ## Loops
 
@@ -149,5 +159,5 @@ and I1 − IB stays within 3.3 % of IB.
 | RGC crossover, inn half (MHz) | 683 | 594 | 545 | 452 | 892 | 693 | 682 |
 <!-- records:end -->
 
-The R_f and RGC loops keep at least 86 degrees at every crossing; the least margins are at
-ff_cold_wcs, the crossing with the most gain, and fs_tt.
+The R_f and RGC loops keep at least 86 degrees at every crossing. The least margins are at
+ff_cold_wcs, the crossing with the most gain, and at fs_tt.

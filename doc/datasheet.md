@@ -5,7 +5,9 @@ side of a 1 Gb/s optical link. It takes the current of a 1 pF photodiode on `inp
 input `inn` with its own pad and no dummy capacitor, and drives a CML output into 100 Ω
 differential. It is built from sg13_lv MOS, rppd, rhigh and cap_cmim of the IHP SG13G2 kit, runs
 from 1.08 to 1.32 V over 0 to 85 °C, and draws 14.96 mW at tt (`power` bench of the whole run
-below). It ports the RGC amplifier of Park, Lee and Yoo ("1-Gb/s 80-dBΩ fully differential CMOS
+below).
+
+It ports the RGC amplifier of Park, Lee and Yoo ("1-Gb/s 80-dBΩ fully differential CMOS
 transimpedance amplifier in multichip on oxide technology for optical interconnects", IEEE Journal
 of Solid-State Circuits, 2004), a 2.5 V design in 0.25 µm CMOS, to 1.2 V.
 
@@ -80,13 +82,14 @@ judged about their own midline.
 ## Offset-cancellation loop
 
 The 12 µA average photocurrent enters `inp` alone, so without a loop it moves the outputs by about
-70 mV, and each mismatch sample adds its own offset. The loop removes both. An nMOS pair in
-`offset_loop` senses `outp − outn` behind a 10 kΩ filter, and its push-pull outputs charge a
-3.3 pF capacitor between the gates of two degenerated nMOS sinks in the core (20 µA each on
-7.5 kΩ). The sinks draw their difference from the `d1` nodes, where a current acts exactly as
-input current, so every stage of the chain sits balanced at DC. The gates' common mode is held by
-one sink unit on each gate, so the sinks carry 40 µA together at any difference, and `bias` adds a
-sixth of one sink's current to I1's replica, so that I1 feeds the sinks.
+70 mV, and each mismatch sample adds its own offset. The loop removes both.
+
+An nMOS pair in `offset_loop` senses `outp − outn` behind a 10 kΩ filter, and its push-pull
+outputs charge a 3.3 pF capacitor between the gates of two degenerated nMOS sinks in the core
+(20 µA each on 7.5 kΩ). The sinks draw their difference from the `d1` nodes, where a current acts
+just as input current does, so every stage of the chain sits balanced at DC. One sink unit on each
+gate holds the gates' common mode, and the sinks carry 40 µA together at any difference. `bias`
+adds a sixth of one sink's current to I1's replica, so that I1 feeds the sinks.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -98,16 +101,19 @@ sixth of one sink's current to I1's replica, so that I1 feeds the sinks.
 | Noise added in quadrature, 10 to 700 MHz (nA) | 40 | 56 | 29 | 40 | `noise` |
 
 Every figure is from the whole run (drawn core extracted, the other blocks from their schematics),
-except two. The nominal offset is `signoff sim signoff/rgc_tia.toml offset --samples 0` on the same
-netlists, since the whole run runs that bench on its samples only, and the noise row compares the
-`noise` bench with a scratch top level without the loop.
+except two:
+
+- The nominal offset is from `signoff sim signoff/rgc_tia.toml offset --samples 0` on the same
+  netlists, since the whole run runs that bench on its samples only.
+- The noise row compares the `noise` bench with a scratch top level without the loop.
+
 The loop draws 0.11 mA. Its range reaches ±40 µA of difference, twice what the average and three
 sigma of the offset need.
 
 The loop's cutoff is one time constant. After power-up it must acquire about 20 mV a side once
 the back end settles, which sets the cutoff's floor near 490 kHz at ss_hot. The data it passes
 droops by 2π · f_hp · t of the step over a run of length t, so a run of N equal bits at 1 Gb/s
-keeps 1 − 2π · f_hp · N · 1 ns of its level: with f_hp at 1.4 MHz, a 15-bit run (PRBS-15) droops
+keeps 1 − 2π · f_hp · N · 1 ns of its level. With f_hp at 1.4 MHz, a 15-bit run (PRBS-15) droops
 13 % and a 7-bit run (PRBS-7) 6 %. Over a long pattern the droops add up to a baseline wander,
 which is what sets the model's PRBS-15 jitter (161 to 170 ps) against the transistors' PRBS-7
 eye (27 to 41 ps). For a droop of at most 10 % at the highest cutoff, runs should stay within 11
@@ -165,7 +171,7 @@ an input is missing or garbled.
 Differential transimpedance from the photocurrent to `outp − outn` (`ac` bench, tt, ss_hot,
 ss_cold and ff_cold). The 10 MHz value and the −3 dB bandwidth of each corner stand in the legend.
 ss_hot is the slowest corner at 632.9 MHz and the lowest at 76.08 dBΩ. ss_cold peaks most, by
-0.38 dB. Below 1 MHz the offset loop's high-pass sets in; each legend gives its cutoff.
+0.38 dB. Below 1 MHz the offset loop's high-pass sets in, and each legend gives its cutoff.
 
 ### Input-referred noise
 
@@ -221,10 +227,9 @@ offset loop holds within a few mV of zero.
 
 ![rgc_core layout](img/rgc_core_layout.png)
 
-The drawn core, both RGC inputs, both gain2 stages, the common-mode loop and the offset sinks,
-75.9 × 260.2 µm
-(`make layout-png`, which `make datasheet` runs). "Layout of rgc_core" gives its floorplan and
-matching.
+The drawn core holds both RGC inputs, both gain2 stages, the common-mode loop and the offset sinks
+in 75.9 × 260.2 µm (`make layout-png`, which `make datasheet` runs). "Layout of rgc_core" gives its
+floorplan and matching.
 
 ## Verilog-A model
 
@@ -268,15 +273,21 @@ The model is fitted at each corner from the blocks' own runs (`dhara/fit.py`, de
   parameters below.
 
 The `model` bench (`python3 -m dhara.model`) then runs the model's AC and noise in the bench of the
-`ac` and `noise` rows and a 1 Gb/s PRBS-15 eye on the model alone (32,767 bits judged after 30 ns,
-19 µA peak-to-peak on 12 µA, 80 ps edges, from `dhara/prbs.py`). Its rows are in the table of
-results above. In the whole run the model's bandwidth reads 1.1 to 2.6 % under the transistors' at
-the same corner (747 against 764 MHz at tt, 616 against 633 MHz at ss_hot), its 10 MHz
-transimpedance within 0.23 dB of theirs, its low cutoff within 2.1 % of theirs (483 against
-493 kHz at ss_hot), and its rms noise from 10 to 700 MHz 3 to 4 % over theirs (0.498 against
-0.484 µA at ss_hot). Its PRBS-15 stimulus starts at the pattern's average, as the transistor eyes'
-do, so that the loop starts settled. The model has no supply pin behaviour beyond its loads, so it
-says nothing about supply rejection or start-up.
+`ac` and `noise` rows, and a 1 Gb/s PRBS-15 eye on the model alone (32,767 bits judged after 30 ns,
+19 µA peak-to-peak on 12 µA, 80 ps edges, from `dhara/prbs.py`). Its PRBS-15 stimulus starts at the
+pattern's average, as the transistor eyes' do, so that the loop starts settled. Its rows are in the
+table of results above. In the whole run the model compares with the transistors at the same corner
+as follows:
+
+| Figure | Model against the transistors |
+|---|---|
+| Bandwidth | 1.1 to 2.6 % under (747 against 764 MHz at tt, 616 against 633 MHz at ss_hot) |
+| Transimpedance at 10 MHz | within 0.23 dB |
+| Low cutoff | within 2.1 % (483 against 493 kHz at ss_hot) |
+| rms noise, 10 to 700 MHz | 3 to 4 % over (0.498 against 0.484 µA at ss_hot) |
+
+The model has no supply pin behaviour beyond its loads, so it says nothing about supply rejection
+or start-up.
 
 The planted fault `rf_length_slip` (R_f at 32.56 µm in place of 12.56 µm, schematic and layout)
 shows what the model is for. The transistors then give 369 to 464 MHz, the model follows them
@@ -365,13 +376,14 @@ ss_cold, so its source runs in weak inversion on a line of its own ("Design fail
 The original made R_f from a pMOS in its linear region (Park, Lee and Yoo, Section II). Here R_f is
 one rppd a half, 1 µm × 12.56 µm for 3.3 kΩ. The specification asks for the kit's resistors
 wherever the kit has them ("dhara-front: specification", The check), and at 1.2 V a linear-mode
-pMOS has little overdrive to work with. R_f joins `x2` to `d1`, and `d1` sits at 0.63 to 0.68 V
-(`ac`, whole run). A pMOS with its gate on vss would see about 0.65 V of Vsg against a |Vth| of
-0.36 to 0.47 V ("Kit, simulator and sign-off notes", Kit), which leaves 0.2 to 0.3 V of
-overdrive. Its resistance would follow Vth and mobility over the corners and move with the 63 mV
-of signal between "0" and "1" (19 µA × 3.3 kΩ). This is a hand estimate, and no pMOS R_f was
-simulated. rppd moves by about ±10 % between its bcs and wcs corners and not with the signal, and
-its thermal noise is 4kT/R.
+pMOS has little overdrive to work with.
+
+R_f joins `x2` to `d1`, and `d1` sits at 0.63 to 0.68 V (`ac`, whole run). A pMOS with its gate
+on vss would see about 0.65 V of Vsg against a |Vth| of 0.36 to 0.47 V ("Kit, simulator and
+sign-off notes", Kit), which leaves 0.2 to 0.3 V of overdrive. Its resistance would follow Vth and
+mobility over the corners and move with the 63 mV of signal between "0" and "1" (19 µA × 3.3 kΩ).
+This is a hand estimate, and no pMOS R_f was simulated. rppd moves by about ±10 % between its bcs
+and wcs corners and not with the signal, and its thermal noise is 4kT/R.
 
 R_f now moves with the other rppd loads while every gm follows the fixed `iref`. Slow MOS at 85 °C
 with fast passives gives 70.64 dBΩ against 72 ("Crossings", Rows), a miss listed as pending.
@@ -408,8 +420,7 @@ where the CML pair needs 0.95 V ("Design failures", item 4). We use:
 With the first back end, which compressed at the "1" level, the jitter at ss_cold was 179 ps
 ("Design failures", item 21). The whole run gives 26.9 to 41.5 ps, now with the offset loop
 balancing the chain. cml_buf alone takes 9.2 mA ("Sizing", Back end), about 11 mW of the 14.96 mW
-at tt. The whole amplifier draws a little over
-half of the original's 27 mW.
+at tt. The whole amplifier draws a little over half of the original's 27 mW.
 
 ### What the extraction moved
 

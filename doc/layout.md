@@ -34,7 +34,7 @@ stacked from the bottom, each centred on the vertical axis between the halves:
 | 12 | XCb p, n | cap_cmim |
 
 The booster (XCC, R_b, R_g, ML and M2) sits under M1, so that `b` ends beside `g1` and `d2` spans
-four rows instead of twelve. Its capacitors face up: their channel lies between the plates and
+four rows instead of twelve. Its capacitors face up, with their channel between the plates and
 row 2. ML has an n-well of its own, and rows 9 to 11 share another.
 
 Every MOS row has its own ring of ties on Metal1. Above each row runs a channel of Metal2 tracks.
@@ -43,7 +43,7 @@ Metal4 spines join the tracks of a net across rows. The spines of d1p and d1n st
 side of the axis, and the rows they cross leave the axis open for them.
 
 The other spines stand beside the rows. They are placed once for the p half and the shared nets
-on the left, and mirrored: an n net stands where its p twin stands, and every shared net (the
+on the left, and then mirrored. An n net stands where its p twin stands, and every shared net (the
 rails, the bias lines, the common-mode loop's nets) has a spine on both sides. The bandwidth nets
 take the innermost places.
 
@@ -61,7 +61,7 @@ A channel holds one track a net, with the bandwidth nets nearest the devices.
 
 ## Matching
 
-- Mirrored rows are symmetric about the axis: every device of one half faces its twin, and the
+- Mirrored rows are symmetric about the axis. Every device of one half faces its twin, and the
   jumpers of an n unit are the mirror image of those of its p twin. Shared devices take the side
   of the half they stand in.
 - M1, M2, IB, I1, ML, M5, M9, M7 and M7c are each split into two PCells a half and placed
@@ -81,8 +81,9 @@ Ohm (1.8 %) on 3.3 kOhm, which the LVS length check would not see.
 ## Pins and straps
 
 The ports are labelled on their spines (Metal4), on the left for p and shared nets and on the
-right for n nets. Shared nets can be reached on either side. Three pin pairs are loop breaks, which
-the level above joins by a strap on Metal3, so that the loop bench can still open each loop there:
+right for n nets. Shared nets can be reached on either side. Three pin pairs are loop breaks. The
+level above joins each pair by a strap on Metal3, so that the loop bench can still open each loop
+there.
 
 | Pins | Where (um) | Strap |
 |---|---|---|
@@ -92,18 +93,31 @@ the level above joins by a strap on Metal3, so that the loop bench can still ope
 
 The `b` spine runs from the capacitors' channel up to M1's row and ends beside the stub of `g1`.
 The join of `b` to `g1` therefore stands inside the core in effect, and its 70 um of wire are in
-the extraction (review case D2). The `x2` spines reach the top edge, at x = ±21.15, for lshift
-above the core.
+the extraction ("Design review", case D2). The `x2` spines reach the top edge, at x = ±21.15, for
+lshift above the core.
 
-The other pins stand at their rows: `inp`, `inn` at x = ∓24.23 (y = 78.5 to 103.0), `vbn` at
-±24.83 (104.3 to 120.5), `vbb` at ±16.66 (57.9), `vrb` at ±11.05 (41.2), `vbg` at ±10.15 (41.8),
-`ocp`, `ocn` at ∓19.26 (152.7). The origin is at the middle of the core's bottom edge.
+The other pins stand at their rows. The origin is at the middle of the core's bottom edge.
 
-The wires that join the core to its neighbours were estimated for this floorplan: the input pads
-beside the core at the height of row 5, 10 um from its sides; bias below the core, its outputs at
-y = -10 near the axis; lshift above the core, its inputs at (∓10, 270); offset_loop above the core
-beside lshift, its outputs at (∓37, 280), with `ocp` and `ocn` routed down the core's two sides. The routes run on Metal3
-outside the core's rails and enter on Metal3 at the pin's height, at 0.1 fF/um over field:
+| Pins | x (um) | y (um) |
+|---|---|---|
+| `inp`, `inn` | ∓24.23 | 78.5 to 103.0 |
+| `vbn` | ±24.83 | 104.3 to 120.5 |
+| `vbb` | ±16.66 | 57.9 |
+| `vrb` | ±11.05 | 41.2 |
+| `vbg` | ±10.15 | 41.8 |
+| `ocp`, `ocn` | ∓19.26 | 152.7 |
+
+The wires that join the core to its neighbours were estimated for this floorplan, with the
+neighbours placed as follows:
+
+- the input pads beside the core at the height of row 5, 10 um from its sides
+- bias below the core, with its outputs at y = -10 near the axis
+- lshift above the core, with its inputs at (∓10, 270)
+- offset_loop above the core beside lshift, with its outputs at (∓37, 280) and `ocp` and `ocn`
+  routed down the core's two sides
+
+The routes run on Metal3 outside the core's rails and enter on Metal3 at the pin's height. They are
+costed at 0.1 fF/um over field.
 
 | Wire | Length (um) | Estimate (fF) |
 |---|---|---|
@@ -124,18 +138,19 @@ lines add to their decoupling in bias.
 
 ## Results
 
-`signoff run signoff/rgc_core.toml` (configuration rgc_core, kind analog, the four locked corners):
-SIGNOFF PASS.
+`signoff run signoff/rgc_core.toml` (configuration rgc_core, kind analog, the four locked corners)
+gives SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
-| drc | no violation in the kit's KLayout decks (main and maximal; density and antennas not run) |
+| drc | no violation in the kit's KLayout decks, main and maximal (density and antennas not run) |
 | lvs | 49 devices and 20 ports match |
-| pex | 972 fF of wiring capacitance, capacitance only; 19,736 um² |
+| pex | 972 fF of wiring capacitance (capacitance only), 19,736 um² |
 | faults | `tests/faults/core_m5_gate_on_g1.patch` caught by lvs |
 
-The core row, `benches/core_zt.sp`: the extracted core biased by `bias`, the photodiode model on
-`inp`, a pad on `inn`, loaded by `lshift`, the sinks' gates on vss. Figures of the same run:
+The core row comes from `benches/core_zt.sp`. It runs the extracted core biased by `bias`, with
+the photodiode model on `inp` and a pad on `inn`, loaded by `lshift`, and with the sinks' gates on
+vss. Figures of the same run:
 
 | Corner | Zt, inp to x2p - x2n at 10 MHz (extracted) |
 |---|---|
@@ -150,11 +165,11 @@ under the plan's typical budget of 69.1 dBOhm, because A is about 2.5 and R_f 3.
 
 ## Wiring capacitance
 
-From `signoff extract signoff/rgc_core.toml rgc_core` (Magic, capacitance only), against the
-previous layout (no sinks, booster at the top, shared spines on the p side), extracted the same way
-against its own schematic. A total holds every coupling capacitor of the net, and part of it is the
-PCells' own Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the models leave out when
-`pre_layout=0`.
+The figures are from `signoff extract signoff/rgc_core.toml rgc_core` (Magic, capacitance only).
+The previous layout (no sinks, booster at the top, shared spines on the p side) was extracted the
+same way against its own schematic. A total holds every coupling capacitor of the net. Part of it
+is the PCells' own Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the models leave out
+when `pre_layout=0`.
 
 | Net | Previous layout, p / n (fF) | This layout, p / n (fF) |
 |---|---|---|
@@ -176,10 +191,10 @@ PCells' own Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the model
 
 ## Symmetry of the halves
 
-The same extraction, p against n, by a pair table read from `build/extracted/rgc_core.spice`
-(fF). "To the other half" sums the couplings to the other half's nets other than the twin. The
-last column is the largest difference over the total and every coupling to another net (vdd,
-vss, each bias line, each shared net, each net of the other half).
+The same extraction compares p against n in a pair table read from
+`build/extracted/rgc_core.spice` (fF). "To the other half" sums the couplings to the other half's
+nets other than the twin. The last column is the largest difference over the total and every
+coupling to another net (vdd, vss, each bias line, each shared net, each net of the other half).
 
 | Pair | Total | To vss | To vdd | To bias lines | To the other half | Between the pair | Largest p - n |
 |---|---|---|---|---|---|---|---|
@@ -197,14 +212,15 @@ vss, each bias line, each shared net, each net of the other half).
 
 Every pair agrees within 1 fF in total and in each coupling. The previous layout differed by up to
 10.7 fF (`vbl` to `ca`), with `vbl` to vss at 20.7 against 11.1 fF and `gt` to vdd at 5.1 against
-11.4 fF (review case D3). The sums to the other half of d1 still differ by 1.0 fF, spread over
-couplings of 0.1 to 0.6 fF each.
+11.4 fF ("Design review", case D3). The sums to the other half of d1 still differ by 1.0 fF,
+spread over couplings of 0.1 to 0.6 fF each.
 
 ## Bandwidth and supply rejection with the drawn core
 
-With the sinks at four fingers (this layout's first cut), no offset loop and the old top-level wire
-loads (8 fF on each `x2`, 1.5 fF on each `b`), the same benches as on the previous layout gave
-(`signoff sim signoff/rgc_tia.toml`, core extracted, lshift, cml_buf and bias from their schematics):
+The first cut of this layout had the sinks at four fingers, no offset loop and the old top-level
+wire loads (8 fF on each `x2`, 1.5 fF on each `b`). The same benches as on the previous layout gave
+these figures (`signoff sim signoff/rgc_tia.toml`, core extracted, lshift, cml_buf and bias from
+their schematics):
 
 | Figure | Previous layout | This layout, first cut |
 |---|---|---|
@@ -217,10 +233,11 @@ loads (8 fF on each `x2`, 1.5 fF on each `b`), the same benches as on the previo
 | `psrr` x2dm_db, ss_cold (`--samples 0`) | -32.3 dB | -33.4 dB |
 
 On the schematic, x2dm_db was -38.2 dB at tt and -34.3 dB at ss_cold, with or without the sinks.
-It is not zero there because the photodiode loads `inp` alone. With every coupling capacitor of
-the extraction set to the mean of its p and n values (a scratch deck, analysis only), tt gave
--37.4 dB, so the halves' remaining differences account for 0.4 dB and the extra wiring itself for
-the rest. The sinks' devices, held off, cost 3.1 MHz at ss_hot (a scratch deck without them).
+It is not zero there because the photodiode loads `inp` alone. A scratch deck (analysis only) set
+every coupling capacitor of the extraction to the mean of its p and n values, and tt then gave
+-37.4 dB. The halves' remaining differences therefore account for 0.4 dB, and the extra wiring
+itself for the rest. The sinks' devices, held off, cost 3.1 MHz at ss_hot (a scratch deck without
+them).
 
 With the six-finger sinks, the offset loop and the wire loads from the drawn pins, the whole run
 (`signoff run signoff/rgc_tia.toml`) gives 632.9 MHz at ss_hot and 764.0 MHz at tt, 89.8 to 96.9

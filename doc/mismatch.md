@@ -2,18 +2,19 @@
 
 There is no offset trim, and the photodiode sits on `inp` alone. The offset-cancellation loop takes
 the 12 uA average photocurrent and the amplifier's own offset out at `d1`, so the outputs sit within
-a few mV of balance. This record (review case S1) measures what is left on fixed-seed mismatch
-samples and sets the data's levels against the linear range of each stage. `make mismatch` remakes it: the tables below are written by `python3 -m dhara.records
-mismatch`, and the text describes the run of the commit that holds them.
+a few mV of balance. This record ("Design review", case S1) measures what is left on fixed-seed
+mismatch samples and sets the data's levels against the linear range of each stage.
+
+`make mismatch` remakes the record. The tables are written by `python3 -m dhara.records mismatch`,
+and the text describes the run of the commit that holds them.
 
 ## Runs
 
 Every figure below comes from configuration `rgc_tia_records`
-(`signoff/records/rgc_tia_records.toml`, which includes the locked configuration whole), with the
-drawn core's extraction (capacitance only) and the schematics of lshift, cml_buf, bias and
-offset_loop, at
-ss_hot and ff_cold, with 12 mismatch samples a corner. Sample
-k is the run with seed k, so a row names its run by configuration, bench, corner and sample. Three
+(`signoff/records/rgc_tia_records.toml`, which includes the locked configuration whole). The core
+is the drawn core's extraction (capacitance only), and lshift, cml_buf, bias and offset_loop are
+their schematics. The runs are at ss_hot and ff_cold, with 12 mismatch samples a corner. Sample k
+is the run with seed k, so a row names its run by configuration, bench, corner and sample. Three
 benches run on every sample:
 
 - `eye`, the locked 1 Gb/s PRBS-7 eye (19 uA peak-to-peak on a 12 uA average, `inp` only). The
@@ -21,17 +22,23 @@ benches run on every sample:
   and stops if they differ from what the bench's post printed. The midline is the output's offset.
 - `ac`, for the transimpedance at 10 MHz of the same sample.
 - `transfer` (`signoff/records/transfer.sp`), a DC sweep of the photocurrent on `inp` from −80 to
-  100 uA that writes the differential `x2`, `lop` and outputs. The offset loop is held for the
-  sweep, its sink gates at their operating point with 12 uA, since a closed loop would null the
-  DC transfer; the sweep then shows each stage about the data's own average. Its post prints, for each node, the
-  balance point (the photocurrent at which the node reads zero), the node's offset with no
-  photocurrent, its shift at 12 uA, its levels at 2.5 and 21.5 uA, and its 1 dB window: the
-  photocurrent about the balance point over which the node's swing stays within 1 dB of the
-  small-signal gain times the current. The margin is how far the "0" (2.5 uA) and "1" (21.5 uA) lie
-  inside that window, the worse of the two. signoff runs no nominal transfer beside samples, so the
-  nominal row comes from a run without samples.
+  100 uA that writes the differential `x2`, `lop` and outputs.
 
-A seed gives the same draw in all three decks: `x2` at 12 uA from `ac` and from `transfer` agree
+A closed loop would null the DC transfer, so `transfer` holds the offset loop for the sweep, with
+its sink gates at their operating point with 12 uA. The sweep then shows each stage about the
+data's own average. Its post prints these figures for each node:
+
+- the balance point, the photocurrent at which the node reads zero
+- the node's offset with no photocurrent, and its shift at 12 uA
+- its levels at 2.5 and 21.5 uA
+- its 1 dB window, the photocurrent about the balance point over which the node's swing stays
+  within 1 dB of the small-signal gain times the current
+
+The margin is how far the "0" (2.5 uA) and "1" (21.5 uA) lie inside that window, the worse of the
+two. signoff runs no nominal transfer beside samples, so the nominal row comes from a run without
+samples.
+
+A seed gives the same draw in all three decks. `x2` at 12 uA from `ac` and from `transfer` agree
 within 1 uV in every run, and each eye's midline lies within 0.9 mV of the mean of the transfer's
 "0" and "1" levels. Note that both corners use seeds 1 to 12, so their samples share their draws and
 are not independent of each other.
@@ -69,15 +76,29 @@ are not independent of each other.
 | ff_cold | 12 (seed 12) | 129.6 | 25.6 | 0 | 1.9 | 77.51 | holds |
 <!-- records:end -->
 
-No sample closes, none errs and none misses the jitter limit: the least opening is 108.7 mV (ss_hot,
-sample 3) and the largest jitter 44.4 ps (ss_hot, sample 2), against 50 mV and 176 ps. Every
-midline lies within 4 mV of zero, so the samples no longer differ by their offset, and the opening
-spreads by 9 mV at ss_hot (17 mV at ff_cold) through each sample's transimpedance alone. Before
-the loop the same samples spread from 91.5 to 123.6 mV with jitter up to 111.2 ps. The whole run
-holds the opening and the bit errors of these samples as project rows (`eye_open_mismatch`,
-`function_mismatch`), and the outputs' residual offset as `offset_residual`.
+No sample closes, none errs and none misses the jitter limit. The least opening is 108.7 mV
+(ss_hot, sample 3) and the largest jitter 44.4 ps (ss_hot, sample 2), against 50 mV and 176 ps.
+Every midline lies within 4 mV of zero, so the samples no longer differ by their offset. The opening
+spreads by 9 mV at ss_hot (17 mV at ff_cold) through each sample's transimpedance alone. Before the
+loop the same samples spread from 91.5 to 123.6 mV, with jitter up to 111.2 ps.
+
+The whole run holds the opening and the bit errors of these samples as project rows
+(`eye_open_mismatch`, `function_mismatch`), and the outputs' residual offset as `offset_residual`.
 
 ## Offset of each stage on each sample
+
+Balance is the photocurrent at which the outputs read zero with the loop held at its 12 uA point.
+It is 12 uA less the residual offset referred to the input. The Core, lshift and cml_buf columns
+split it by stage:
+
+- the core's share is the balance point of `x2`
+- lshift's share is the balance point of `lop` less that of `x2`
+- cml_buf's share is the balance point of the outputs less that of `lop`
+
+The core's share holds the loop's correction, 12 uA plus the core's own offset. The back end's
+shares are the back end's own offsets, which the loop corrects at `d1` as well. The three mV
+columns are the differential at each node with no photocurrent, so they are mostly the 12 uA
+shift.
 
 <!-- records:offset -->
 | Corner | Sample | Balance (uA) | Core (uA) | lshift (uA) | cml_buf (uA) | x2 (mV) | lop (mV) | out (mV) | out at "0" / "1" (mV) | out 1 dB window (uA) | lop margin (uA) | out margin (uA) |
@@ -110,14 +131,6 @@ holds the opening and the bit errors of these samples as project rows (`eye_open
 | ff_cold | 12 | 11.7 | 13.9 | -1.1 | -1.1 | 27.5 | -93.7 | -79.8 | -63.7 / 68.2 | -8.2 to 33.1 | 36.8 | 10.7 |
 <!-- records:end -->
 
-Balance is the photocurrent at which the outputs read zero with the loop held at its 12 uA point,
-so 12 uA less the residual offset referred to the input. Core, lshift and cml_buf split it by
-stage: the core's share is the balance point of `x2`, lshift's is that of `lop` less that of `x2`,
-and cml_buf's is that of the outputs less that of `lop`. The core's share holds the loop's
-correction, 12 uA plus the core's own offset, and the back end's shares are the back end's own
-offsets, which the loop corrects at `d1` as well. The three mV columns are the differential at
-each node with no photocurrent, so they are mostly the 12 uA shift.
-
 ## Offset budget
 
 <!-- records:budget -->
@@ -132,12 +145,14 @@ each node with no photocurrent, so they are mostly the 12 uA shift.
 <!-- records:end -->
 
 The hand budget below, from the kit's mismatch parameters, was made for the first back end. With
-the loop held, the budget table's core column holds the loop's 12 uA correction, and about the
-nominal sample the core's own offset spans -1.8 to +2.0 uA (ss_hot), less than the hand budget's
+the loop held, the budget table's core column holds the loop's 12 uA correction. About the nominal
+sample the core's own offset spans -1.8 to +2.0 uA (ss_hot). This is less than the hand budget's
 sigma, because the loop's correction was set on each sample's own offset before the sweep. lshift
-(1.1 uA rms against 0.85) and cml_buf (0.5 against 0.6) agree with it within a factor of 1.5. The kit
-gives a threshold sigma of 3.9 mV·um (nMOS) and 2.2 mV·um (pMOS) over the root of the gate area,
-and 1.5 % of sheet resistance for each rppd with 0.01 um on its width and length. One sigma,
+(1.1 uA rms against 0.85) and cml_buf (0.5 against 0.6) agree with the hand budget within a factor
+of 1.5.
+
+The kit gives a threshold sigma of 3.9 mV·um (nMOS) and 2.2 mV·um (pMOS) over the root of the gate
+area, and 1.5 % of sheet resistance for each rppd with 0.01 um on its width and length. One sigma,
 referred to the input at ss_hot, by hand:
 
 | Stage | Largest terms | Sigma (uA) | Samples, rms (uA) |
@@ -146,10 +161,10 @@ referred to the input at ss_hot, by hand:
 | lshift | pair (1.7 mV, 0.6 uA), R_d (1.8 % each on 0.19 V, 0.55 uA), bleeds (0.1 uA) | 0.85 | 1.4 |
 | cml_buf | pre-driver pair (0.37 uA), R_L through the termination (0.32 uA), R_p (0.27 uA), output pair (0.17 uA) | 0.6 | 0.9 |
 
-A current error in IB or I1 of one half enters `d1` exactly as photocurrent does, and the
-common-mode loop removes only the part common to both halves, so IB's mismatch dominates. With R_f
-at 3.3 kOhm the same current error is a larger share of the core's offset in uA than before. Twelve
-samples fix an rms to about 20 %.
+A current error in IB or I1 of one half enters `d1` just as photocurrent does. The common-mode
+loop removes only the part common to both halves, so IB's mismatch dominates. With R_f at 3.3 kOhm
+the same current error is a larger share of the core's offset in uA than before. Twelve samples fix
+an rms to about 20 %.
 
 The stages compare as follows at ss_hot (ff_cold in parentheses), with the loop held at its
 12 uA point:
@@ -157,6 +172,7 @@ The stages compare as follows at ss_hot (ff_cold in parentheses), with the loop 
 - gain2 is linear past the sweep (±78 uA), so `x2` is never the limit.
 - lshift keeps the "1" 36.7 uA (38.5 uA) inside its window with no mismatch, and 34.4 uA (36.4 uA)
   in the worst sample.
-- cml_buf still limits first, but its 1 dB window now stands about the average: the "1" lies
-  12.6 uA (10.4 uA) inside it with no mismatch and 11.8 uA (9.6 uA) in the worst sample, where it
-  lay 0.7 uA inside (1.5 uA past) and 5.8 uA (7.5 uA) past before the loop.
+- cml_buf still limits first, but its 1 dB window now stands about the average. The "1" lies
+  12.6 uA (10.4 uA) inside it with no mismatch and 11.8 uA (9.6 uA) inside in the worst sample.
+  Before the loop it lay 0.7 uA inside (1.5 uA past) with no mismatch and 5.8 uA (7.5 uA) past
+  in the worst sample.

@@ -28,8 +28,8 @@ at ff than at ss, so the spread grew to 3.4 to 3.5:1 (sizing page and `ac`, sche
 
 ## Attempt 3: a degenerated pair, centred for ss_hot (rejected)
 
-A common tail with 0.8 kOhm of rppd in each source gave, from `signoff sim signoff/rgc_tia.toml ac`
-on the drawn core's extraction:
+A common tail with 0.8 kOhm of rppd in each source gave these figures (`signoff sim
+signoff/rgc_tia.toml ac` on the drawn core's extraction):
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ on the drawn core's extraction:
 | model PRBS-15 jitter (ps, `model`) | 163.6 | 170.4 | 180.5 | 165.2 |
 
 The start-up row held, but the model's jitter at ss_cold passed the locked 176 ps. The spread from
-ss_hot to ss_cold, 1.68, is mostly temperature: the transimpedance at the outputs falls 2.6 dB from
+ss_hot to ss_cold, 1.68, is mostly temperature. The transimpedance at the outputs falls 2.6 dB from
 0 to 85 C (cml_buf's gain, while the core's own 67.3 dBOhm stays within 0.1 dB), and the pair's
 and the sinks' transconductances fall with it.
 
@@ -47,8 +47,8 @@ and the sinks' transconductances fall with it.
 The pair's degeneration became 3.6 kOhm of rhigh (w 4 um) at half the current, so that gm R is
 about 2.2 and the pair's transconductance follows 1/R. rhigh's -2300 ppm/K lowers R at 85 C, which
 takes back part of the transimpedance's fall. The loop capacitor was resized so that ss_hot stays
-near 490 kHz (`sizing/offset_loop.py`, every margin at least 55 mV on the page). Same runs as
-attempt 3:
+near 490 kHz (`sizing/offset_loop.py`, every margin at least 55 mV on the page). The runs are
+those of attempt 3:
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -63,20 +63,24 @@ rppd's.
 ## What bounds the row
 
 With ss_hot held at 490 kHz by the start-up row, `fhp_high` needs a spread of at most 2.04 from
-ss_hot to ff_cold. Three factors outside the error amplifier already give 1.92 there: the
-transimpedance at the outputs (2.0 dB, 1.25 times), the sinks' transconductance through R_s and
-their gm (1.26 times) and the loop capacitor's corner (1.22 times). That leaves 6 % for the error
-amplifier, against 1.22 for any resistor of the kit between its corners.
+ss_hot to ff_cold. Three factors outside the error amplifier already give 1.92 there:
 
-What would move it:
+- the transimpedance at the outputs (2.0 dB, 1.25 times)
+- the sinks' transconductance through R_s and their gm (1.26 times)
+- the loop capacitor's corner (1.22 times)
+
+That leaves 6 % for the error amplifier, against 1.22 for any resistor of the kit between its
+corners.
+
+These changes would move the row:
 
 - A fast-acquire mode after power-up and enable, which the plan leaves for later work, would take
   the start-up row off the loop's cutoff, and the window would then take the spread.
 - Sensing `lop`/`lon` instead of the outputs would remove cml_buf's share of the spread (1.2 dB of
   the 2.0), but cml_buf's own offset (up to 1.8 uA referred to the input, about 11 mV at the
-  outputs, `doc/mismatch.md`) would then stay in the residual, against the 10 mV row.
+  outputs, "Output range under mismatch") would then stay in the residual, against the 10 mV row.
 - MOS gate capacitance in place of cap_cmim would remove the capacitor's corner, at the cost of a
   gate line to one rail at the sink gates.
 
-Best figure: 1417 kHz at ff_cold (`signoff sim signoff/rgc_tia.toml ac --corner ff_cold`, drawn core
-extracted, lshift, cml_buf, bias and offset_loop from their schematics).
+The best figure is 1417 kHz at ff_cold (`signoff sim signoff/rgc_tia.toml ac --corner ff_cold`,
+drawn core extracted, lshift, cml_buf, bias and offset_loop from their schematics).
