@@ -1,1 +1,0 @@
-"""dhara-front measurements: PRBS stimulus, eye, integrated input noise, plots."""

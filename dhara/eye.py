@@ -1,14 +1,3 @@
-"""Eye of a PRBS-7 or PRBS-15 record: vertical opening, midline-crossing jitter and bit errors.
-
-Input: two columns (time s, differential output V), as ngspice `wrdata eye.dat v(outp)-v(outn)`.
-The first 30 ns (settling) are dropped. The midline is the mean of the two data levels: the
-mean of the samples above the record's mean and the mean of those below, averaged. Midline
-crossings are found by linear interpolation and folded on the bit period; jitter_ps is their
-peak-to-peak spread about their circular mean phase. The eye centre is that mean phase + UI/2.
-Each bit is sampled there; bits read back (sample > midline = 1) are aligned with the pattern
-by the latency (whole bits, over one period, by circular cross-correlation) giving the fewest
-errors; the opening is the lowest "1" sample minus the highest "0" sample (negative when closed).
-"""
 import argparse
 import sys
 import warnings
@@ -24,8 +13,8 @@ class EyeError(Exception):
 
 
 def read_record(path):
-    # numpy parses a clean record in a fraction of a second. Any file that it refuses goes through
-    # the strict line reader, which names the fault and its line.
+    # Try numpy first because it is fast. A file that it refuses goes through the strict line
+    # reader, which names the fault and its line.
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
@@ -44,8 +33,8 @@ def read_record(path):
 
 
 def latency(nbit, read, pat):
-    """Latency (whole bits) that aligns the bits read in slots nbit with the repeating pattern
-    with the fewest errors, the first such when several tie."""
+    """Latency in whole bits that aligns the bits read in slots nbit with the repeating pattern
+    with the fewest errors. The first of several equal latencies is returned."""
     period = len(pat)
     score = np.bincount(nbit % period, weights=np.where(read, 1.0, -1.0), minlength=period)
     ref = np.where(pat, 1.0, -1.0)
@@ -54,17 +43,22 @@ def latency(nbit, read, pat):
 
 
 def midline_and_phase(t, v, ui):
-    """Midline, eye centre (s, within one UI) and peak-to-peak spread of the midline crossings."""
+    """Midline, eye centre (s, within one UI) and peak-to-peak spread of the midline crossings.
+    The midline lies halfway between the means of the samples above and below the record's mean."""
     avg = v.mean()
     hi, lo = v[v > avg], v[v <= avg]
     if len(hi) == 0 or len(lo) == 0:
         raise EyeError("no crossings: the record is flat")
     mid = 0.5 * (hi.mean() + lo.mean())
+
+    # crossings, folded on the bit period
     d = v - mid
     idx = np.nonzero(np.signbit(d[:-1]) != np.signbit(d[1:]))[0]
     if len(idx) == 0:
         raise EyeError("no crossings of the midline")
     tc = t[idx] - d[idx] * (t[idx + 1] - t[idx]) / (d[idx + 1] - d[idx])
+
+    # circular mean phase and spread
     ang = 2 * np.pi * (tc % ui) / ui
     mean_ph = (np.angle(np.mean(np.exp(1j * ang))) % (2 * np.pi)) * ui / (2 * np.pi)
     dev = (tc - mean_ph + ui / 2) % ui - ui / 2          # each crossing about the mean phase
@@ -74,6 +68,8 @@ def midline_and_phase(t, v, ui):
 
 
 def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
+    """Eye figures of a record. A sample above the midline reads as 1, and the opening is the
+    lowest "1" sample less the highest "0" sample, so it is negative when the eye is closed."""
     if pattern not in POLYNOMIALS:
         raise EyeError(f"unknown pattern {pattern!r}")
     ui = 1.0 / rate
@@ -86,6 +82,8 @@ def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
         raise EyeError(f"record after {settle*1e9:g} ns is shorter than one {label} period "
                        f"({period * ui * 1e9:g} ns)")
     mid, centre, jitter = midline_and_phase(t, v, ui)
+
+    # sample at the eye centre
     k0 = int(np.ceil((t[0] - centre) / ui))
     k1 = int(np.floor((t[-1] - centre) / ui))
     ks = np.arange(k0, k1 + 1)
@@ -93,6 +91,8 @@ def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
     vs = np.interp(ts, t, v)
     nbit = np.floor(ts / ui + 1e-9).astype(int)           # absolute bit slot of each sample
     read = vs > mid
+
+    # errors against the aligned pattern
     lat = latency(nbit, read, pat)
     exp = pat[(nbit - lat) % period]
     errors = int(np.count_nonzero(read != exp))
@@ -104,7 +104,7 @@ def measure(t, v, rate, settle=SETTLE, pattern="prbs7"):
 
 
 def fold(t, v, rate, settle=SETTLE, pattern="prbs7"):
-    """Time folded on two UI about the eye centre, for plots: (phase s, value, midline)."""
+    """Record folded on two UI about the eye centre for plots, as phase (s), value and figures."""
     m = measure(t, v, rate, settle, pattern)
     ui = 1.0 / rate
     keep = t >= settle

@@ -1,4 +1,3 @@
-"""Fit of the Verilog-A model (model/rgc_tia.va) to the blocks' own runs at one corner."""
 import argparse
 import json
 import os
@@ -14,12 +13,12 @@ from dhara.wrdata import read_columns
 T0 = 1 / (2 * np.pi * 1e9)          # time unit of the model's transfer polynomials
 ORDERS = [(0, 1), (1, 1), (0, 2), (1, 2), (1, 3), (2, 3)]
 BLOCK_BAND = (5e6, 4e9)
-INPUT_BAND = (50e6, 5e9)             # below 50 MHz the common-mode loop lifts R_in; not modelled
+INPUT_BAND = (50e6, 5e9)             # the common-mode loop lifts R_in below 50 MHz, unmodelled
 LOOP_BAND = (1e3, 3e6)               # the offset loop's high-pass, well under the chain's poles
 NOISE_BAND = (10e6, 1e9)              # the noise row integrates to 700 MHz
 LIMIT_SPAN = 0.3                     # V of cml_buf's differential input, about twice the "1" level
 TOLERANCE = 0.02
-R_TERM = 100.0                       # the output termination of the benches
+R_TERM = 100.0                       # output termination of the benches
 F_REF = 10e6
 KIT_OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
@@ -57,7 +56,7 @@ class Rational:
         return bool(np.all(self.poles_hz().real < 0))
 
     def params(self, prefix):
-        """The block's model parameters: k, b1, b2 (numerator over b0) and a1..a3."""
+        """Model parameters k, b1, b2 and a1 to a3 of the block, with the numerator over b0."""
         b = np.zeros(3); b[:len(self.b)] = self.b / self.b[0]
         a = np.zeros(4); a[:len(self.a)] = self.a
         out = {f"{prefix}_k": self.gain}
@@ -67,7 +66,7 @@ class Rational:
 
 
 def sk_fit(f, h, nz, npoles, iters=40):
-    """Sanathanan-Koerner iteration: least squares on N - H D, weighted by 1/(|H| |D_prev|)."""
+    """Sanathanan-Koerner iteration, least squares on N - H D weighted by 1/(|H| |D_prev|)."""
     f = np.asarray(f, dtype=float)
     h = np.asarray(h, dtype=complex)
     if len(f) < nz + npoles + 2:
@@ -99,7 +98,7 @@ def band(f, *values, lo, hi):
 
 
 def fit_block(f, h, lo=BLOCK_BAND[0], hi=BLOCK_BAND[1], tol=TOLERANCE):
-    """The lowest order of ORDERS that is stable and within tol; else the best stable one."""
+    """Lowest order of ORDERS that is stable and within tol, or else the best stable fit."""
     f, h = band(f, h, lo=lo, hi=hi)
     best = None
     for nz, npoles in ORDERS:
@@ -123,6 +122,8 @@ def fit_input(f, z, lo=INPUT_BAND[0], hi=INPUT_BAND[1]):
     f, z = band(f, z, lo=lo, hi=hi)
     r = sk_fit(f, z, 1, 2)
     err = relative_error(r, f, z)
+
+    # elements from the coefficients
     r0 = r.gain
     beta = r.b[1] / r.b[0] * T0                  # s coefficients in seconds
     alpha1, alpha2 = r.a[1] * T0, r.a[2] * T0 ** 2
@@ -186,7 +187,7 @@ def tanh_slope(x, y, v):
 
 
 def fit_limit(x, y, span=LIMIT_SPAN):
-    """y = v_lim tanh(g x / v_lim) over |x| <= span: golden-section search on v_lim."""
+    """y = v_lim tanh(g x / v_lim) over |x| <= span, by golden-section search on v_lim."""
     keep = np.abs(x) <= span
     x, y = x[keep], y[keep]
     if len(x) < 8 or x.max() <= 0 or x.min() >= 0:
@@ -197,6 +198,7 @@ def fit_limit(x, y, span=LIMIT_SPAN):
         g = tanh_slope(x, y, v)
         return float(np.sum((v * np.tanh(g * x / v) - y) ** 2))
 
+    # golden-section search
     lo, hi = ymax * 1.0001, ymax * 20
     gr = (np.sqrt(5) - 1) / 2
     for _ in range(100):
@@ -240,7 +242,8 @@ def low_cutoff(f, h, f_ref=F_REF):
 # SIMULATION OUTPUTS
 
 def read_complex(path, count):
-    """wrdata of count complex vectors: (frequency, real, imaginary) for each."""
+    """Frequency and count complex vectors from wrdata, which writes frequency, real and
+    imaginary columns for each."""
     a = read_columns(path, FitError, columns=3 * count, min_rows=8)
     f = a[:, 0]
     for k in range(1, count):
@@ -257,7 +260,7 @@ def read_real(path, count):
 
 
 def read_figures(path, names):
-    """The "name = number" lines that a deck echoes; every name must be there."""
+    """Figures that a deck echoes as "name = number" lines. Every name in names must be present."""
     try:
         text = pathlib.Path(path).read_text()
     except OSError as e:
@@ -286,7 +289,7 @@ def write_spiceinit(work, root, extra_osdi=()):
 
 
 def run_deck(work, root, name):
-    """Copy benches/model/NAME.sp into work and run it; its log is NAME.log."""
+    """Copy benches/model/NAME.sp into work and run it there, with its log in NAME.log."""
     deck = pathlib.Path(root) / "benches" / "model" / f"{name}.sp"
     (work / deck.name).write_text(deck.read_text())
     log = work / f"{name}.log"
@@ -300,7 +303,7 @@ def run_deck(work, root, name):
 
 
 def fit_corner(work, root):
-    """Run the three block decks in work and fit the model; returns (parameters, report)."""
+    """Run the three block decks in work and fit the model. Returns the parameters and a report."""
     work = pathlib.Path(work)
     for name in ("header.spice", "cells.spice"):
         if not (work / name).is_file():
@@ -328,25 +331,30 @@ def fit_corner(work, root):
     _, (lo_dc, out_dc) = read_real(work / "cml_buf_dc.dat", 2)
     fzo, (z_out,) = read_complex(work / "cml_buf_zout.dat", 1)
 
+    # input impedance
     params, report = {}, {"fit_error_pct": {}}
     inp, err = fit_input(f, v_inp / i_p)
     params.update(inp)
     params["v_in0"] = op["vinn"]
     report["fit_error_pct"]["input"] = 100 * err
 
-    # The offset loop closes around the whole chain, so the core's own transfer is x2 without it.
+    # Divide the loop's high-pass out of x2 to get the core's own transfer, because the offset loop
+    # closes around the whole chain.
     loop, err = fit_highpass(f, out / i_p)
     report["fit_error_pct"]["highpass"] = 100 * err
     core, err = fit_block(f, x2 / i_p / highpass(loop, f))
     params.update(core.params("core"))
     report["fit_error_pct"]["core"] = 100 * err
+
+    # lshift and cml_buf transfers
     ls, err = fit_block(fl, lo_ls / x2_ls)
     params.update(ls.params("ls"))
     report["fit_error_pct"]["lshift"] = 100 * err
     buf, err = fit_block(fb, out_b / lo_b)
     report["fit_error_pct"]["cml_buf"] = 100 * err
 
-    # cml_buf's gain at its operating point is the tanh's slope there times its linear gain
+    # Divide cml_buf's fitted gain by the tanh's slope at the operating point, because the model
+    # takes the linear gain.
     limit, err = fit_limit(lo_dc, out_dc)
     report["fit_error_pct"]["limiting"] = 100 * err
     out_op = op["voutp"] - op["voutn"]
@@ -357,12 +365,13 @@ def fit_corner(work, root):
     params.update(buf_params)
     params["v_lim"] = limit["v_lim"]
 
-    # loop gain T0 over the chain's own DC gain, from u to the differential output
+    # offset loop, T0 over the chain's DC gain from u to the differential output
     params["oc_g"] = loop["t0"] / (core.gain * ls.gain * params["buf_k"])
     params["oc_tz"] = loop["tz"]
     if params["oc_g"] <= 0:
         raise FitError(f"the offset loop's gain {params['oc_g']:g} S would feed back positively")
 
+    # output stage
     z_od = z_out[0].real
     if not 0 < z_od < R_TERM:
         raise FitError(f"output resistance {z_od:g} ohm with the {R_TERM:g} ohm termination")
@@ -371,10 +380,12 @@ def fit_corner(work, root):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     params["i_t"] = (2 * vdd - op["voutp"] - op["voutn"]) / params["r_l"]
 
+    # noise
     noise, err = fit_noise(fn, density)
     params.update(noise)
     report["fit_error_pct"]["noise"] = 100 * err
 
+    # figures of the transistors
     report["transistor_zt_dbohm"] = float(20 * np.log10(abs(np.interp(F_REF, f, np.abs(out)))))
     report["transistor_bw_hz"] = bandwidth(f, out)
     report["transistor_fhp_hz"] = low_cutoff(f, out)

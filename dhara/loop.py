@@ -1,16 +1,3 @@
-"""Phase margins of the amplifier's loops from the loop bench's probe runs.
-
-For each break the bench writes NAME_v.dat (voltage probe driven: frequency, then re and im of the
-driving-side and loaded-side voltages) and NAME_i.dat (current probe driven into the loaded side:
-frequency, re and im of the current through the voltage probe, from the driving side). A
-differential break writes half the differences of its two sides, so that its files read like a
-single-ended break's. Middlebrook's
-two ratios are T_v = -v_drive/v_load and T_i = i_drive/i_load, and the loop gain (Tian's result) is
-T = (T_v T_i - 1) / (T_v + T_i + 2). The margin is read at the last falling 0 dB crossing as the
-angle between T and -1 there, 180 - |arg T| with arg T in (-180, 180]: the RGC loop is AC-coupled
-and the R_f loops are nested in the common-mode loop, so a phase unwrapped from DC is no reference.
-A loop whose 1 + T winds about the origin over the band (Nyquist) is unstable and gets no figure.
-"""
 import argparse
 import pathlib
 import sys
@@ -19,7 +6,7 @@ import numpy as np
 
 from dhara.wrdata import read_columns
 
-# Each loop and its breaks. A loop of two halves also prints each half and is judged on the worse.
+# A loop of two halves prints each half and is judged on the worse one.
 BREAKS = {"rf": ("rf_p", "rf_n"), "rgc": ("rgc_p", "rgc_n"), "cm": ("cm",), "cm_both": ("cm_both",),
           "oc": ("oc",)}
 
@@ -38,14 +25,19 @@ def read_complex(path, count):
 
 
 def tian(t_v, t_i):
+    """Loop gain from Middlebrook's voltage and current ratios, by Tian's result."""
     return (t_v * t_i - 1) / (t_v + t_i + 2)
 
 
 def loop_gain(stem):
+    # A differential break writes half the differences of its two sides, which then read like the
+    # files of a single-ended break.
     f, (v_drive, v_load) = read_complex(f"{stem}_v.dat", 2)
     f_i, (i_probe,) = read_complex(f"{stem}_i.dat", 1)
     if len(f) != len(f_i) or not np.allclose(f, f_i):
         raise LoopError(f"{stem}: the two runs have different frequencies")
+
+    # Middlebrook's two ratios
     t_v = -v_drive / v_load
     i_drive = -i_probe                 # the probe current flows from the driving side
     i_load = 1 - i_drive
@@ -53,16 +45,22 @@ def loop_gain(stem):
 
 
 def phase_margin(f, t):
-    """(margin in degrees, unity-gain frequency) at the last falling 0 dB crossing of T."""
+    """Phase margin (degrees) and unity-gain frequency (Hz) at the last falling 0 dB crossing of T."""
     mag = np.abs(t)
     above = mag > 1
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(falls) == 0:
         raise LoopError(f"no falling 0 dB crossing in the band (largest |T| {mag.max():.3g})")
+
+    # Nyquist check
     ret = 1 + t
     turn = np.unwrap(np.angle(ret))
     if ret[0].real <= 0 or abs(turn[-1] - turn[0]) > np.pi / 2:
         raise LoopError("1 + T encircles the origin: the closed loop is unstable")
+
+    # Read the margin as the angle between T and -1 at the crossing, 180 - |arg T|. The RGC loop is
+    # AC-coupled and the R_f loops are nested in the common-mode loop, so a phase unwrapped from DC
+    # is no reference.
     k = falls[-1]
     x = np.log(mag[k]) / (np.log(mag[k]) - np.log(mag[k + 1]))
     fu = float(np.exp(np.log(f[k]) + x * (np.log(f[k + 1]) - np.log(f[k]))))

@@ -1,4 +1,3 @@
-"""Low cutoff of the transimpedance from the ac bench's sweep (frequency, Zt in dB)."""
 import argparse
 import sys
 
@@ -9,6 +8,7 @@ from dhara.wrdata import read_columns
 
 
 def read_sweep(path):
+    """Frequency and |Zt| (ohm) from the ac bench's sweep of Zt in dB."""
     a = read_columns(path, fit.FitError, columns=2, min_rows=10)
     f = a[:, 0]
     if f[0] <= 0 or np.any(np.diff(f) <= 0):

@@ -1,4 +1,3 @@
-"""The model bench: fit at the corner, the model's AC against the transistors, PRBS-15 eye."""
 import os
 import pathlib
 import re
@@ -13,7 +12,8 @@ RATE = 1e9
 
 
 def compile_model(work, root):
-    """OpenVAF into the run folder, so that corners running together never share one file."""
+    """Compile the model into the run folder, because corners that run together must not share
+    one file."""
     out = pathlib.Path(work) / "rgc_tia.osdi"
     source = pathlib.Path(root) / "model" / "rgc_tia.va"
     r = subprocess.run(["openvaf", str(source), "-o", str(out)], capture_output=True, text=True)
@@ -23,7 +23,7 @@ def compile_model(work, root):
 
 
 def eye_deck_stop(root):
-    """The transient stop time written in benches/model/model_eye.sp, s."""
+    """Stop time (s) of the tran line in benches/model/model_eye.sp."""
     deck = pathlib.Path(root) / "benches" / "model" / "model_eye.sp"
     m = re.search(r"^tran\s+\S+\s+([\d.]+)n\b", deck.read_text(), re.M)
     if not m:
@@ -33,6 +33,8 @@ def eye_deck_stop(root):
 
 def run(work, root):
     work = pathlib.Path(work)
+
+    # FIT AT THE CORNER
     params, report = fit.fit_corner(work, root)
     fit.write_model(work, params, report)
     fit.write_spiceinit(work, root, extra_osdi=[compile_model(work, root)])
@@ -50,6 +52,8 @@ def run(work, root):
     figures["fhp_model_khz"] = fit.low_cutoff(f, zt) / 1e3
     figures["fhp_transistor_khz"] = report["transistor_fhp_hz"] / 1e3
     figures["zt_transistor_dbohm"] = report["transistor_zt_dbohm"]
+
+    # integrated noise, model and transistors
     for name, path in (("model", "model_noise.dat"), ("transistor", "core_noise.dat")):
         try:
             fn, density = noise.read_spectrum(work / path)
@@ -62,6 +66,7 @@ def run(work, root):
     deck_stop = eye_deck_stop(root)
     if abs(deck_stop - stop) > 1e-12:
         raise fit.FitError(f"model_eye.sp stops at {deck_stop * 1e9:g} ns, the stimulus at {stop * 1e9:g} ns")
+
     fit.run_deck(work, root, "model_eye")
     try:
         t, v = eye.read_record(work / "eye15.dat")

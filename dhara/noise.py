@@ -1,10 +1,3 @@
-"""Integrated input-referred noise current from ngspice `wrdata inoise.dat inoise_spectrum`.
-
-wrdata writes one (frequency, value) pair per vector, so a file may hold the frequency column
-repeated; the first column is the frequency and the last the density in A/sqrt(Hz). The density
-squared is integrated from f1 to f2 by the trapezoid rule in frequency; the band's end points are
-interpolated in log-log between their neighbouring points.
-"""
 import argparse
 import sys
 
@@ -18,6 +11,8 @@ class NoiseError(Exception):
 
 
 def read_spectrum(path):
+    # Take the density from the last column, because wrdata writes a frequency column before
+    # every vector.
     a = read_columns(path, NoiseError)
     if a.shape[1] < 2:
         raise NoiseError(f"{path}: need frequency and density columns")
@@ -38,7 +33,8 @@ def _loglog(f, s, x):
 
 
 def integrate(f, s, f1, f2):
-    """rms current (A) of density s (A/rtHz) over f1..f2."""
+    """rms current (A) of density s (A/rtHz) from f1 to f2, by the trapezoid rule on s squared.
+    The band's ends are interpolated in log-log between their neighbouring points."""
     if not f1 < f2:
         raise NoiseError(f"empty band {f1:g}..{f2:g} Hz")
     if f1 < f[0] * (1 - 1e-9) or f2 > f[-1] * (1 + 1e-9):

@@ -21,7 +21,7 @@ from dhara.wrdata import read_columns
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "k", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
-SIZE = (8, 5)                  # inches at 100 dpi: 800 x 500
+SIZE = (8, 5)                  # inches, 800 x 500 pixels at 100 dpi
 PSRR_HZ = 100e6                # where the psrr bench measures its row
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -79,7 +79,8 @@ def figure(values, row, corner):
 
 
 def worst_sample(values, row, corner, lowest=True):
-    """(number, value) of the row's worst mismatch sample at the corner."""
+    """Number and value of the row's worst mismatch sample at the corner, the lowest unless
+    lowest is False."""
     found = [(int(r["where"].split()[-1]), r["value"]) for r in values
              if r["row"] == row and r["where"].startswith(f"{corner} sample ")]
     if not found:
@@ -94,9 +95,8 @@ def worst_corner(values, row, corners=CORNERS, lowest=True):
 
 
 def extracted(spec):
-    """Cells that the run simulated from their extraction, from the netlists signoff wrote.
-
-    values.csv calls a run "schematic" when any cell is, so the title adds these."""
+    """Cells that the run simulated from their extraction, read from the netlists that signoff
+    wrote. values.csv calls a run "schematic" when any cell is, and the titles name these cells."""
     folder = pathlib.Path(spec).parent / "netlists"
     files = sorted(folder.glob("*.spice"))
     if not files:
@@ -201,10 +201,9 @@ def psrr_limit(limits):
 
 
 def psrr_runs(spec, corner):
-    """The psrr runs at a corner: the nominal run's folder (or None) and the sample folders.
-
-    signoff names a run's folder after its point: CORNER for the nominal run, CORNER_sample_K for
-    mismatch sample K. The nominal run exists only where a row without samples uses the bench."""
+    """Folder of the nominal psrr run at a corner (None when absent) and the folders of its
+    mismatch samples, which signoff names CORNER and CORNER_sample_K. The nominal run exists only
+    where a row without samples uses the bench."""
     bench = pathlib.Path(spec) / "psrr"
     nominal = bench / corner
     samples = sorted(bench.glob(f"{corner}_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
@@ -212,9 +211,9 @@ def psrr_runs(spec, corner):
 
 
 def plot_psrr_corners(spec, out, limits, corners=CORNERS):
-    """The nominal run at each corner where the whole run has one; else the samples' median and
-    the sample that values.csv names worst at 100 MHz. Returns what each corner shows ("nominal",
-    or the number of samples and the worst one's number)."""
+    """Plot the nominal run at each corner that has one, or else the samples' median and the
+    sample that values.csv names worst at 100 MHz. Returns what each corner shows, "nominal" or
+    the number of samples and the worst sample's number."""
     spec = pathlib.Path(spec)
     values = read_values(spec / "values.csv")
     bar = psrr_limit(limits)
@@ -229,6 +228,8 @@ def plot_psrr_corners(spec, out, limits, corners=CORNERS):
             continue
         if not samples:
             raise PlotError(f"{spec / 'psrr' / c}: no nominal run and no samples")
+
+        # samples' median and worst
         worst = worst_sample(values, "psrr_100mhz", c)
         curves = [_curve(s / "psrr.dat") for s in samples]
         f = curves[0][0]
@@ -237,6 +238,8 @@ def plot_psrr_corners(spec, out, limits, corners=CORNERS):
         numbers = [int(s.name.rsplit("_", 1)[1]) for s in samples]
         if worst[0] not in numbers:
             raise PlotError(f"{spec / 'psrr' / c}_sample_{worst[0]}: missing, values.csv names it worst")
+
+        # worst curve against values.csv
         at_bar = np.interp(np.log(PSRR_HZ), np.log(f), curves[numbers.index(worst[0])][1])
         if abs(at_bar - worst[1]) > 0.1:
             raise PlotError(f"{spec / 'psrr' / c}_sample_{worst[0]}/psrr.dat: {at_bar:.2f} dB at "
@@ -246,6 +249,8 @@ def plot_psrr_corners(spec, out, limits, corners=CORNERS):
         ax.semilogx(f, curves[numbers.index(worst[0])][1], color=COLOURS[c], ls="--", lw=0.8,
                     label=f"{c}, sample {worst[0]}: {worst[1]:.1f} dB")
         shown[c] = (len(samples), worst[0])
+
+    # limit
     ax.plot([PSRR_HZ], [bar], "v", color="m", ms=9, label=f"limit: at least {bar:g} dB at {PSRR_HZ/1e6:g} MHz")
     ax.axvline(PSRR_HZ, color="m", lw=0.6, ls=":")
     ax.axhline(bar, color="m", lw=0.6, ls=":")
@@ -275,8 +280,8 @@ def plot_eye(d, out, rate):
 
 
 def fold_any(t, v, rate, settle=SETTLE):
-    """Fold a record of any pattern on two UI about its eye centre (dhara.eye's midline and
-    crossing phase): (phase s, value, figures). The opening is left to the bench's own figure."""
+    """Fold a record of any pattern on two UI about its eye centre, found as in dhara.eye.
+    Returns phase (s), value and figures without the opening, which the bench gives."""
     ui = 1.0 / rate
     keep = t >= settle
     t, v = t[keep], v[keep]
@@ -322,7 +327,7 @@ def plot_zt(d, out):
 # WHOLE RUN
 
 def whole_run(run):
-    """The spec folder of a whole `signoff run`; refuses a partial run or a sim."""
+    """Spec folder of a whole `signoff run`. A partial run or a sim is refused."""
     run = pathlib.Path(run)
     report = run / "report.json"
     try:
@@ -338,13 +343,15 @@ def datasheet(run, outdir, limits, rate=1e9):
     spec = whole_run(run)
     outdir = pathlib.Path(outdir)
     values = read_values(spec / "values.csv")
+
+    # transistor curves and eyes
     plot_zt_corners(spec, outdir / "zt_corners.png")
     plot_noise_corners(spec, outdir / "inoise_corners.png")
     plot_psrr_corners(spec, outdir / "psrr_corners.png", limits)
     plot_eye(spec / "eye" / "tt", outdir / "eye_tt.png", rate)
     plot_eye(spec / "eye" / worst_corner(values, "eye_open"), outdir / "eye_worst.png", rate)
 
-    # The model bench writes eye15.dat; until it runs in the whole run this step fails.
+    # model eyes
     for c in CORNERS:
         if not (spec / "model" / c / "eye15.dat").is_file():
             raise PlotError(f"{spec / 'model' / c / 'eye15.dat'}: missing (the model bench has not run)")

@@ -1,30 +1,27 @@
-"""PRBS-7 (x^7 + x^6 + 1) and PRBS-15 (x^15 + x^14 + 1) patterns and the photocurrent stimulus files
-for the eye benches.
-
-Both are the output bit of a Fibonacci LFSR seeded with all ones: PRBS-7 has period 127 with 64 ones,
-PRBS-15 period 32,767 with 16,384 ones.
-"""
 import argparse
 import itertools
 import math
 import pathlib
 import sys
 
-I0, I1 = 2.5e-6, 21.5e-6      # "0" and "1" photocurrent: 19 uA p-p on a 12 uA average
+I0, I1 = 2.5e-6, 21.5e-6      # "0" and "1" photocurrent, 19 uA p-p about 12 uA
 EDGE = 80e-12                 # linear 0-100 % edge
-SETTLE = 30e-9                # judged window starts after this
+SETTLE = 30e-9                # start of the judged window
 PERIOD = 127
 PERIOD15 = 32767
 RATES = {"prbs7_1g": 1e9, "prbs7_1g25": 1.25e9}
 POLYNOMIALS = {"prbs7": (7, 6), "prbs15": (15, 14)}   # x^degree + x^tap + 1
 
-# Bits after one whole PRBS-15 period. They keep a whole period of bit centres in the judged window
-# whatever the eye's phase and the record's first and last time steps; at 1 Gb/s the stop is 32.8 us.
+# Add three bits after the PRBS-15 period to keep a whole period of bit centres in the judged
+# window at any eye phase and any first and last time step. At 1 Gb/s the stop is 32.8 us.
 TAIL15 = 3
 
 
+# PATTERNS
+
 def lfsr(degree, tap, seed):
-    """Endless Fibonacci LFSR for x^degree + x^tap + 1: yields (output bit, state after the shift)."""
+    """Endless Fibonacci LFSR for x^degree + x^tap + 1, yielding the output bit and the state after
+    the shift."""
     mask = (1 << degree) - 1
     state = seed & mask
     if state == 0:
@@ -60,6 +57,8 @@ def prbs15(n=PERIOD15, seed=0x7FFF):
     return sequence("prbs15", n, seed)
 
 
+# STIMULUS FILES
+
 def average(pat):
     """Mean photocurrent of one period of the pattern."""
     return I0 + (I1 - I0) * sum(pat) / len(pat)
@@ -74,8 +73,8 @@ def pwl_points(rate, t_end, pat=None):
     nbits = int(round(t_end * rate))
     level = lambda k: I1 if pat[k % period] else I0
 
-    # The record starts at the pattern's average, so that the operating point leaves the offset
-    # loop settled; the first bit is reached over one edge.
+    # Start at the pattern's average, where the operating point leaves the offset loop settled.
+    # The first bit is then reached over one edge.
     pts = [(0.0, average(pat)), (EDGE, level(0))]
     for k in range(1, nbits):
         if pat[k % period] != pat[(k - 1) % period]:
@@ -118,7 +117,7 @@ def write_benches(root):
 # PRBS-15 STIMULUS
 
 def prbs15_bits(rate=1e9):
-    """Bits of the PRBS-15 stimulus: the settling time, one whole period and TAIL15 bits."""
+    """Length in bits of the PRBS-15 stimulus, the settling time, one period and TAIL15 bits."""
     return math.ceil(SETTLE * rate - 1e-9) + PERIOD15 + TAIL15
 
 
@@ -147,7 +146,7 @@ def prbs15_text(rate=1e9, name="prbs15_1g"):
 
 
 def write_prbs15(path, rate=1e9, name="prbs15_1g"):
-    """Write the PRBS-15 stimulus subcircuit to path; returns the transient stop time (s)."""
+    """Write the PRBS-15 stimulus subcircuit to path and return the transient stop time (s)."""
     pathlib.Path(path).write_text(prbs15_text(rate, name))
     return prbs15_stop(rate)
 

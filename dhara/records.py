@@ -1,11 +1,3 @@
-"""Records run outside CI: the output range under mismatch and the crossing runs.
-
-The transfer bench sweeps the DC photocurrent on inp and writes the differential x2, lop and
-outputs. For each node, the balance point is the photocurrent at which the node reads zero (the
-amplifier's offset referred to its input, up to that node), and the 1 dB window is the range of
-photocurrent about the balance point over which the node's swing stays within 1 dB of the
-small-signal gain there times the current.
-"""
 import argparse
 import math
 import pathlib
@@ -22,7 +14,7 @@ NODES = ("x2", "lop", "out")
 STAGES = (("RGC input and gain2", "x2", None), ("lshift", "lop", "x2"), ("cml_buf", "out", "lop"))
 ZERO, MEAN, ONE = 2.5e-6, 12e-6, 21.5e-6      # photocurrent of the "0", the average and the "1"
 COMPRESSION_DB = 1.0
-SATURATED = 0.1             # end gain below this share of the balance gain: the stage is switched
+SATURATED = 0.1             # end gain under this share of the balance gain marks a switched stage
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])")
 
 
@@ -56,7 +48,10 @@ def edge(current, ratio, start, step):
 
 
 def node_transfer(current, v):
-    """Balance point, gains, levels and 1 dB window of one node's transfer v(current)."""
+    """Balance point, gains, levels and 1 dB window of one node's transfer v(current). The balance
+    point is the photocurrent at which the node reads zero, which is the offset referred to the
+    input up to that node. The 1 dB window is the photocurrent range about it over which the swing
+    stays within 1 dB of the balance gain times the current."""
     crossings = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
     if len(crossings) != 1:
         raise RecordError(f"the node crosses zero {len(crossings)} times over the sweep, not once")
@@ -67,7 +62,7 @@ def node_transfer(current, v):
     if balance_gain == 0:
         raise RecordError("no gain at the balance point")
 
-    # Large-signal gain about the balance point over the small-signal gain there
+    # gain compression about balance
     distance = current - zero
     near = np.abs(distance) < 1e-3 * (current[-1] - current[0])
     ratio = np.where(near, 1.0, v / (balance_gain * np.where(near, 1.0, distance)))
@@ -93,8 +88,9 @@ def node_transfer(current, v):
 
 
 def margin_ua(node, current):
-    """How far the "0" and "1" photocurrents lie inside the node's 1 dB window (negative: outside).
-    An edge past the sweep counts at the sweep's end, so the margin is then a lower bound."""
+    """Distance (uA) by which the "0" and "1" photocurrents lie inside the node's 1 dB window,
+    negative outside. An edge past the sweep counts at the sweep's end, which makes the margin a
+    lower bound."""
     low = node["low_ua"] if node["low_ua"] is not None else current[0] * 1e6
     high = node["high_ua"] if node["high_ua"] is not None else current[-1] * 1e6
     return min(ZERO * 1e6 - low, high - ONE * 1e6)
@@ -117,7 +113,8 @@ def transfer_figures(current, nodes):
 # RUN FOLDERS
 
 def read_figures(folder):
-    """Every `name = number` line that a run printed, from the deck's log and then the post's."""
+    """Figures that a run printed as `name = number` lines, from the deck's log and then the
+    post's, the later line winning."""
     figures = {}
     for log in ("run.log", "post.log"):
         path = pathlib.Path(folder) / log
@@ -130,8 +127,8 @@ def read_figures(folder):
 
 
 def run_folders(outs, bench, corner):
-    """{label: folder} of the nominal run ("nominal") and of each sample ("1", "2", ...), from the
-    first of the signoff sim folders outs that holds it."""
+    """Folders of the nominal run and of each sample, keyed "nominal", "1", "2" and so on. Where
+    several signoff sim folders in outs hold a run, the first wins."""
     runs = {}
     for out in reversed(outs):
         base = pathlib.Path(out) / "spec" / bench
@@ -191,7 +188,7 @@ def table(head, rows):
 
 
 def own_offset(figures, node, before):
-    """A stage's own offset referred to the input: its balance point less the one before it."""
+    """A stage's own offset referred to the input, its balance point less that of the stage before."""
     if f"{node}_zero_ua" not in figures:
         return None
     return figures[f"{node}_zero_ua"] - (figures.get(f"{before}_zero_ua", 0.0) if before else 0.0)
@@ -206,6 +203,7 @@ def window(figures, node):
 def mismatch_tables(outs, corners, rows):
     eyes, offsets, budget = [], [], []
     for corner in corners:
+        # eye of every run
         ac = run_folders(outs, "ac", corner)
         transfer = run_folders(outs, "transfer", corner)
         samples = {}
@@ -220,6 +218,7 @@ def mismatch_tables(outs, corners, rows):
             if label in transfer:
                 samples[label] = read_figures(transfer[label])
 
+        # offsets of every transfer run
         for label, f in samples.items():
             offsets.append([corner, label, fmt(f.get("out_zero_ua"))]
                            + [fmt(own_offset(f, node, before)) for _, node, before in STAGES]
@@ -227,6 +226,7 @@ def mismatch_tables(outs, corners, rows):
                            + [f"{fmt(f.get('out_zero_level_mv'))} / {fmt(f.get('out_one_level_mv'))}",
                               window(f, "out"), fmt(f.get("lop_margin_ua")), fmt(f.get("out_margin_ua"))])
 
+        # offset budget of each stage
         drawn = [f for label, f in samples.items() if label != "nominal"]
         nominal = samples.get("nominal", {})
         rms = lambda xs: math.sqrt(sum(x * x for x in xs) / len(xs)) if xs else None
@@ -259,6 +259,8 @@ def mismatch_tables(outs, corners, rows):
     }
 
 
+# CROSSINGS
+
 CROSSING_ROWS = (
     ("zt_10mhz", "ac", "zt_dbohm", 2), ("bw_3db", "ac", "bw_mhz", 0), ("peaking", "ac", "peaking_db", 2),
     ("noise_in", "noise", "in_rms_ua", 3), ("pm_rf_loop", "loop", "pm_rf_deg", 1),
@@ -282,7 +284,8 @@ LOOP_FIGURES = (
 
 
 def stage_gains(f):
-    """Gains at the 12 uA average from the transfer bench: gain2 in kOhm, lshift and cml_buf in V/V."""
+    """Stage gains at the 12 uA average from the transfer bench, gain2 and whole in kOhm, lshift
+    and cml_buf in V/V."""
     x2, lop, out = (f.get(f"{node}_mean_gain_kohm") for node in NODES)
     if None in (x2, lop, out) or 0 in (x2, lop):
         return None
@@ -293,6 +296,7 @@ def crossing_tables(outs, corners, rows, reference="tt"):
     figures = {(c, b): read_figures(run_folders(outs, b, c)["nominal"])
                for c in corners for b in ("ac", "noise", "loop", "power", "eye", "transfer", "margins")}
 
+    # judged rows
     judged = []
     for name, bench, key, digits in CROSSING_ROWS:
         row = rows[name]
@@ -306,6 +310,7 @@ def crossing_tables(outs, corners, rows, reference="tt"):
             cells.append(f"**{fmt(value, digits)}, missed**" if judge and missed(row, value) else fmt(value, digits))
         judged.append([name, limit] + cells)
 
+    # stage gains and the output's range
     gains = {c: stage_gains(figures[c, "transfer"]) for c in corners}
     base = gains.get(reference)
     stages = []
@@ -324,6 +329,7 @@ def crossing_tables(outs, corners, rows, reference="tt"):
     stages.append(["out full switch (mV)"] + [fmt(f.get("out_full_mv")) for f in transfer])
     stages.append(["out margin (uA)"] + [fmt(f.get("out_margin_ua")) for f in transfer])
 
+    # DC levels and saturation margins
     levels = []
     for label, key, scale, digits in CROSSING_LEVELS:
         for half in ("p", "n"):
@@ -333,6 +339,7 @@ def crossing_tables(outs, corners, rows, reference="tt"):
         values = [figures[c, "margins"].get(key) for c in corners]
         levels.append([label, ""] + [fmt(None if v is None else v * 1e3, 0) for v in values])
 
+    # loops
     loops = [[label] + [fmt(figures[c, "loop"].get(key), digits) for c in corners]
              for label, key, digits in LOOP_FIGURES]
 

@@ -26,7 +26,8 @@ def _read(path):
 
 
 def spec_rows(config):
-    """about -> (row name, bench) from the configuration and the files it includes."""
+    """Row name and bench keyed by each row's about text, from the configuration and the files
+    it includes."""
     rows, todo = {}, [pathlib.Path(config)]
     while todo:
         data = tomllib.loads(_read(todo.pop()))
@@ -54,7 +55,7 @@ def netlist_words(run):
 
 
 def results_table(run, config):
-    """signoff's table.md with the netlist of each row: transistors or the model."""
+    """signoff's table.md with a column naming each row's netlist, the transistors or the model."""
     rows = spec_rows(config)
     transistors = netlist_words(run)
     lines = _read(pathlib.Path(run) / "spec" / "table.md").strip().splitlines()
@@ -63,6 +64,8 @@ def results_table(run, config):
     out = [lines[0] + " Netlist |", lines[1] + "---|"]
     for line in lines[2:]:
         about = line.split("|")[1].strip()
+
+        # stretch rows, without suffix
         if about not in rows:
             about = re.sub(r" \(stretch\)$", "", about)
         if about not in rows:
@@ -85,7 +88,8 @@ def load_models(run, corners=CORNERS):
 
 
 def _hz(values):
-    """Poles or zeros, (real, imaginary) pairs in Hz, as GHz text; a pair is written once."""
+    """Poles or zeros given as (real, imaginary) pairs in Hz, written in GHz with each conjugate
+    pair once."""
     words = []
     for re_, im in values:
         if im < 0:
@@ -141,7 +145,7 @@ def model_table(models):
 
 
 def fill(path, name, text):
-    """Replace the generated block NAME in the file at path; the markers must be there."""
+    """Replace the generated block name in the file at path. Its markers must be present."""
     doc = _read(path)
     begin, end = BEGIN.format(name=name), END.format(name=name)
     i, j = doc.find(begin), doc.find(end)

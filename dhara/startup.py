@@ -1,17 +1,3 @@
-"""Start-up time and supply power from the power bench's record.
-
-startup.dat holds, each with its time column: d1p, d1n, x2p, x2n, outp, outn and the supply
-power. expected.txt, written by the deck, holds the DC step of outp - outn from 12 to 21.5 uA with
-the offset loop held (step_v), the share of it that the closed loop leaves at DC (floor), the
-photocurrent ramp's start and end (step) and the window in which the step is judged (judge).
-lowcut.dat is the transimpedance swept from 1 kHz at 12 uA, from which the loop's low cutoff comes. The settled value of each node is its mean over the window before the
-photocurrent step, across which it may drift by 1 mV at most. startup_ns is the last time that any
-node lies outside +-TOL of it, counted from the start of the ramp. It is printed only when every
-node settles before the window and the step then moves outp - outn by the expected amount (within
-10 %), where the expected amount is step_v times the high-pass's computed response to the ramp,
-averaged over the judged window. Just after the step the chain sits at the "1" level, where its
-gain, and so the loop's cutoff, is compress times that at 12 uA.
-"""
 import argparse
 import pathlib
 import sys
@@ -25,6 +11,13 @@ NODES = ("d1p", "d1n", "x2p", "x2n", "outp", "outn")
 TOL = 5e-3                  # V
 DRIFT = 1e-3                # V, across the settled window
 WINDOW = (2.5e-6, 2.95e-6)  # settled, before the step
+
+# Lines of the deck's expected.txt and their counts of numbers
+#   step_v    DC step of outp - outn from 12 to 21.5 uA with the offset loop held (V)
+#   floor     share of step_v that the closed loop keeps at DC
+#   compress  chain gain at the "1" level over that at 12 uA, which scales the loop's cutoff
+#   step      start and end of the photocurrent ramp (s)
+#   judge     window in which the step is judged (s)
 EXPECTED = {"step_v": 1, "floor": 1, "compress": 1, "step": 2, "judge": 2}
 
 
@@ -44,7 +37,7 @@ def read_record(path, end):
 
 
 def read_expected(path):
-    """The deck's lines: a key of EXPECTED and its numbers, each key once."""
+    """Lines of expected.txt, a key of EXPECTED and its numbers on each, with every key once."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError:
@@ -81,8 +74,8 @@ def low_cutoff(path):
 
 
 def droop(t, fhp, floor, ramp):
-    """Response of 1 / (1 + T) to a unit ramp from ramp[0] to ramp[1], at times t after it: the
-    loop's floor plus the first-order high-pass of corner fhp."""
+    """Response of 1 / (1 + T) at times t after a unit ramp from ramp[0] to ramp[1], taken as the
+    loop's floor plus a first-order high-pass of corner fhp."""
     tau = 1 / (2 * np.pi * fhp)
     width = ramp[1] - ramp[0]
     high = tau / width * (1 - np.exp(-width / tau)) * np.exp(-(np.asarray(t) - ramp[1]) / tau)
@@ -97,6 +90,10 @@ def window_mean(t, v, window):
 
 
 def measure(t, nodes, supply, expected):
+    """Start-up time (counted from the supply ramp at t = 0), supply power and the size of the
+    photocurrent step."""
+    # Take each node's settled value as its mean over WINDOW, before the photocurrent step.
+    # Start-up ends at the last time before the step that any node lies outside TOL of it.
     step_at = expected["step"][0]
     last = 0.0
     for name, v in nodes.items():
@@ -110,6 +107,9 @@ def measure(t, nodes, supply, expected):
             last = max(last, t[min(out[-1] + 1, len(t) - 1)])
     if last >= WINDOW[0]:
         raise StartupError(f"the outputs have not settled by {WINDOW[0] * 1e9:.0f} ns")
+
+    # Expect step_v times the high-pass's response to the ramp, averaged over the judged window.
+    # The cutoff is scaled by compress because the chain sits at the "1" level just after the step.
     diff = nodes["outp"] - nodes["outn"]
     judge = expected["judge"]
     step = window_mean(t, diff, judge) - window_mean(t, diff, WINDOW)

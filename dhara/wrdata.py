@@ -1,12 +1,11 @@
-"""Columns of an ngspice wrdata file, read strictly."""
 import pathlib
 
 import numpy as np
 
 
 def read_columns(path, error, columns=None, min_rows=2):
-    """The file's numbers as an array of rows. `error` is the exception class raised for an
-    unreadable file, a garbled line, a row of the wrong width, too few rows, or nan or inf."""
+    """Numbers of the file as an array of rows. Every fault in the file raises `error`, the
+    caller's exception class."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as e:

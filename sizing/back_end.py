@@ -5,12 +5,12 @@ from gmid import CORNERS, Lookup
 from passives import cmim_side, rhigh_length
 
 # BUDGETS
-ZT_TARGET_DBOHM = 76.5          # whole chain at tt; 72 locked at every corner
+ZT_TARGET_DBOHM = 76.5          # whole chain at tt, against 72 locked at every corner
 RGC_CURRENT_GAIN = 0.95
 I_PHOTO_AVG = 12e-6
 I_ONE_LEVEL = 21.5e-6
 SWITCH_OVER_ONE = 1.5           # full switch of cml_buf over the "1" level
-F_GAIN2_MIN = 1.2e9            # equation (1) of the original
+F_GAIN2_MIN = 1.2e9            # by equation (1) of Park, Lee and Yoo
 F_LSHIFT_MIN = 2.5e9
 F_CML_MIN = 5e9
 MARGIN = 0.05                   # Vds - Vdsat of every saturated device
@@ -43,7 +43,7 @@ SOURCE_SHARE = 0.4              # part of I5 from the fixed source M7c
 L7 = 0.3
 L7C, GMID7C, I_BN = 0.3, 9.0, 25e-6
 L9, GMID9, I9 = 0.3, 18.0, 50e-6
-R_F = 3300.0                     # bandwidth with the drawn core (failure 20)
+R_F = 3300.0                     # down from 3.8 kOhm for bandwidth with the drawn core
 C_DECOUPLE_SIDE = 18.0          # um, cap_cmim of the M7c gate line
 
 # LSHIFT
@@ -107,6 +107,8 @@ def rppd_length(r, w):
 
 
 def junctions(w, ng):
+    """Source and drain areas (um^2) and perimeters (um) of ng fingers from the kit's finger
+    geometry."""
     wf = w / ng
     if ng % 2:
         area = wf * (Z1 + (ng - 1) / 2 * Z2)
@@ -121,12 +123,16 @@ def density(t, dev, gm_id, l):
 
 
 def cap_in(p, w, miller):
+    """Input capacitance (F) of W um of a device, with its gate-drain overlap times 1 + miller."""
     return w * (p["cgs_per_um"] + p["cgsol_per_um"] + p["cgdol_per_um"] * (1 + miller))
 
 
 # SIZES FROM THE TABLES AT TT
 def size(t):
+    """Type, W (um), L (um) and fingers of every device."""
     s = {}
+
+    # gain2
     p5 = density(t, "nmos", GMID5, L5)
     s["XM5"] = ("nmos", width(I5, p5["id_per_um"]), L5, 2)
     i7c = SOURCE_SHARE * I5
@@ -141,6 +147,7 @@ def size(t):
     j7 = t.at("pmos", t.vdd - gt, t.vdd - v, 0, L7)["id_per_um"]
     s["XM7"] = ("pmos", width(I5 - i7c, j7), L7, 1)
 
+    # lshift
     s["XMb"] = ("pmos", I_LINE / J_VBP, L_VBP, 1)
     s["XMd"] = ("nmos", round(I_LINE / J_TAIL), 0.5, 2)
     s["XMt_ls"] = ("nmos", s["XMd"][1] / 2 * round(I_TAIL_LS / I_LINE * 2), 0.5, round(I_TAIL_LS / I_LINE * 2))
@@ -148,6 +155,7 @@ def size(t):
     s["XM3_ls"] = ("nmos", width(I_TAIL_LS / 2 - I_BLEED, density(t, "nmos", GMID_CASC, L_CASC)["id_per_um"], 1), L_CASC, 2)
     s["XM5_ls"] = ("pmos", I_BLEED / J_VBP, L_VBP, 2)
 
+    # cml_buf
     s["XMpt"] = ("nmos", I_PD / 2 / J_VBN, L_VBN, round(I_PD / 2 / J_VBN / 5))
     s["XMp1"] = ("nmos", width(I_PD / 2, density(t, "nmos", GMID_PD, L_PD)["id_per_um"], 5.5), L_PD, 6)
     s["XMt"] = ("nmos", I_TAIL / J_VBN, L_VBN, round(I_TAIL / J_VBN / 5))
@@ -160,13 +168,15 @@ def operate(t, corner, s):
     vdd, r = t.vdd, RSH[corner] / RSH["tt"]
     w = {k: v[1] for k, v in s.items()}
     at = t.at
+
+    # bias lines
     vbn = bisect(lambda x: at("nmos", x, x, 0, L_VBN)["id_per_um"] - J_VBN, 0.2, 1.0)
     vbp = bisect(lambda x: at("pmos", x, x, 0, L_VBP)["id_per_um"] - J_VBP, 0.2, 1.2)
     i_bn = w["XMbn"] * at("nmos", vbn, 0.6, 0, L_VBN)["id_per_um"]
     vsg_c = t.vgs("pmos", i_bn / w["XMbp"], 0.6, 0, L7C)
     i7c = w["XM7c"] * at("pmos", vsg_c, 0.4, 0, L7C)["id_per_um"]
 
-    # gain2: vdd = Vgs5 + Vsg7 - Vgs9, d1 = x2 = V
+    # gain2, solving vdd = Vgs5 + Vsg7 - Vgs9 with d1 = x2
     def follower(v):
         return bisect(lambda g: w["XM9"] * at("nmos", v - g, vdd - g, g, L9)["id_per_um"]
                       - w["XM9s"] * at("nmos", vbn, g, 0, L_VBN)["id_per_um"], 0.0, v - 0.05)
@@ -182,7 +192,7 @@ def operate(t, corner, s):
           "XMbn": ("nmos", vbn, vdd - vsg_c, 0), "XM9": ("nmos", x2 - gt, vdd - gt, gt),
           "XM9s": ("nmos", vbn, gt, 0)}
 
-    # lshift: local tail line, telescopic pair with cascode gates at vdd
+    # lshift, a telescopic pair on a local tail line with cascode gates at vdd
     i_line = w["XMb"] * at("pmos", vbp, vdd - 0.35, 0, L_VBP)["id_per_um"]
     vbt = t.vgs("nmos", i_line / w["XMd"], 0.3, 0, 0.5)
     i_pair, tl = 0.5 * w["XMt_ls"] * i_line / w["XMd"], 0.2
@@ -196,7 +206,7 @@ def operate(t, corner, s):
                "XMt_ls": ("nmos", vbt, tl, 0), "XM1_ls": ("nmos", x2 - tl, src - tl, tl),
                "XM3_ls": ("nmos", vdd - src, lop - src, src), "XM5_ls": ("pmos", vbp, vdd - src, 0)})
 
-    # cml_buf: pre-driver, then the output pair
+    # cml_buf pre-driver and output pair
     tp = bisect(lambda n: lop - n - t.vgs("nmos", I_PD / 2 / w["XMp1"], 0.4, n, L_PD), 0.0, lop)
     pp = vdd - r * R_P * I_PD / 2
     tl_out = bisect(lambda n: pp - n - t.vgs("nmos", I_TAIL / 2 / w["XM1"], 0.4, n, L_OUT), 0.0, pp)
@@ -204,6 +214,7 @@ def operate(t, corner, s):
     op.update({"XMpt": ("nmos", vbn, tp, 0), "XMp1": ("nmos", lop - tp, pp - tp, tp),
                "XMt": ("nmos", vbn, tl_out, 0), "XM1": ("nmos", pp - tl_out, out - tl_out, tl_out)})
 
+    # devices and margins
     dev = {k: at(v[0], v[1], v[2], v[3], s[k][2]) for k, v in op.items()}
     margin = {k: op[k][2] - dev[k]["vdsat"] for k in op}
     levels = {"d1": x2, "x2": x2, "gate M7": gt, "tail lshift": tl, "lop": lop,
@@ -226,9 +237,12 @@ def main():
     cur = {k: s[k][1] * dev[k]["id_per_um"] for k in dev}
 
     # GAIN AND POLES AT TT
+    # capacitance at d1
     p_m1 = density(tables["tt"], "nmos", GMID_M1, L_M1)
     w_m1 = I_M1 / p_m1["id_per_um"]
     c_d1 = C_D1_OTHER + w_m1 * (p_m1["cgdol_per_um"] + 0.5 * p_m1["cjd_per_um"])
+
+    # gain2, bandwidth by equation (1)
     follower_gain = gm["XM9"] / (gm["XM9"] + s["XM9"][1] * dev["XM9"]["gmb_per_um"] + gds["XM9"] + gds["XM9s"])
     g_load = follower_gain * gm["XM7"] + gds["XM7"] + gds["XM7c"] + gds["XM5"]
     a = gm["XM5"] / g_load
@@ -236,6 +250,8 @@ def main():
     c_gs5 = s["XM5"][1] * (dev["XM5"]["cgs_per_um"] + dev["XM5"]["cgsol_per_um"])
     c_gd5 = s["XM5"][1] * dev["XM5"]["cgdol_per_um"]
     f_g2 = (1 + a) / (2 * math.pi * R_F * (c_d1 + c_gs5 + c_gd5 * (1 + a)))
+
+    # lshift, pre-driver and output stage
     g_ls = gm["XM1_ls"] * R_D
     g_pd = gm["XMp1"] * R_P / (1 + gm["XMp1"] * R_DP / 2)
     f_zero = 1 / (2 * math.pi * R_DP * C_DP)
@@ -246,6 +262,8 @@ def main():
     c_out_in = cap_in(dev["XM1"], s["XM1"][1], g_out)
     c_pp = c_out_in + s["XMp1"][1] * (dev["XMp1"]["cgdol_per_um"] + dev["XMp1"]["cjd_per_um"])
     c_out = C_PAD + C_WIRE_OUT + s["XM1"][1] * (dev["XM1"]["cgdol_per_um"] + dev["XM1"]["cjd_per_um"])
+
+    # chain
     zt = RGC_CURRENT_GAIN * zt_g2 * g_ls * g_pd * g_out
     zt_db = 20 * math.log10(zt)
     switch = I_TAIL * r_out
@@ -253,6 +271,8 @@ def main():
              "lshift": 1e3 * (cur["XMt_ls"] + cur["XMb"]),
              "cml_buf": 1e3 * (2 * cur["XMpt"] + cur["XMt"])}
 
+
+    # REPORT
     print("Back end of dhara-front: sizes from the gm/ID tables (build/gmid), looked up at tt, Vds 0.4 V")
     print(f"  bias lines: vbn {J_VBN * 1e6:.0f} uA/um, vbp {J_VBP * 1e6:.0f} uA/um, both at L = 0.5 um")
     print(f"  C_d1 = {C_D1_OTHER * 1e15:.0f} fF + M1 drain ({w_m1:.0f} um at gm/ID {GMID_M1:g}) = {c_d1 * 1e15:.0f} fF")

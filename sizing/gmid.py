@@ -1,24 +1,18 @@
-"""Look-ups in the project's gm/ID tables (build/gmid/*.csv, made by `make gmid`).
-
-The tables come from the project's own ngspice sweep of the kit's subcircuit devices
-(sizing/gmid_tables.py), not from pygmid's sweep, which does not reach into the kit's
-sg13_lv_* subcircuits. Usage, as in the gm/ID starter kit:
-
-    from gmid import Lookup
-    n = Lookup("nmos", corner="tt", temp=27, vds=0.4)
-    p = n.at_gmid(15, l=0.3)      # every quantity per um of W at gm/ID = 15 S/A, L = 0.3 um
-    w_um = 0.5e-3 / p["id_per_um"]
-"""
 import csv
 import os
 
 import numpy as np
 
+# The tables come from the project's own ngspice sweep (sizing/gmid_tables.py), because pygmid's
+# sweep does not reach into the kit's sg13_lv_* subcircuits.
 HERE = os.path.dirname(os.path.abspath(__file__))
 TABLES = os.path.join(HERE, "..", "build", "gmid")
 
 
 class Lookup:
+    """gm/ID table of one device at one corner, temperature, |Vds| and |Vsb|. Currents, small-signal
+    values and capacitances are per um of W."""
+
     def __init__(self, dev, corner="tt", temp=27, vds=0.4, vsb=0.0, tables=TABLES):
         name = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}.get(dev, dev)
         path = os.path.join(tables, f"{name}.csv")
@@ -68,7 +62,7 @@ class Lookup:
         return self.at_vgs(v, l)
 
 
-# The locked corners: name -> (process, temperature in C, vdd in V)
+# LOCKED CORNERS (process, temperature in C, vdd in V)
 CORNERS = {
     "tt": ("tt", 27, 1.2),
     "ss_hot": ("ss", 85, 1.08),
@@ -82,6 +76,8 @@ def at_corner(dev, corner, vds=0.4, vsb=0.0):
     process, temp, _ = CORNERS[corner]
     return Lookup(dev, corner=process, temp=temp, vds=vds, vsb=vsb)
 
+
+# INTERPOLATION IN VDS AND VSB
 
 VDS_GRID = (0.2, 0.4, 0.6)
 VSB_GRID = (0.0, 0.2, 0.4)
@@ -117,6 +113,8 @@ def point(dev, corner, l, id_per_um, vds=0.4, vsb=0.0):
         out[k] = lo * (1 - fd) + hi * fd
     return out
 
+
+# CAPACITANCES WITH OVERLAP
 
 def cgs_total(q, w_um):
     """Gate-source capacitance with its overlap (F)."""

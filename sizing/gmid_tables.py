@@ -1,16 +1,4 @@
-"""Extract gm/ID tables of the kit's sg13_lv_nmos and sg13_lv_pmos from ngspice.
-
-Writes build/gmid/sg13_lv_nmos.csv and sg13_lv_pmos.csv (generated, not committed: `make gmid` remakes them
-in about 10 s; the sizing scripts read them through sizing/gmid.py).
-Each row is one bias point of a W = 10 um, ng = 1 device, source at the rail and bulk |Vsb| beyond
-it, at one (corner, temperature, L, |Vds|, |Vsb|, |Vgs|); currents and small-signal values are per um of width.
-The intrinsic capacitances (cgg, cgs, cgd) exclude the overlaps, which are columns of their own
-(cgsol, cgdol); cjs and cjd are the junctions of the kit's default one-finger geometry.
-The corners are the project's: tt 27 C, ss 85 C, ss 0 C, ff 0 C (see the locked limits file).
-pMOS voltages and currents are written as magnitudes (Vsg, Vsd, Vbs, Isd).
-
-Usage: python3 sizing/gmid_tables.py [--out build/gmid] [--jobs N]
-"""
+"""Extract gm/ID tables of the kit's sg13_lv_nmos and sg13_lv_pmos from ngspice."""
 import argparse
 import concurrent.futures as cf
 import csv
@@ -22,17 +10,22 @@ PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
 
+# SWEEP (one finger, values per um of W_UM, the locked corners)
 W_UM = 10.0
 LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 1.0, 2.0]
 VDS = [0.2, 0.4, 0.6]
 VSB = [0.0, 0.2, 0.4]
 CORNERS = [("tt", 27), ("ss", 85), ("ss", 0), ("ff", 0)]
 VGS_STEP = 0.01
+
+# cgg, cgs and cgd exclude the overlaps, which are cgsol and cgdol. cjs and cjd are the junctions of
+# the kit's default one-finger geometry.
 QUANTITIES = ["ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjs", "cjd", "vth", "vdss", "sid"]
 
 
 def deck(device, corner, temp, l_um, vds, vsb):
     pol = -1 if device == "sg13_lv_pmos" else 1
+    # the PSP instance inside the kit's subcircuit, as ngspice names it
     inst = "n.xm1.n" + device
     saves = " ".join(f"@{inst}[{q}]" for q in QUANTITIES)
     lets = "\n".join(f"let {q} = @{inst}[{q}]" for q in QUANTITIES)
@@ -73,13 +66,16 @@ def run_point(args):
                 fields = line.split()
                 if not fields:
                     continue
-                # wrdata writes an x column before every vector: (x, vgs, x, ids, ...)
+                # Take every second field, because wrdata writes the sweep column before every
+                # vector.
                 vals = [float(v) for v in fields[1::2]]
                 if len(vals) != 1 + len(QUANTITIES):
                     raise RuntimeError(f"unparsed line in {args}: {line!r}")
                 rows.append(vals)
         if len(rows) < 100:
             raise RuntimeError(f"too few points for {args}: {len(rows)}")
+
+    # per um of W, pMOS as magnitudes (Vsg, Vsd, Vbs, Isd)
     table = []
     for vals in rows:
         vgs, q = vals[0], dict(zip(QUANTITIES, vals[1:]))

@@ -1,10 +1,3 @@
-"""DC offset-cancellation loop of dhara-front: sizes from the gm/ID tables.
-
-Run from sizing/ after `make gmid`. Prints every device's size and reason, its Vds - Vdsat at the
-four locked corners, the sinks' range, noise and capacitance at d1, the loop's crossover (the
-transimpedance's low cutoff), DC gain, phase margin and residual offset, and the supply current.
-Exits non-zero when a table is missing or a budget or margin is missed (printed as MISS).
-"""
 import math
 import sys
 
@@ -18,7 +11,7 @@ T0 = 273.15
 I_S = 20e-6                 # each sink's common-mode current
 RANGE = 40e-6               # differential range of the sinks about I_S
 NEED = 12e-6 + 3 * 5e-6     # average photocurrent and three sigma of the input-referred offset
-NOISE_MAX = 60e-9           # both sinks, input-referred, F1..F2
+NOISE_MAX = 60e-9           # both sinks, input-referred, F1 to F2
 F1, F2 = 10e6, 700e6
 FHP = (0.35e6, 1.0e6)       # low cutoff of the transimpedance, every corner
 FHP_AIM = (0.45e6, 0.9e6)
@@ -30,13 +23,14 @@ MARGIN = 0.05
 I_PD = 12e-6
 
 # TRANSIMPEDANCE AT BALANCE
-# Differential output over inp current at 10 MHz with the loop closed, from the ac bench on the
-# schematic (signoff sim signoff/rgc_tia.toml ac --schematic). A current at d1 sees the same Zt.
+# Differential output over inp current at 10 MHz with the loop closed, read from the ac bench on
+# the schematic (signoff sim signoff/rgc_tia.toml ac --schematic). A current at d1 sees the same Zt.
 ZT_DBOHM = {"tt": 77.85, "ss_hot": 76.21, "ss_cold": 78.91, "ff_cold": 78.42}
 
 # OUTPUT COMMON MODE
-# With the loop closed and the back end balanced, from the margins bench (make margins, schematic,
-# out_cm). The back end's page puts it 30 to 50 mV lower, and the pair's tail sits under it.
+# Read from the margins bench (make margins, schematic, out_cm) with the loop closed and the back
+# end balanced. sizing/back_end.py puts it 30 to 50 mV lower, which matters because the pair's tail
+# sits under it.
 OUT_CM = {"tt": 0.799, "ss_hot": 0.679, "ss_cold": 0.691, "ff_cold": 0.920}
 
 # PASSIVES AT THE CORNERS
@@ -48,29 +42,29 @@ A_VT = {"nmos": 3.9e-3, "pmos": 2.2e-3}     # V um, the kit's mismatch library
 RPPD_SMM = 0.015                            # relative, for 1 um2
 RHIGH_SMM = 0.05
 
-# DEVICES: (type, W um, L um, ng)
+# DEVICES (type, W um, L um, ng)
 SINK = ("nmos", 6.0, 1.0, 6)            # one unit a 1 um finger, so that a unit copies a sixth
 R_SINK = 7.5e3                          # rppd w 0.5
 UNIT = ("nmos", 1.0, 1.0, 1)            # common-mode sense, one sink finger
 R_UNIT = 6 * R_SINK
 TAIL = ("nmos", 5.0, 0.5, 1)            # one finger of the vbn diode
 I_TAIL = 50e-6
-PAIR = ("nmos", 60.0, 1.0, 6)           # weak inversion: headroom under 0.65 V at ss_cold, matching
-R_PAIR = 3.6e3                          # rhigh, each source: its -2300 ppm/K offsets the fall of Zt at 85 C
+PAIR = ("nmos", 60.0, 1.0, 6)           # weak inversion for 0.65 V headroom at ss_cold, area for matching
+R_PAIR = 3.6e3                          # rhigh at each source, whose -2300 ppm/K offsets the fall of Zt at 85 C
 W_RPAIR = 4.0                           # um, area for matching
 LOAD_F = 4.0                            # pMOS finger, weak inversion for the pair's margin
 N_DIODE, N_CROSS, N_OUT = 10, 5, 2      # load diode, cross-coupled device, output, fingers a side
-L_P = 1.0                               # loads and outputs: the a/b pole above 30 MHz
+L_P = 1.0                               # loads and outputs, for the a/b pole above 30 MHz
 L_LINE = 2.0                            # the units' pMOS line and its copies
 NS = ("nmos", 2.0, 2.0, 2)              # output sinks on the common-mode line, 1.67 uA a finger
-R_NS = 60e3                             # rhigh, 0.2 V: output resistance for the DC gain
+R_NS = 60e3                             # rhigh, 0.2 V drop, output resistance for the DC gain
 ND_FINGERS, PC_FINGERS = 2, 2           # common-mode line diode, units' pMOS diode (4 um fingers)
 R_FILTER = 10e3                         # rhigh, each input
 C_LOOP_SIDE = 33.2                      # cap_cmim, two, antiparallel between the sink gates
-C_CM = 0.5e-12                          # cap_cmim from each sink gate to vss: the common-mode line's own pole
-C_GATE_OTHER = 80e-15                   # each sink gate: its sink, wire (20 fF), unit and drains
+C_CM = 0.5e-12                          # cap_cmim from each sink gate to vss, the common-mode line's own pole
+C_GATE_OTHER = 80e-15                   # each sink gate's sink, wire (20 fF), unit and drains
 VBS_WIRE = 25e-15                       # the vbs line to bias, 250 um
-SHARE = ("nmos", 1.0, 1.0, 1)           # bias: the sinks' share into the vbi diode
+SHARE = ("nmos", 1.0, 1.0, 1)           # bias, the sinks' share into the vbi diode
 VBI_RATIO = 6                           # I1 over the vbi diode's current (sizing/rgc_core.py)
 
 
@@ -88,7 +82,7 @@ def sigma_vt(dev, w, l):
 
 
 def back_end_levels():
-    """d1 and the outputs' level at each corner, from the back end's page."""
+    """d1 and the outputs' level at each corner, from sizing/back_end.py."""
     import back_end
     t_tt = back_end.Tables("tt")
     sizes = back_end.size(t_tt)
@@ -100,6 +94,7 @@ def back_end_levels():
 
 
 def vbid_level(c):
+    """Level of the vbi diode at a corner, from the sizes of I1 in sizing/rgc_core.py."""
     from rgc_core import I1, IB, W_I1
     vdd = CORNERS[c][2]
     return vdd - point("pmos", c, I1["l"], IB / W_I1, 0.75)["vgs"]
@@ -112,7 +107,7 @@ def corner(c, d1, out_cm):
     r_s = R_SINK * kp
     m = {}
 
-    # sinks at their common mode and at the range's ends
+    # sinks at common mode and range end
     js = I_S / SINK[1]
     qs = point("nmos", c, SINK[2], js, d1 - I_S * r_s, I_S * r_s)
     gate_cm = qs["vgs"] + I_S * r_s
@@ -123,6 +118,8 @@ def corner(c, d1, out_cm):
     q_hi = point("nmos", c, SINK[2], i_hi / SINK[1], d1 - i_hi * r_s, i_hi * r_s)
     range_margin = d1 - i_hi * r_s - q_hi["vdsat"]
     gate_hi = q_hi["vgs"] + i_hi * r_s
+
+    # sink noise and capacitance at d1
     s_sink = (qs["sid_per_um"] * SINK[1] + kt4(c) / r_s * (gm_s * r_s) ** 2) / (1 + (gm_s + gmb_s) * r_s) ** 2
     noise = math.sqrt(2 * s_sink * (F2 - F1))
     c_d1 = SINK[1] * (qs["cgdol_per_um"] + qs["cjd_per_um"])
@@ -133,6 +130,7 @@ def corner(c, d1, out_cm):
     j_load = i_p / ((N_DIODE + N_CROSS) * LOAD_F)
     q_load = point("pmos", c, L_P, j_load, 0.55)
     a = vdd - q_load["vgs"]
+    # pair source, by fixed-point iteration
     src = 0.3
     for _ in range(30):
         qp = point("nmos", c, PAIR[2], jp, a - src, src)
@@ -185,7 +183,7 @@ def corner(c, d1, out_cm):
     f_ab = gm_load * (N_DIODE - N_CROSS) / (2 * math.pi * c_a)
     pm = 90 - math.degrees(math.atan(fu / f_filter) + math.atan(fu / f_ab))
 
-    # offsets: finite gain on the photocurrent's offset, and the amplifier's own
+    # residual and own offsets
     residual = zt * I_PD / (1 + a0)
     gmid_eff = gm_eff / i_p
     gain_ab = (N_DIODE + N_CROSS) / (N_DIODE - N_CROSS)
@@ -199,7 +197,7 @@ def corner(c, d1, out_cm):
     }
     sigma_os = math.sqrt(sum(v * v for v in parts.values()))
 
-    # common-mode line of the loop: units into the pMOS diode, half into the line's diode, 1.5 x to the sinks
+    # common-mode line, units into the pMOS diode, half into the line's diode, 1.5 x to the sinks
     g_u = q_u["gm_per_um"] / (1 + (q_u["gm_per_um"] + q_u["gmb_per_um"]) * R_UNIT * kp)
     g_cm = 2 * g_u / 2 * NS[3] / ND_FINGERS
     f_cm = g_cm / (2 * math.pi * (C_CM * CMIM[c] + C_GATE_OTHER))
@@ -210,6 +208,7 @@ def corner(c, d1, out_cm):
     f_line = min(g_pc / (2 * math.pi * c_vbs), g_nd / (2 * math.pi * c_nd))
     pm_cm = 90 - math.degrees(math.atan(f_cm / (g_pc / (2 * math.pi * c_vbs))) + math.atan(f_cm / (g_nd / (2 * math.pi * c_nd))))
 
+    # supply and need margin
     supply = I_TAIL + 2 * i_o + 2 * i_u + i_nd + i_u + 2 * I_S
     need_swing = NEED / 2 / g_s
     need_ns = gate_cm - need_swing - i_o * r_ns - q_ns["vdsat"]
@@ -227,6 +226,7 @@ def main():
     res = {c: corner(c, levels[c][0], OUT_CM[c]) for c in CORNERS}
     tt = res["tt"]
 
+    # BUDGETS AND SIZES
     print("Offset-cancellation loop: sinks at d1, error amplifier on the outputs, loop capacitor at the sink gates")
     print(f"Budgets: range +-{RANGE * 1e6:.0f} uA about {I_S * 1e6:.0f} uA a sink, need {NEED * 1e6:.0f} uA; "
           f"sink noise {NOISE_MAX * 1e9:.0f} nA ({F1 / 1e6:.0f}-{F2 / 1e6:.0f} MHz); f_hp {FHP[0] / 1e6:g}-{FHP[1] / 1e6:g} MHz "
@@ -266,6 +266,7 @@ def main():
           f"gates; with XCp/XCn {tt['c_loop'] * 1e12:.2f} pF for the difference")
     print(f"  XCp/XCn      cap_cmim {cmim_side(C_CM)} um square, {C_CM * 1e12:g} pF to vss: the common mode's own pole")
 
+    # LEVELS, RANGE AND SINKS
     print("\nLEVELS (V) AND VDS - VDSAT (mV)")
     for c in CORNERS:
         r = res[c]
@@ -303,6 +304,7 @@ def main():
             misses += 1
     print("C_d1 is the sink's drain junction and gate overlap from the tables (10 um fingers); the gate is held by the loop capacitor.")
 
+    # LOOP AND COMMON MODE
     print("\nLOOP (f_u = Zt G_s g / 2 pi C, the transimpedance's low cutoff)")
     print(f"{'corner':8} {'Zt dB':>6} {'g uS':>6} {'C pF':>5} {'f_u kHz':>7} {'A0':>5} {'filter MHz':>10} {'a/b MHz':>8} "
           f"{'PM deg':>6} {'res mV':>6} {'sigma mV':>8}")
