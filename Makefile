@@ -34,7 +34,7 @@ margins:
 
 # Drawn core (KLayout PCells); the PNG in doc/img is remade only on request
 layout: build/gds/rgc_core.gds
-build/gds/rgc_core.gds: layout/rgc_core.py
+build/gds/rgc_core.gds: layout/rgc_core.py circuits/rgc_in.spice circuits/gain2.spice circuits/rgc_core.spice
 	$(PYTHON) layout/rgc_core.py
 layout-png:
 	$(PYTHON) layout/rgc_core.py --png

@@ -1,55 +1,36 @@
 import atexit
+import collections
 import os
+import re
 import shutil
 import sys
 import tempfile
 
 import pya
 
-# SIZES AND NETS
-# From circuits/rgc_in.spice, gain2.spice and rgc_core.spice. Per-half names take p or n, and {h}
-# in a net becomes that letter. MOS: w (total, um), l, ng, PCells in parallel, (drain, gate, source).
-# Resistors: w, l, segments in series, (end, end). Capacitors: w, l, (top plate, bottom plate).
+# DEVICE SPLIT
+# Sizes and nets are read from the netlists. Each entry gives a device's layout name (its instance
+# name without the X) and the number of PCells it is drawn as, in parallel for a MOS and in series
+# for a resistor. A device of one half takes p or n after its name, as do the nets inside the half.
+NETLISTS = ["circuits/rgc_in.spice", "circuits/gain2.spice", "circuits/rgc_core.spice"]
 HALF = {
-    "MS":  ("nmos", 6,     1,    6,  1, ("d1{h}", "oc{h}", "s{h}")),  # offset sink
-    "RS":  ("rppd", 0.5,   14.49, 1,    ("s{h}", "vss")),
-    "M1":  ("nmos", 96,    0.2,  12, 2, ("d1{h}", "g1{h}", "in{h}")),
-    "IB":  ("nmos", 30,    0.5,  6,  2, ("in{h}", "vbn", "vss")),
-    "I1":  ("pmos", 27,    0.5,  6,  2, ("d1{h}", "vbi", "vdd")),
-    "M2":  ("nmos", 135.6, 0.3,  12, 2, ("d2{h}", "in{h}", "vss")),
-    "ML":  ("pmos", 51.6,  1,    6,  2, ("d2{h}", "vbb", "vdd")),
-    "RB":  ("rppd", 2,     3.8,  1,     ("d2{h}", "vrb")),
-    "RG":  ("rhigh", 0.5,  4.53, 1,     ("b{h}", "vbg")),
-    "CC":  ("cmim", 25.8,  25.8,        ("b{h}", "d2{h}")),
-    "M5":  ("nmos", 10.5,  0.13, 2,  2, ("x2{h}", "d1{h}", "vss")),
-    "M7":  ("pmos", 8,     0.3,  1,  2, ("x2{h}", "gt{h}", "vdd")),
-    "M9":  ("nmos", 18.5,  0.3,  2,  2, ("vdd", "x2{h}", "gt{h}")),
-    "M9s": ("nmos", 5,     0.5,  1,  1, ("gt{h}", "vbn", "vss")),
-    "M7c": ("pmos", 37,    0.3,  4,  2, ("x2{h}", "vbl{h}", "vdd")),
-    "Mbp": ("pmos", 5,     0.3,  1,  1, ("vbl{h}", "vbl{h}", "vdd")),
-    "Mbn": ("nmos", 2.5,   0.5,  1,  1, ("vbl{h}", "vbn", "vss")),
-    "Cb":  ("cmim", 18,    18,          ("vdd", "vbl{h}")),
-    "RF":  ("rppd", 1,     12.56, 1,    ("fb{h}", "d1{h}")),
+    "M1": 2, "IB": 2, "I1": 2, "M2": 2, "ML": 2, "RB": 1, "RG": 1, "CC": 1,             # rgc_in
+    "M5": 2, "M7": 2, "M9": 2, "M9s": 1, "M7c": 2, "Mbp": 1, "Mbn": 1, "Cb": 1, "RF": 1,  # gain2
+    "MS": 1, "RS": 1,                                                                   # offset sink
 }
-SHARED = {
-    "Ca1": ("nmos", 1,     0.5,  1,  1, ("ca", "fbp", "tcm")),
-    "Ca2": ("nmos", 1,     0.5,  1,  1, ("ca", "fbn", "tcm")),
-    "Cb1": ("nmos", 1,     0.5,  1,  1, ("cb", "d1p", "tcm")),
-    "Cb2": ("nmos", 1,     0.5,  1,  1, ("cb", "d1n", "tcm")),
-    "Rt":  ("rhigh", 0.5,  23.06, 2,    ("tcm", "vss")),
-    "Pa":  ("pmos", 2,     1,    1,  1, ("ca", "ca", "vdd")),
-    "Pa2": ("pmos", 2,     1,    1,  1, ("na", "ca", "vdd")),
-    "Na":  ("nmos", 2,     1,    1,  1, ("na", "na", "vss")),
-    "Na2": ("nmos", 2,     1,    1,  1, ("cmo", "na", "vss")),
-    "Pb":  ("pmos", 2,     1,    1,  1, ("cb", "cb", "vdd")),
-    "Pb2": ("pmos", 2,     1,    1,  1, ("cmo", "cb", "vdd")),
+SHARED = {  # common-mode loop
+    "Ca1": 1, "Ca2": 1, "Cb1": 1, "Cb2": 1, "Rt": 2,
+    "Pa": 1, "Pa2": 1, "Na": 1, "Na2": 1, "Pb": 1, "Pb2": 1,
 }
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh", "cap_cmim": "cmim"}
+TERMINALS = {"nmos": 4, "pmos": 4, "rppd": 3, "rhigh": 3, "cmim": 2}
+MICRONS = {"": 1e6, "m": 1e3, "u": 1, "n": 1e-3, "p": 1e-6}  # SPICE suffix: scale to um
 
 # FLOORPLAN
-# Rows from the bottom, each centred on the axis between the halves. D is a dummy sized as its
-# neighbour on the axis side; a name that appears twice takes the device's next PCell (or series
-# segment). A bar (|) opens the axis for the spines of CENTRE. The booster (XCC, R_b, R_g, ML, M2)
-# sits under M1, so that b ends beside g1 and d2 stays short.
+# Rows are listed from the bottom, each centred on the axis between the halves. A D is a dummy
+# sized as its neighbour on the axis side, and a name given twice takes the device's next PCell or
+# segment. A bar (|) keeps the axis open for the spines of CENTRE. The booster (XCC, R_b, R_g, ML
+# and M2) is placed under M1 to keep b beside g1 and d2 short.
 ROWS = [
     ("c", "CCp CCn"),
     ("r", "D RBp RGp RGn RBn D"),
@@ -64,21 +45,17 @@ ROWS = [
     ("p", "D Mbpp Pa Pb Pb2 Pa2 Mbpn D"),
     ("c", "Cbp Cbn"),
 ]
-PORTS = "inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdd vss".split()
 RAILS = {"n": "vss", "p": "vdd", "r": "vss"}
-WIDE = {"vdd": 1.0, "vss": 1.0}  # spine widths; others 0.3
-CENTRE = {"d1p": -1.2, "d1n": 1.2}  # spines on the axis, which keeps d1's tracks short
+WIDE = {"vdd": 1.0, "vss": 1.0}  # spine widths, others 0.3
+CENTRE = {"d1p": -1.2, "d1n": 1.2}  # spines on the axis, for short d1 tracks
 AXIS = 5.1  # least distance between the centres of the units either side of a bar
 
-# Loop-break pins that the level above joins by a short strap. Each key's spine stands right outside
+# Loop-break pins, joined by a short strap at the level above. Each key's spine stands just outside
 # its partner's, and the partner's spine reaches the key's row.
 STRAPS = {"g1p": "bp", "g1n": "bn", "fbp": "x2p", "fbn": "x2n", "vbi": "cmo"}
 TOP = {"x2p", "x2n"}  # pins at the top edge, for lshift above the core
 
-TWINS = {}
-for template in {net for entry in HALF.values() for net in entry[-1] if "{h}" in net}:
-    p, n = template.format(h="p"), template.format(h="n")
-    TWINS[p], TWINS[n] = n, p
+TWINS = {}  # p net: n net and back, filled from the netlists
 
 GDS = "build/gds/rgc_core.gds"
 PNG = "doc/img/rgc_core_layout.png"
@@ -97,8 +74,8 @@ JUMP_W, JUMP_PITCH = 0.26, 0.7
 SPINE_GAP = 0.5
 RING_W, RING_GAP = 0.4, 1.0
 
-# Nets that set the bandwidth take the tracks next to the devices, the innermost spines and
-# wider gaps to their neighbours.
+# Nets that set the bandwidth take the tracks next to the devices, the innermost spines and wider
+# gaps to their neighbours.
 FAST = ["d1p", "d1n", "x2p", "x2n", "fbp", "fbn", "gtp", "gtn", "g1p", "g1n", "bp", "bn", "d2p", "d2n"]
 FAST_GAP = 1.5
 VIA = 0.19
@@ -153,9 +130,9 @@ class Drawing:
 
 def kit_library():
     if pya.Library.library_by_name("SG13_dev") is None:
-        # The kit's library writes its preprocessed modules to fixed names in the temporary folder
-        # and deletes them, so two builds at once (signoff's faults) broke each other: give each
-        # build a folder of its own.
+        # Give each build a temporary folder of its own. The kit's library writes its preprocessed
+        # modules to fixed names there and deletes them, and two builds at once (signoff's faults)
+        # broke each other.
         tempfile.tempdir = tempfile.mkdtemp(prefix="rgc_core_pcells_")
         atexit.register(shutil.rmtree, tempfile.tempdir, True)
         base = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
@@ -163,38 +140,144 @@ def kit_library():
         import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 
 
-# UNITS
-# A unit is one PCell: its kind, sizes, terminal nets, and the half it belongs to ("p" or "n"; a
-# shared device takes the half it stands in, which sets the side of its feet).
+# NETLISTS
 
-def units_of(text):
+class NetlistError(Exception):
+    pass
+
+
+def read_subckts(paths):
+    """Every subcircuit in the files, as name: (ports, [(file:line, words)])."""
+    subckts, current = {}, None
+    for path in paths:
+        try:
+            with open(path) as file:
+                text = file.read()
+        except OSError as error:
+            raise NetlistError(f"{path}: {error.strerror}") from None
+        lines = []
+        for number, line in enumerate(text.splitlines(), 1):
+            line = line.split(";")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1][1].extend(line[1:].split())
+            elif line and not line.startswith("*"):
+                lines.append((f"{path}:{number}", line.split()))
+        for where, words in lines:
+            keyword = words[0].lower()
+            if keyword == ".subckt" and current is None and len(words) > 1 and words[1] not in subckts:
+                current = words[1]
+                subckts[current] = (words[2:], [])
+            elif keyword == ".ends" and current is not None:
+                current = None
+            elif keyword.startswith("x") and current is not None:
+                subckts[current][1].append((where, words))
+            else:
+                raise NetlistError(f"{where}: cannot read '{' '.join(words)}'")
+        if current is not None:
+            raise NetlistError(f"{path}: subcircuit {current} has no .ends")
+    return subckts
+
+
+def leaves(subckts, cell, half="", outer=None):
+    """The kit devices under cell as (file:line, layout name, kind, nets, parameters). An instance of a
+    subcircuit is one half, named by its last letter, and the nets inside it take that letter."""
+    for where, words in subckts[cell][1]:
+        split = next((i for i, word in enumerate(words) if "=" in word), len(words))
+        if split < 3 or any("=" not in word for word in words[split:]):
+            raise NetlistError(f"{where}: cannot read '{' '.join(words)}'")
+        name, nets, model = words[0][1:], words[1:split - 1], words[split - 1]
+        parameters = dict(word.lower().split("=", 1) for word in words[split:])
+        if outer is not None:
+            nets = [outer.get(net, net + half) for net in nets]
+        if model in subckts:
+            if half or parameters or name[-1] not in "pn" or len(nets) != len(subckts[model][0]):
+                raise NetlistError(f"{where}: {words[0]} is not one half of {cell}")
+            yield from leaves(subckts, model, name[-1], dict(zip(subckts[model][0], nets)))
+        elif model in KINDS:
+            yield where, name + half, KINDS[model], nets, parameters
+        else:
+            raise NetlistError(f"{where}: {model} is neither a kit device nor a subcircuit")
+
+
+def microns(where, key, parameters):
+    text = parameters.get(key)
+    match = re.fullmatch(r"(\d+\.?\d*(?:e[+-]?\d+)?)([munp]?)", text or "")
+    if not match:
+        raise NetlistError(f"{where}: cannot read {key}={text}")
+    return round(float(match[1]) * MICRONS[match[2]], 6)
+
+
+def read_devices(paths, top="rgc_core"):
+    """Layout name: kind, w and l (um), ng, PCells, nets and half of every device under top, and
+    top's ports."""
+    subckts = read_subckts(paths)
+    if top not in subckts:
+        raise NetlistError(f"no subcircuit {top} in {' '.join(paths)}")
     devices = {}
-    for name, entry in HALF.items():
-        for half in "pn":
-            devices[name + half] = (entry, half)
-    for name, entry in SHARED.items():
-        devices[name] = (entry, "")
+    for where, name, kind, nets, parameters in leaves(subckts, top):
+        if name in SHARED:
+            half, count = "", SHARED[name]
+        elif name[:-1] in HALF and name[-1] in "pn":
+            half, count = name[-1], HALF[name[:-1]]
+        else:
+            raise NetlistError(f"{where}: {name} has no entry in HALF or SHARED")
+        if name in devices:
+            raise NetlistError(f"{where}: {name} is given twice")
+        if len(nets) != TERMINALS[kind]:
+            raise NetlistError(f"{where}: {name} has {len(nets)} terminals, not {TERMINALS[kind]}")
+        ng = parameters.get("ng", "1")
+        if not ng.isdigit() or int(ng) < 1:
+            raise NetlistError(f"{where}: cannot read ng={ng}")
+        devices[name] = dict(kind=kind, w=microns(where, "w", parameters), l=microns(where, "l", parameters),
+                             ng=int(ng), count=count, nets=tuple(nets), half=half)
+    missing = [name + half for name in HALF for half in "pn" if name + half not in devices]
+    missing += [name for name in SHARED if name not in devices]
+    if missing:
+        raise NetlistError(f"no device in {' '.join(paths)} for {' '.join(missing)}")
+    return devices, subckts[top][0]
+
+
+def check_floorplan(devices):
+    """ROWS places each device once a PCell or segment, and nothing else."""
+    placed = collections.Counter(word for _, text in ROWS for word in text.split() if word not in ("D", "|"))
+    wrong = [f"{name} {placed[name]} times" for name in devices if placed[name] != devices[name]["count"]]
+    wrong += [f"{name}, which is no device" for name in placed if name not in devices]
+    if wrong:
+        raise NetlistError(f"ROWS places {', '.join(wrong)}")
+
+
+def twins_of(devices):
+    pairs = {}
+    for name, device in devices.items():
+        if device["half"] == "p":
+            for p, n in zip(device["nets"], devices[name[:-1] + "n"]["nets"]):
+                if p != n:
+                    pairs[p], pairs[n] = n, p
+    return pairs
+
+
+# UNITS
+# A unit is one PCell with its kind, sizes, terminal nets and half (p or n). A shared device takes
+# the half it stands in, which sets the side of its feet.
+
+def units_of(text, devices):
     taken, units = {}, []
     for word in text.split():
         if word == "D":
             units.append(None)
             continue
-        entry, half = devices[word]
-        kind = entry[0]
-        nets = tuple(net.format(h=half) for net in entry[-1])
+        device = devices[word]
+        kind, count, nets = device["kind"], device["count"], device["nets"]
         index = taken.get(word, 0)
         taken[word] = index + 1
         if kind in ("nmos", "pmos"):
-            _, w, l, ng, split, _ = entry
-            unit = dict(kind=kind, w=w / split, l=l, ng=max(1, ng // split), nets=nets)
+            unit = dict(kind=kind, w=device["w"] / count, l=device["l"], ng=max(1, device["ng"] // count), nets=nets[:3])
         elif kind in ("rppd", "rhigh"):
-            _, w, l, segments, _ = entry
-            ends = [nets[0]] + [f"{word}_{n}" for n in range(1, segments)] + [nets[1]]
-            unit = dict(kind=kind, w=w, l=l / segments, nets=(ends[index], ends[index + 1]))
+            ends = [nets[0]] + [f"{word}_{n}" for n in range(1, count)] + [nets[1]]
+            unit = dict(kind=kind, w=device["w"], l=device["l"] / count, nets=(ends[index], ends[index + 1]))
         else:
-            _, w, l, _ = entry
-            unit = dict(kind=kind, w=w, l=l, nets=nets)
-        unit["half"] = half
+            unit = dict(kind=kind, w=device["w"], l=device["l"], nets=nets[:2])
+        unit["half"] = device["half"]
         units.append(unit)
     for n, unit in enumerate(units):
         left = n < len(units) / 2
@@ -213,8 +296,8 @@ def width_of(unit):
 
 
 # DEVICES WITH THEIR LOCAL WIRING
-# Each terminal ends in an M3 (M4 on a capacitor) jumper whose foot is at (x, y); the jumper
-# climbs to the net's track in the channel above (below, for the capacitors at the top).
+# Each terminal ends in a Metal3 jumper (Metal4 on a capacitor) with its foot at (x, y). The jumper
+# climbs to the net's track in the channel above, or below for the capacitors at the top.
 
 def bar(d, xs, y):
     """A Metal2 bar through the points xs, long enough for the minimum area."""
@@ -234,7 +317,7 @@ def draw_mos(d, unit, x0, y0, rail):
     side = -1 if unit["half"] == "n" else 1
     feet = {"source": centre - side * JUMP_PITCH, "gate": centre, "drain": centre + side * JUMP_PITCH}
 
-    # source strips down to a bar below the device
+    # source strips to a bar below
     ys = y0 - 0.7
     for x in strips[0::2]:
         d.rect("Metal1", x - 0.08, ys, x + 0.08, y0)
@@ -242,14 +325,14 @@ def draw_mos(d, unit, x0, y0, rail):
         d.square("Via1", x, ys, VIA)
     bar(d, strips[0::2] + [feet["source"]], ys)
 
-    # drain strips to a bar near the top, so that the drain's jumper is short
+    # drain strips to a bar near the top
     yd = y0 + max(w / 2, w - 0.35)
     for x in strips[1::2]:
         d.rect("Metal1", x - 0.105, yd - 0.155, x + 0.105, yd + 0.155)
         d.square("Via1", x, yd, VIA)
     bar(d, strips[1::2] + [feet["drain"]], yd)
 
-    # gate fingers joined by a poly bar above the device
+    # gate fingers on a poly bar
     gates = [x0 + 0.34 + i * pitch + l / 2 for i in range(ng)]
     left, right = min(gates[0] - l / 2, gates[0] - 0.15), max(gates[-1] + l / 2, gates[-1] + 0.15)
     yg = y0 + w + 0.35
@@ -288,12 +371,12 @@ def draw_cap(d, unit, x0, y0, up=False):
     xb = x0 + w / 2 - side * (w / 2 - 4.0)
     edge, out = (y0 + l, 1) if up else (y0, -1)
 
-    # bottom plate: a Metal5 tab with Via4 down to Metal4
+    # bottom plate tab
     d.rect("Metal5", xb - 0.5, edge + out * 1.6, xb + 0.5, edge + out * 0.5)
     d.square("Via4", xb, edge + out * 1.2, VIA)
     d.square("Metal4", xb, edge + out * 1.2, 0.38)
 
-    # top plate: a TopMetal1 tab to a Metal5 island beyond the bottom plate
+    # top plate tab to a Metal5 island
     d.rect("TopMetal1", xt - 0.82, edge - out * 0.5, xt + 0.82, edge + out * 3.2)
     d.square("TopVia1", xt, edge + out * 2.5, 0.42)
     d.square("Metal5", xt, edge + out * 2.5, 1.0)
@@ -324,12 +407,12 @@ def tie_ring(d, x0, y0, x1, y1, kind):
 
 
 # CHANNELS
-# One Metal2 track a net in the channel of a row, nearest the devices first. A p net whose feet all
+# A row's channel holds one Metal2 track a net, nearest the devices first. A p net whose feet all
 # stand left of its twin's shares a slot with it, p on the left and n on the right. A pair that
-# crosses the axis (A B B A rows) takes two slots between tracks of the rail, so that p and n see the
-# same neighbours; the rail also runs between the two tracks of a net of SHIELDED, whose halves
-# must not couple, and these nets keep an empty slot on either side. A further rail track is named
-# rail/1, rail/2 and so on.
+# crosses the axis (A B B A rows) takes two slots between tracks of the rail, so that p and n see
+# the same neighbours. The halves of a SHIELDED net must not couple. The rail also runs between
+# their tracks, and they keep an empty slot on either side. Further rail tracks are named rail/1,
+# rail/2 and so on.
 
 SHIELDED = {"d1p", "x2p"}
 
@@ -352,7 +435,7 @@ def channel(feet, rail, balance):
         slots = [slot for slot in slots if slot != [rail]]
         block = [[rail]]
         for net in crossing:
-            # the upper track has the longer jumpers, so the halves take it in turn
+            # The halves take the upper track in turn, because its jumpers are longer.
             count = len(xs[net])
             lower, upper = (twin(net), net) if balance.get(net, 0) > 0 else (net, twin(net))
             balance[net] = balance.get(net, 0) + (count if upper == twin(net) else -count)
@@ -371,11 +454,11 @@ def channel(feet, rail, balance):
 
 # ROWS
 
-def draw_row(d, index, kind, text, base):
-    """Place one row with its bottom at base; returns its box and the boxes that spines keep clear of."""
+def draw_row(d, devices, index, kind, text, base):
+    """One row with its bottom at base. Returns its box and the boxes that spines keep clear of."""
     words = text.split()
     split = words.index("|") - 1 if "|" in words else None
-    units = units_of(text.replace("|", " "))
+    units = units_of(text.replace("|", " "), devices)
     rail = RAILS.get(kind)
     gaps = []
     for n, (a, b) in enumerate(zip(units, units[1:])):
@@ -408,7 +491,7 @@ def draw_row(d, index, kind, text, base):
         x = grid(x + width_of(unit) + (gaps[n] if n < len(gaps) else 0))
     left, right = -total / 2, total / 2
 
-    # implants of a pMOS row
+    # pMOS implant
     if kind == "p":
         tallest = max(unit["w"] / unit["ng"] for unit in units)
         d.rect("pSD", left - 0.18, y0 - 0.3, right + 0.18, y0 + tallest + 0.6)
@@ -445,7 +528,7 @@ def draw_row(d, index, kind, text, base):
     if kind in "np":
         tie_ring(d, box[0], box[1], box[2], box[3], kind)
 
-    # what a spine must keep clear of: the row, or for capacitors the plates and the jumpers
+    # spine keep-out (plates and jumpers in a capacitor row)
     keep = [box]
     if kind == "c":
         reach = max(abs(xf) for _, xf, _ in feet) + 0.5
@@ -456,16 +539,22 @@ def draw_row(d, index, kind, text, base):
 
 
 def main():
+    try:
+        devices, ports = read_devices(NETLISTS)
+        check_floorplan(devices)
+    except NetlistError as error:
+        sys.exit(f"rgc_core: {error}")
+    TWINS.update(twins_of(devices))
     kit_library()
     d = Drawing()
     base, boxes, keep = 0.0, [], []
     for index, (kind, text) in enumerate(ROWS):
-        box, clear = draw_row(d, index, kind, text, base)
+        box, clear = draw_row(d, devices, index, kind, text, base)
         boxes.append((kind, box))
         keep += clear
         base = box[3] + (1.2 if kind in "np" else 0.8)
 
-    # n-well over each group of pMOS rows and their ties
+    # n-well over adjacent pMOS rows
     groups = []
     for index, (kind, box) in enumerate(boxes):
         if kind == "p":
@@ -477,7 +566,7 @@ def main():
         wells = [boxes[i][1] for i in group]
         d.rect("NWell", min(b[0] for b in wells) - 0.5, wells[0][1] - 0.5, max(b[2] for b in wells) + 0.5, wells[-1][3] + 0.5)
 
-    # ties to the rails where a rail's track crosses its ring
+    # rail tracks tied to the rings
     for (index, key), y in d.tracks.items():
         kind, box = boxes[index]
         if kind in "np" and key.split("/")[0] == RAILS[kind]:
@@ -486,14 +575,14 @@ def main():
                 d.jumps[index, key].append(x)
 
     # SPINES
-    # Metal4 columns beside the rows, one a net that spans rows or is a port. They are placed for
-    # the p half and the shared nets on the left and mirrored, so that the n half sees the same
-    # neighbours on the right and every shared net has a spine on both sides.
+    # Each net that spans rows or is a port has a Metal4 column beside the rows. The columns of the
+    # p half and the shared nets are placed on the left and mirrored, so that the n half sees the
+    # same neighbours and every shared net has a spine on both sides.
     tracks_of = {}
     for index, key in d.tracks:
         tracks_of.setdefault(key.split("/")[0], []).append((index, key))
     lowest = {net: d.tracks[min(tracks_of[net])] for net in tracks_of}
-    wanted = [net for net, keys in tracks_of.items() if len({i for i, _ in keys}) > 1 or net in PORTS]
+    wanted = [net for net, keys in tracks_of.items() if len({i for i, _ in keys}) > 1 or net in ports]
     order = sorted((net for net in wanted if net not in CENTRE and (twin(net) == net or net.endswith("p"))),
                    key=lambda net: (FAST.index(net) if net in FAST else len(FAST), max(tracks_of[net])[0] - min(tracks_of[net])[0], net))
     for net, partner in STRAPS.items():
@@ -536,8 +625,8 @@ def main():
                 d.jumps[key].append(x)
 
     # TRACKS
-    # From the first to the last landing. A pair that crosses the axis is drawn to the mirror
-    # image of its twin's extent as well, so that both tracks are alike.
+    # A track runs from its first to its last landing. A pair that crosses the axis also covers the
+    # mirror image of its twin's extent, so that both tracks are alike.
     extent = {key: [min(xs), max(xs)] for key, xs in d.jumps.items() if xs}
     for (index, net), (low, high) in list(extent.items()):
         other = (index, twin(net))
@@ -551,14 +640,14 @@ def main():
         d.rect("Metal2", low - 0.3, y - TRACK_W / 2, high + 0.3, y + TRACK_W / 2)
 
     # PORT LABELS
-    # On the spine of the net's own side (the left one for a shared net), at the strap for a
-    # loop-break pin.
+    # A label stands on the spine of the net's own side (the left one for a shared net), or at the
+    # strap for a loop-break pin.
     at = {}
     for net, partner in STRAPS.items():
         at[net] = at[partner] = lowest[net]
     for net in TOP:
         at[net] = spines[net][0][3]
-    for net in PORTS:
+    for net in ports:
         x, width, y0, y1 = min(spines[net], key=lambda column: column[0])
         d.label("Metal4", net, x, at.get(net, (y0 + y1) / 2))
 
@@ -584,4 +673,5 @@ def picture(path):
     view.save_image(PNG, 500, 800)
 
 
-main()
+if __name__ == "__main__":
+    main()

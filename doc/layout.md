@@ -6,10 +6,11 @@ rhigh, cap_cmim), one PCell a unit, and draws every wire itself. It writes
 
     python3 layout/rgc_core.py            # or: klayout -zz -r layout/rgc_core.py
 
-Sizes and nets stand in one table at the top of the script, copied from `circuits/rgc_in.spice`,
-`circuits/gain2.spice` and `circuits/rgc_core.spice`. A new size is an edit of that line, and a new
-device is a line in the table and its name in a row. The offset sinks (XMS, XRS) are table entries
-like every other device, so their sizes can change without touching the floorplan.
+The script reads every device's sizes and nets from `circuits/rgc_in.spice`, `circuits/gain2.spice`
+and `circuits/rgc_core.spice`, and keeps only the number of PCells or segments each device is drawn
+as. A new size is an edit of the netlist alone, and a new device takes an entry in that table and
+its name in a row. The build stops with an error if a device has no entry, an entry has no device,
+or a netlist line cannot be read.
 
 ![rgc_core layout](img/rgc_core_layout.png)
 
