@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rgc_tia(inp, inn, outp, outn, vdd, vss);
-    inout inp, inn, outp, outn, vdd, vss;
-    electrical inp, inn, outp, outn, vdd, vss;
+module rgc_tia(inp, inn, outp, outn, iref, vdd, vss);
+    inout inp, inn, outp, outn, iref, vdd, vss;
+    electrical inp, inn, outp, outn, iref, vdd, vss;
 
     // States: booster branch currents times r_unit; each block's w, t0 w' and t0^2 w''
     electrical ibp, ibn;

@@ -194,8 +194,10 @@ def test_model_reads_like_its_equations(tmp_path, t0):
     assert r.returncode == 0, r.stdout + r.stderr
     (tmp_path / "t.sp").write_text(f"""* model equations
 .include model.spice
-Ndut inp inn outp outn vdd 0 rgc_fit
+Ndut inp inn outp outn iref vdd 0 rgc_fit
 Iin 0 inp dc 0 ac 1
+Iref vdd iref dc 50u
+Rref vdd iref 1meg
 Rt outp outn 100
 Vdd vdd 0 1.2
 .control

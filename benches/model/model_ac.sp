@@ -2,8 +2,11 @@
 .include header.spice
 .include model.spice
 .include lib/photodiode.sp
+Vq vq 0 1.2
 Vfar far 0 1.2
-Ndut inp inn outp outn vdd 0 rgc_fit
+Iref vq iref dc 50u
+Rref vq iref 1meg
+Ndut inp inn outp outn iref vdd 0 rgc_fit
 Xpd inp j far 0 photodiode
 Xpadn inn 0 pad
 Xload outp outn 0 outload

@@ -3,8 +3,11 @@
 .include model.spice
 .include lib/photodiode.sp
 .include prbs15_1g.sp
+Vq vq 0 1.2
 Vfar far 0 1.2
-Ndut inp inn outp outn vdd 0 rgc_fit
+Iref vq iref dc 50u
+Rref vq iref 1meg
+Ndut inp inn outp outn iref vdd 0 rgc_fit
 Xpd inp j far 0 photodiode
 Xsrc far j prbs15_1g
 Xpadn inn 0 pad
