@@ -1,4 +1,4 @@
-* ac: transimpedance, bandwidth, peaking, low cutoff and the DC levels of the whole amplifier
+* Transimpedance
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2
@@ -12,6 +12,7 @@ Xload outp outn 0 outload
 Vdd vdd 0 {vdd}
 Ipd far j dc 12u ac 1
 .control
+* OPERATING POINT
 op
 if length(v(inp)) < 1
   echo "ac: operating point failed"
@@ -19,7 +20,8 @@ if length(v(inp)) < 1
 end
 
 * DC LEVELS
-* Nets only: the extracted core renumbers its devices (make margins prints their margins).
+* Only nets are read, because the extracted core renumbers its devices. make margins prints the
+* devices' margins from the schematic.
 let g1_p = v(xdut.bp)
 let d1_p = v(xdut.xo.xcore.d1p)
 let x2_p = v(xdut.x2p)
@@ -40,7 +42,7 @@ echo "ls_tail_vds = $&ls_tail_vds"
 echo "buf_tail_vds = $&buf_tail_vds"
 
 * TRANSIMPEDANCE
-* The sweep starts at 1 kHz, below the offset loop's high-pass, whose cutoff dhara.lowcut reads
+* Start the sweep at 1 kHz, below the offset loop's high-pass. dhara.lowcut reads the low cutoff
 * from zt.dat.
 save v(outp) v(outn)
 ac dec 50 1e3 20e9

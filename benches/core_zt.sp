@@ -1,4 +1,4 @@
-* core_zt: transimpedance of the drawn core alone, inp to x2p - x2n at 10 MHz
+* Transimpedance of the drawn core
 .include ../circuits/bias.spice
 .include ../circuits/lshift.spice
 .include lib/photodiode.sp
@@ -6,7 +6,8 @@ Vq vq 0 1.2
 Vfar far 0 1.2
 Iref vq iref dc 50u
 Rref vq iref 1meg
-* The offset loop is not here: its sinks are off (gates at 0) and so is their share of I1 (vbs at vdd).
+* The offset loop is left out. Its sinks are held off (gates at 0), as is their share of I1 in bias
+* (vbs at vdd).
 Xcore inp inn bp bn bp bn x2p x2n x2p x2n vbi 0 0 vbn vbi vbb vrb vbg vdd 0 rgc_core
 Xbias iref vbn vbp vbi vbb vrb vbg vdd vdd 0 bias
 Xls x2p x2n lop lon vbp vdd 0 lshift
@@ -15,6 +16,7 @@ Xpadn inn 0 pad
 Vdd vdd 0 {vdd}
 Ipd far j dc 12u ac 1
 .control
+* OPERATING POINT
 op
 if length(v(inp)) < 1
   echo "core_zt: operating point failed"
@@ -25,6 +27,7 @@ let x2n_dc = v(x2n)
 echo "x2p_v = $&x2p_dc"
 echo "x2n_v = $&x2n_dc"
 
+* TRANSIMPEDANCE AT 10 MHZ
 save v(x2p) v(x2n)
 ac dec 20 1e6 100e6
 let zt = mag(v(x2p) - v(x2n))

@@ -1,4 +1,4 @@
-* dhara-front eye at 1.25 Gb/s (PRBS-7 photocurrent, 19 uA p-p on 12 uA; judged after 30 ns)
+* Eye at 1.25 Gb/s
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 .include lib/prbs7_1g25.sp

@@ -1,7 +1,4 @@
-* loop: loop gain of the R_f loops (x2/fb), the RGC local loops (b/g1), the common-mode loop (cmo/vbi)
-* and the offset loop (its outputs/the sink gates) by Tian's double injection: a series voltage probe and
-* a shunt current probe at each break, each driven in its own AC run; dhara.loop combines them. The
-* probes are 0 V and 0 A at DC, and every sweep starts at 1 kHz, below the slow loops' poles.
+* Loop gains
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2
@@ -15,8 +12,9 @@ Xpadn inn 0 pad
 Xload outp outn 0 outload
 Vdd vdd 0 {vdd}
 
-* PROBES (driving side first)
-* The offset loop's break is differential: its two probes of each kind are driven in antiphase.
+* TIAN PROBES, DRIVING SIDE FIRST
+* The offset loop's two probes of each kind are driven in antiphase, because its break is
+* differential.
 Vrfp x2p fbp dc 0 ac 0
 Vrfn x2n fbn dc 0 ac 0
 Vrgp bp g1p dc 0 ac 0
@@ -33,6 +31,7 @@ Iocp 0 ocp dc 0 ac 0
 Iocn 0 ocn dc 0 ac 0 180
 
 .control
+* OPERATING POINT
 op
 if length(v(inp)) < 1
   echo "loop: operating point failed"
@@ -44,6 +43,9 @@ let oc = v(ocp) - v(ocn)
 echo "x2p_probed = $&x2"
 echo "d1p_probed = $&d1"
 echo "ocd_probed = $&oc"
+
+* AC RUNS
+* Every sweep starts at 1 kHz, below the poles of the slow loops.
 
 * rf_p
 alter Vrfp acmag = 1
@@ -65,9 +67,9 @@ ac dec 50 1e3 50e9
 wrdata rf_n_i.dat i(Vrfn)
 alter Irfn acmag = 0
 
-* cm_both: both R_f breaks driven together, which opens the common mode of the two R_f loops as
-* well as the common-mode loop through vbi; the halves' mean voltages and currents go to the same
-* formulas. Printed only: cm below is the common-mode loop alone.
+* cm_both
+* Both R_f breaks are driven together, which opens the common mode of the two R_f loops and also
+* the common-mode loop through vbi. It is printed only, and cm below is the common-mode loop alone.
 alter Vrfp acmag = 1
 alter Vrfn acmag = 1
 ac dec 50 1e3 50e9
@@ -81,7 +83,7 @@ wrdata cm_both_i.dat (i(Vrfp)+i(Vrfn))/2
 alter Irfp acmag = 0
 alter Irfn acmag = 0
 
-* cm: the common-mode loop alone, broken between its output and the vbi line
+* cm
 alter Vcm acmag = 1
 ac dec 50 1e3 50e9
 wrdata cm_v.dat v(cmo) v(vbi)
@@ -91,8 +93,9 @@ ac dec 50 1e3 50e9
 wrdata cm_i.dat i(Vcm)
 alter Icm acmag = 0
 
-* oc: the offset loop, broken between its outputs and the sink gates; half the differences, so that
-* the probe voltage and the injected current are 1 as in a single-ended break
+* oc
+* Half the differences are written, so that the probe voltage and the injected current are 1 as in a
+* single-ended break.
 alter Vocp acmag = 1
 alter Vocn acmag = 1
 ac dec 50 1e3 50e9

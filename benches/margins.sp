@@ -1,6 +1,4 @@
-* margins: DC levels and Vds - Vdsat of the RGC input's devices, both halves, of the back end's
-* tails, and of the offset loop, its sinks and its bias share, from the operating point. Its device probes name the schematic's instances, so it runs with --schematic
-* (make margins); the extraction adds capacitance only and leaves this point as it is.
+* Operating-point margins
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2
@@ -14,6 +12,9 @@ Xload outp outn 0 outload
 Vdd vdd 0 {vdd}
 Ipd far j dc 12u
 .control
+* OPERATING POINT
+* Run with --schematic (make margins), because the device probes name the schematic's instances.
+* The capacitance-only extraction leaves this point as it is.
 op
 if length(v(inp)) < 1
   echo "margins: operating point failed"
@@ -79,8 +80,8 @@ echo "sink_ua_n = $&is_ua"
 echo "sink_margin_n = $&is_margin"
 
 * SINK SHARE OF I1
-* I1 carries IB, the sinks' common-mode current and less half the photocurrent of its own half, so
-* I1 - IB - I_s is minus 6 uA here by design; the common-mode loop trims the rest.
+* I1 carries IB and the sinks' common-mode current, less half the photocurrent of its own half.
+* I1 - IB - I_s is therefore -6 uA here by design, and the common-mode loop trims the rest.
 let i1_sum = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[ids])
 let ib_sum = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[ids] + @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[ids]
 let is_sum = @n.xdut.xo.xcore.xmsp.nsg13_lv_nmos[ids] + @n.xdut.xo.xcore.xmsn.nsg13_lv_nmos[ids]

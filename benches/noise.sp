@@ -1,4 +1,4 @@
-* noise: input-referred noise current spectrum of the whole amplifier (default solver, not KLU)
+* Input-referred noise
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2
@@ -12,6 +12,7 @@ Xload outp outn 0 outload
 Vdd vdd 0 {vdd}
 Ipd far j dc 12u ac 1
 .control
+* The noise analysis runs on the default solver, not KLU.
 noise v(outp,outn) Ipd dec 50 1e6 2e9 1
 setplot noise1
 wrdata inoise.dat inoise_spectrum

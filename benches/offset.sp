@@ -1,5 +1,4 @@
-* offset: residual differential output offset with the offset loop closed, at the operating point with
-* the 12 uA average photocurrent on inp
+* Output offset
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2

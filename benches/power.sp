@@ -1,5 +1,4 @@
-* power: supply power and start-up from a 100 ns ramp of vdd with 12 uA on inp from t = 0; a
-* photocurrent step at 3 us proves that the settled amplifier works (dhara.startup reads the record)
+* Supply power and start-up
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2
@@ -14,9 +13,8 @@ Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 Ipd far j dc 12u ac 1 pwl(0 12u 3u 12u 3.0002u 21.5u)
 
 * OFFSET LOOP LINK
-* The loop reaches the sink gates through 1 mOhm. For the held DC transfer the links open and the
-* gates stand at their 12 uA operating point, which these resistors and sources allow between
-* operating points without a second netlist.
+* The loop reaches the sink gates through 1 mOhm. For the held DC transfer the links are opened and
+* the gates are held at their 12 uA operating point, which avoids a second netlist.
 Rlkp olp ocp 1m
 Rlkn oln ocn 1m
 Rhdp ocp hdp 1e15
@@ -26,8 +24,8 @@ Vhdn hdn 0 dc 0
 
 .control
 * EXPECTED STEP
-* The DC transfer from 12 to 21.5 uA with the loop held, compression included, is what the step
-* gives before the loop acts; floor is the share of it that the closed loop keeps at DC.
+* Before the loop acts, the step follows the DC transfer from 12 to 21.5 uA with the loop held,
+* compression included. floor is the share of it that the closed loop keeps at DC.
 op
 if length(v(inp)) < 1
   echo "power: operating point failed"
@@ -68,8 +66,8 @@ alter Rhdp = 1e15
 alter Rhdn = 1e15
 alter Ipd dc = 12u
 
-* The step is judged 5 to 15 ns after its 0.2 ns edge, once the chain has settled and while the
-* loop has taken only a few percent of it.
+* Judge the step 5 to 15 ns after its 0.2 ns edge, once the chain has settled and while the loop
+* has taken only a few percent of it.
 echo "step_v $high" > expected.txt
 echo "floor $kept" >> expected.txt
 echo "compress $&compress" >> expected.txt

@@ -1,5 +1,4 @@
-* model fit, cml_buf run: cml_buf driven at lshift's output levels through lshift's output
-* resistance, into the output termination; the differential sweep gives the limiting
+* cml_buf run for the model fit
 .include header.spice
 .include cells.spice
 .include lib/photodiode.sp
@@ -12,7 +11,7 @@ Xbias iref vbn vbp vbi vbb vrb vbg vdd vdd 0 bias
 Xbuf lop lon outp outn vbn vdd 0 cml_buf
 Xload outp outn 0 outload
 
-* DRIVE
+* DRIVE AT LSHIFT'S OUTPUT
 Vdrive drive 0 dc 0 ac 1
 Bsp sp 0 v = {vlop} + v(drive)/2
 Bsn sn 0 v = {vlon} - v(drive)/2
@@ -28,6 +27,7 @@ XCwon outn 0 cparasitic c=12f
 * OUTPUT IMPEDANCE
 Iout outn outp dc 0 ac 0
 .control
+* OPERATING POINT
 op
 if length(v(outp)) < 1
   echo "cml_buf: operating point failed"
@@ -37,14 +37,20 @@ let voutp = v(outp)
 let voutn = v(outn)
 echo "voutp = $&voutp"
 echo "voutn = $&voutn"
+
+* GAIN
 ac dec 40 1e6 20e9
 let lod = v(lop) - v(lon)
 let outd = v(outp) - v(outn)
 wrdata cml_buf_ac.dat lod outd
+
+* LIMITING
 dc Vdrive -0.6 0.6 0.005
 let lod = v(lop) - v(lon)
 let outd = v(outp) - v(outn)
 wrdata cml_buf_dc.dat lod outd
+
+* CURRENT INTO THE OUTPUT
 alter @vdrive[acmag] = 0
 alter @iout[acmag] = 1
 ac dec 10 1e6 1e9

@@ -1,4 +1,4 @@
-* model fit, core run: the whole amplifier, so that the core's pins see their real source and load
+* Core run for the model fit
 .include header.spice
 .include cells.spice
 .include ../circuits/rgc_tia.spice
@@ -7,6 +7,7 @@ Vq vq 0 1.2
 Vfar far 0 1.2
 Iref vq iref dc 50u
 Rref vq iref 1meg
+* The whole amplifier is simulated, so that the core's pins see their real source and load.
 Xdut inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vbi vbi ocp ocn ocp ocn vdd vdd 0 rgc_tia_open
 Xpd pdp j far 0 photodiode
 Xpadn pdn 0 pad
@@ -21,6 +22,7 @@ Vsn pdn inn 0
 * OUTPUT IMPEDANCE AT X2
 Ix2 x2n x2p dc 0 ac 0
 .control
+* OPERATING POINT
 op
 if length(v(inp)) < 1
   echo "core: operating point failed"

@@ -1,5 +1,4 @@
-* model fit, lshift run: lshift driven at the core's x2 levels through the core's output
-* resistance, loaded by cml_buf and the output termination
+* lshift run for the model fit
 .include header.spice
 .include cells.spice
 .include lib/photodiode.sp
@@ -13,7 +12,7 @@ Xls x2p x2n lop lon vbp vdd 0 lshift
 Xbuf lop lon outp outn vbn vdd 0 cml_buf
 Xload outp outn 0 outload
 
-* DRIVE
+* DRIVE AT THE CORE'S OUTPUT
 Vsp sp 0 dc {vx2p} ac 0.5
 Vsn sn 0 dc {vx2n} ac 0.5 180
 Rsp sp x2p {rx2}
@@ -30,6 +29,7 @@ XCwon outn 0 cparasitic c=12f
 * OUTPUT IMPEDANCE AT LO
 Ilo lon lop dc 0 ac 0
 .control
+* OPERATING POINT
 op
 if length(v(lop)) < 1
   echo "lshift: operating point failed"
@@ -39,10 +39,14 @@ let vlop = v(lop)
 let vlon = v(lon)
 echo "vlop = $&vlop"
 echo "vlon = $&vlon"
+
+* GAIN
 ac dec 40 1e6 20e9
 let x2d = v(x2p) - v(x2n)
 let lod = v(lop) - v(lon)
 wrdata lshift_ac.dat x2d lod
+
+* CURRENT INTO LO
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @ilo[acmag] = 1

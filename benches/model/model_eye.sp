@@ -1,8 +1,9 @@
-* model bench, eye: the fitted model alone, PRBS-15 at 1 Gb/s (19 uA p-p on 12 uA)
+* Model eye at 1 Gb/s
 .include header.spice
 .include model.spice
 .include lib/photodiode.sp
 .include prbs15_1g.sp
+* iref is driven as in the transistor benches, although the model leaves it unused.
 Vq vq 0 1.2
 Vfar far 0 1.2
 Iref vq iref dc 50u
