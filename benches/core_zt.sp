@@ -8,8 +8,8 @@ Iref vq iref dc 50u
 Rref vq iref 1meg
 * The offset loop is left out. Its sinks are held off (gates at 0), as is their share of I1 in bias
 * (vbs at vdd).
-Xcore inp inn bp bn bp bn x2p x2n x2p x2n vbi 0 0 vbn vbi vbb vrb vbg vdd 0 rgc_core
-Xbias iref vbn vbp vbi vbb vrb vbg vdd vdd 0 bias
+Xcore inp inn bp bn bp bn x2p x2n x2p x2n vbi 0 0 vbn vbi vbb vrb vbg vdb vdd 0 rgc_core
+Xbias iref vbn vbp vbi vbb vrb vbg vdd vdb vdd 0 bias
 Xls x2p x2n lop lon vbp vdd 0 lshift
 Xpd inp j far 0 photodiode
 Xpadn inn 0 pad

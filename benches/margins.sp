@@ -26,7 +26,7 @@ let g1 = v(xdut.bp)
 let d1 = v(xdut.xo.xcore.d1p)
 let x2 = v(xdut.x2p)
 let d2 = v(xdut.xo.xcore.xhp.d2)
-let load_vsd = v(vdd) - d2
+let load_vsd = v(xdut.xo.vdb) - d2
 let m1_margin = @n.xdut.xo.xcore.xhp.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhp.xm1.nsg13_lv_nmos[vdss]
 let ib_margin = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[vdss]
 let load_margin = abs(@n.xdut.xo.xcore.xhp.xml.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhp.xml.nsg13_lv_pmos[vdss])
@@ -55,7 +55,7 @@ let g1 = v(xdut.bn)
 let d1 = v(xdut.xo.xcore.d1n)
 let x2 = v(xdut.x2n)
 let d2 = v(xdut.xo.xcore.xhn.d2)
-let load_vsd = v(vdd) - d2
+let load_vsd = v(xdut.xo.vdb) - d2
 let m1_margin = @n.xdut.xo.xcore.xhn.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhn.xm1.nsg13_lv_nmos[vdss]
 let ib_margin = @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[vdss]
 let load_margin = abs(@n.xdut.xo.xcore.xhn.xml.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xhn.xml.nsg13_lv_pmos[vdss])
@@ -85,6 +85,10 @@ echo "sink_margin_n = $&is_margin"
 let i1_sum = abs(@n.xdut.xo.xcore.xhp.xi1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xo.xcore.xhn.xi1.nsg13_lv_pmos[ids])
 let ib_sum = @n.xdut.xo.xcore.xhp.xib.nsg13_lv_nmos[ids] + @n.xdut.xo.xcore.xhn.xib.nsg13_lv_nmos[ids]
 let is_sum = @n.xdut.xo.xcore.xmsp.nsg13_lv_nmos[ids] + @n.xdut.xo.xcore.xmsn.nsg13_lv_nmos[ids]
+let vdb = v(xdut.xo.vdb)
+let vbb_copy_margin = @n.xdut.xo.xbias.xm2b.nsg13_lv_nmos[vds] - @n.xdut.xo.xbias.xm2b.nsg13_lv_nmos[vdss]
+echo "vdb = $&vdb"
+echo "vbb_copy_margin = $&vbb_copy_margin"
 let trim_pct = 100 * (i1_sum - ib_sum - is_sum + 12u) / ib_sum
 let share_ua = @n.xdut.xo.xbias.xsa.nsg13_lv_nmos[ids] * 1e6
 echo "i1_ib_is_trim_pct = $&trim_pct"
@@ -95,15 +99,17 @@ let ls_tail_vds = @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vds]
 let buf_tail_vds = @n.xdut.xo.xbuf.xmt.nsg13_lv_nmos[vds]
 echo "ls_tail_vds = $&ls_tail_vds"
 echo "buf_tail_vds = $&buf_tail_vds"
-let m9s_margin_p = @n.xdut.xo.xcore.xgp.xm9s.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xgp.xm9s.nsg13_lv_nmos[vdss]
-let m9s_margin_n = @n.xdut.xo.xcore.xgn.xm9s.nsg13_lv_nmos[vds] - @n.xdut.xo.xcore.xgn.xm9s.nsg13_lv_nmos[vdss]
+let m7_margin_p = abs(@n.xdut.xo.xcore.xgp.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xgp.xm7.nsg13_lv_pmos[vdss])
+let m7_margin_n = abs(@n.xdut.xo.xcore.xgn.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xo.xcore.xgn.xm7.nsg13_lv_pmos[vdss])
+let m5_ua = @n.xdut.xo.xcore.xgp.xm5.nsg13_lv_nmos[ids] * 1e6
 let ls_tail_margin = @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vds] - @n.xdut.xo.xls.xmt.nsg13_lv_nmos[vdss]
 let ls_pair_margin_p = @n.xdut.xo.xls.xm1.nsg13_lv_nmos[vds] - @n.xdut.xo.xls.xm1.nsg13_lv_nmos[vdss]
 let ls_pair_margin_n = @n.xdut.xo.xls.xm2.nsg13_lv_nmos[vds] - @n.xdut.xo.xls.xm2.nsg13_lv_nmos[vdss]
 let pre_tail_margin = @n.xdut.xo.xbuf.xmpt.nsg13_lv_nmos[vds] - @n.xdut.xo.xbuf.xmpt.nsg13_lv_nmos[vdss]
 let buf_tail_margin = @n.xdut.xo.xbuf.xmt.nsg13_lv_nmos[vds] - @n.xdut.xo.xbuf.xmt.nsg13_lv_nmos[vdss]
-echo "m9s_margin_p = $&m9s_margin_p"
-echo "m9s_margin_n = $&m9s_margin_n"
+echo "m7_margin_p = $&m7_margin_p"
+echo "m7_margin_n = $&m7_margin_n"
+echo "m5_ua_p = $&m5_ua"
 echo "ls_tail_margin = $&ls_tail_margin"
 echo "ls_pair_margin_p = $&ls_pair_margin_p"
 echo "ls_pair_margin_n = $&ls_pair_margin_n"

@@ -1,5 +1,5 @@
 * bias: reference lines of dhara-front from the bench's iref (50 uA)
-.subckt bias iref vbn vbp vbi vbb vrb vbg vbs vdd vss
+.subckt bias iref vbn vbp vbi vbb vrb vbg vbs vdb vdd vss
 * REFERENCE DIODE
 XMn0 iref vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u      ; 10 uA/um
 XRf  iref vbn vss rppd w=0.5u l=1.9u
@@ -16,7 +16,7 @@ XCp  vdd vbp cap_cmim w=20u l=20u
 * current, so that I1 also feeds the sinks. The core's common-mode loop trims the line through XRv,
 * whose pole with XCi is that loop's dominant pole.
 XIBr vbid vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XPi  vbid vbid vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPi  vbid vbid vdd vdd sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u pd=17.88u
 XRv  vbid vbi vss rhigh w=0.5u l=11.02u                                                      ; 36 kOhm
 XCi  vdd vbi cap_cmim w=36.6u l=36.6u
 
@@ -43,13 +43,17 @@ XCif ingf vss cap_cmim w=25.8u l=25.8u
 
 * vbb: the booster load's line, its current drawn by a copy of M2 at in's level
 XM2b vbb ingf vss vss sg13_lv_nmos w=22.6u l=0.3u ng=2 as=7.68p ad=4.29p ps=46.56u pd=23.36u
-XPb  vbb vbb vdd vdd sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u pd=17.88u
+XPb  vbb vbb vdb vdb sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u pd=17.88u
 * The loads' Cgd ties vbb to the quiet d2, so at 100 MHz the line follows vdd only as well as its
 * decoupling outweighs that: 6.5 pF of pMOS gate (S, D, B on vdd) holds the ripple near -37 dB.
-XCb  vdd vbb vdd vdd sg13_lv_pmos w=300u l=2u ng=30 as=60p ad=57p ps=332u pd=311.4u
+XCb  vdb vbb vdb vdb sg13_lv_pmos w=300u l=2u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * vrb: R_b's quiet level, an nMOS diode at gm/ID 10
-XPr  vrb vbid vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPr  vrb vbb vdb vdb sg13_lv_pmos w=8.6u l=1u ng=1 as=2.92p ad=2.92p ps=17.88u pd=17.88u
 XMr  vrb vrb vss vss sg13_lv_nmos w=4.9u l=0.5u ng=1 as=1.67p ad=1.67p ps=10.48u pd=10.48u
 XCr  vrb vss cap_cmim w=36.6u l=36.6u
+
+* BOOSTER SUPPLY
+XRD  vdd vdb vss rppd w=4u l=1.58u
+XCD  vss vdb vss vss sg13_lv_nmos w=3270u l=2u ng=327 as=622.8p ad=622.8p ps=3404.56u pd=3404.56u
 .ends bias

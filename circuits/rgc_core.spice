@@ -1,9 +1,10 @@
 * rgc_core: both halves of the RGC input and the second stage (the drawn leaf)
-.subckt rgc_core inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdd vss
-XHp inp d1p bp g1p vbn vbi vbb vrb vbg vdd vss rgc_in
+.subckt rgc_core inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdb vdd vss
+XHp inp d1p bp g1p vbn vbi vbb vrb vbg vdb vdd vss rgc_in
 XGp d1p x2p fbp vbn vdd vss gain2
-XHn inn d1n bn g1n vbn vbi vbb vrb vbg vdd vss rgc_in
+XHn inn d1n bn g1n vbn vbi vbb vrb vbg vdb vdd vss rgc_in
 XGn d1n x2n fbn vbn vdd vss gain2
+XRL x2p x2n vss rppd w=1u l=30u
 
 * OFFSET SINKS
 * The offset-cancellation loop steers these at d1, where a current acts as input current. Six 1 um

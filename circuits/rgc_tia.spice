@@ -3,10 +3,10 @@
 * The back end and the offset loop have a supply pin of their own, vdd_back, so that the psrr bench
 * can split the supply; rgc_tia joins it to vdd. The instances keep their order, which sets each
 * mismatch sample's draws, so the loop comes last.
-Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdd vss rgc_core
+Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdb vdd vss rgc_core
 Xls   x2p x2n lop lon vbp vdd_back vss lshift
 Xbuf  lop lon outp outn vbn vdd_back vss cml_buf
-Xbias iref vbn vbp vbi vbb vrb vbg vbs vdd vss bias
+Xbias iref vbn vbp vbi vbb vrb vbg vbs vdb vdd vss bias
 Xloop outp outn olp oln vbs vbn vdd_back vss offset_loop
 
 * WIRE LOADS
@@ -28,12 +28,13 @@ XCwcmo cmo vss cparasitic c=0.1f
 * lshift to cml_buf: 40 um each side
 XCwlop lop vss cparasitic c=5f
 XCwlon lon vss cparasitic c=5f
-* bias to the core: vbn 159 um, vbi 242 um, vbb 120 um, vrb 109 um, vbg 111 um
+* bias to the core: vbn 159 um, vbi 242 um, vbb 120 um, vrb 109 um, vbg 111 um, vdb 120 um
 XCwvbn vbn vss cparasitic c=15.9f
 XCwvbi vbi vss cparasitic c=24.2f
 XCwvbb vbb vss cparasitic c=12f
 XCwvrb vrb vss cparasitic c=10.9f
 XCwvbg vbg vss cparasitic c=11.1f
+XCwvdb vdb vss cparasitic c=12f
 * bias to the back end and the offset loop: vbn 250 um on, vbp 250 um, vbs 250 um
 XCwvbn2 vbn vss cparasitic c=25f
 XCwvbp vbp vss cparasitic c=30f

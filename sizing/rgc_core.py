@@ -28,12 +28,14 @@ W_SOURCE_VBG = 280.0    # XPg and XPw: pMOS L = 1 um at gm/ID 20 for 50 uA, Vdsa
 MARGIN = 0.05           # least Vds - Vdsat of a saturated device
 F1, F2 = 10e6, 700e6    # noise band
 F_PSRR = 100e6
+R_D = 120.0             # vdb's series rppd, 84 mV at the booster loads' 0.7 mA
+C_D = 50e-12            # vdb's nMOS decoupling, from booster_supply()
 
 # DEVICE CHOICES (gm/ID at tt, L, ng)
 M2 = dict(dev="nmos", l=0.3, gmid=19, ng=12)     # booster: moderate inversion, low Vgs2 for headroom
 M1 = dict(dev="nmos", l=0.2, gmid=18, ng=12)     # common gate: low Vgs1 and Vdsat (vbg headroom, M1 margin)
 ML = dict(dev="pmos", l=1.0, gmid=5, ng=6)      # booster load: strong inversion, short W for little C to vdd
-I1 = dict(dev="pmos", l=0.5, gmid=5, ng=6)      # I1: low gm for noise (P3), L = 0.5 um for little C at d1
+I1 = dict(dev="pmos", l=1.0, gmid=5, ng=6)      # I1: low gm for noise (P3), L = 1 um for a flat gds at d1
 IBD = dict(dev="nmos", l=0.5, ng=6)             # IB: the iref diode's own L and finger, so the mirror is exact
 VBN_DIODE = dict(l=0.5, w=5.0, i=50e-6)         # the iref diode in bias, one 5 um finger
 VRB_DIODE = dict(l=0.5, gmid=10)                # R_b's quiet level
@@ -75,6 +77,7 @@ vbn_tt = point("nmos", "tt", VBN_DIODE["l"], VBN_DIODE["i"] / VBN_DIODE["w"], 0.
 
 
 W_IB = IB / (VBN_DIODE["i"] / VBN_DIODE["w"])       # exact mirror of the iref diode
+I_VDB = I2 * (2 + 2 / K_REPLICA)                    # both loads, the vbb diode and vrb's source
 gm2_tt = M2["gmid"] * I2
 R_B = A_B / gm2_tt
 
@@ -94,7 +97,8 @@ def corner_levels(c):
     j_rb = at_corner("nmos", "tt", vds=0.4).at_gmid(VRB_DIODE["gmid"], VRB_DIODE["l"])["id_per_um"]
     vrb = point("nmos", c, VRB_DIODE["l"], j_rb, 0.45)["vgs"]
     d2 = vrb
-    qL = point("pmos", c, ML["l"], i2 / WL, vdd - d2)
+    vdb = vdd - I_VDB * R_D
+    qL = point("pmos", c, ML["l"], i2 / WL, vdb - d2)
     qIB = point("nmos", c, IBD["l"], ib / W_IB, v_in)
     qI1 = point("pmos", c, I1["l"], ib / W_I1, vdd - d1)
     q2 = point("nmos", c, M2["l"], i2 / W2, d2)
@@ -102,20 +106,20 @@ def corner_levels(c):
     devices = [
         ("XM2", q2, d2, "booster, C_gs2 <= C_T/3"),
         ("XM1", q1, d1 - v_in, "common gate, R_in"),
-        ("XML", qL, vdd - d2, "booster load, supply rejection (P1)"),
+        ("XML", qL, vdb - d2, "booster load on vdb, supply rejection (P1)"),
         ("XIB", qIB, v_in, "input sink, noise (P3, P5)"),
         ("XI1", qI1, vdd - d1, "d1 source, noise (P3)"),
     ]
     j_rep = IB / W_I1
     vbid = vdd - point("pmos", c, I1["l"], j_rep, 0.75)["vgs"]
-    vbb = vdd - point("pmos", c, ML["l"], i2 / WL, 0.75)["vgs"]
+    vbb = vdb - point("pmos", c, ML["l"], i2 / WL, 0.75)["vgs"]
     devices += [
         ("XIBr", point("nmos", c, IBD["l"], ib / W_IB, vbid), vbid, "replica of IB, drain at vbid"),
         ("XPg", point("pmos", c, 1.0, IB / K_REPLICA / W_SOURCE_VBG, vdd - g1), vdd - g1, "vbg branch source"),
         ("XM2b", point("nmos", c, M2["l"], i2 / W2, vbb), vbb, "copy of M2 drawing vbb's current"),
-        ("XPr", point("pmos", c, I1["l"], j_rep, vdd - vrb), vdd - vrb, "vrb branch source"),
+        ("XPr", point("pmos", c, ML["l"], i2 / WL, vdb - vrb), vdb - vrb, "vrb branch source, a copy of XPb on vdb"),
     ]
-    return dict(vdd=vdd, vbn=vbn, ib=ib, i2=i2, v_in=v_in, g1=g1, d1=d1, d2=d2, vrb=vrb,
+    return dict(vdd=vdd, vdb=vdb, vbn=vbn, ib=ib, i2=i2, v_in=v_in, g1=g1, d1=d1, d2=d2, vrb=vrb,
                 q1=q1, q2=q2, qL=qL, qIB=qIB, qI1=qI1, devices=devices)
 
 
@@ -153,6 +157,7 @@ def dc_solve(c, i_pd):
         i_rep = density_at_vgs("pmos", c, 1.0, vsg_w, vdd - vbg) * W_SOURCE_VBG
         ing = point("nmos", c, M2["l"], i_rep * K_REPLICA / W2, ing)["vgs"]
         vbg = ing + point("nmos", c, M1["l"], i_rep * K_REPLICA / W1, vbg - ing, ing)["vgs"]
+    vdd = lv["vdb"]
     vsg_b = 0.7
     j_b = density_at_vgs("nmos", c, M2["l"], ing, vdd - vsg_b) * W2 / K_REPLICA / (WL / ML["ng"])
     for _ in range(30):
@@ -263,6 +268,62 @@ def vbb_decoupling():
     return 0
 
 
+# BOOSTER SUPPLY
+# The booster loads, their vbb diode and vrb's source sit on vdb, vdd through R_D with C_D to
+# ground. With vbb referred to vdb the loads pass vdb's ripple alone, so the filter scales the whole
+# booster path. The decoupling is nMOS gate (S, D, B on vss), which inverts at vdb's 1 V.
+VBB_DRAWN = 300e-6 * 21.8e-15 / 1e-6            # XCb at its least density (pMOS, L = 2 um, ss)
+BOOSTER_BUDGET_DB = -56.0                       # v(in)/v(vdd) from the booster, one of four paths
+MOSCAP_D = dict(l=2.0, wf=10.0)
+
+
+def booster_path(c):
+    """|v(in)/v(vdd)| (linear) at 100 MHz from the booster loads and vbb, before vdb's filter. The
+    load's gds and vbb's shortfall times gm_L add in phase, its drain C in quadrature."""
+    lv = levels[c]
+    ss = small_signal(c, C_PAD + C_PD)
+    qL = lv["qL"]
+    q_rep = point("nmos", c, M2["l"], lv["i2"] / W2, 0.5)
+    c_gnd = 2 * qL["cgdol_per_um"] * WL + (q_rep["cjd_per_um"] + q_rep["cgdol_per_um"]) * W2 / K_REPLICA + VBB_WIRE
+    g = qL["gds_per_um"] * WL + c_gnd / VBB_DRAWN * qL["gm_per_um"] * WL
+    cd = (qL["cjd_per_um"] + qL["cgdol_per_um"]) * WL
+    a = ss["a_b"] / (1 + ss["a_b"])
+    return abs(complex(g, 2 * math.pi * F_PSRR * cd)) / ss["gm2"] * a
+
+
+def booster_supply():
+    print("\nBooster supply vdb (loads, vbb diode and vrb's source behind R_D, C_D to ground)")
+    w = 2 * math.pi * F_PSRR
+    need = 0.0
+    for c in CORNERS:
+        h = 10 ** (BOOSTER_BUDGET_DB / 20) / booster_path(c)
+        need = max(need, math.sqrt(max(1 / h ** 2 - 1, 0)) / (w * R_D))
+    cap = min(at_corner("nmos", c, vds=VDS_GRID[0]).at_vgs(0.95, MOSCAP_D["l"])["cgg_per_um"] for c in CORNERS)
+    ng = math.ceil(need / cap / MOSCAP_D["wf"])
+    w_cap = ng * MOSCAP_D["wf"]
+    print(f"  XRD rppd w=4u l={rppd_length(R_D, 4.0)}u ({R_D:g} Ohm), drop {I_VDB * R_D * 1e3:.0f} mV at "
+          f"{I_VDB * 1e3:.2f} mA")
+    print(f"  XCD nMOS w={w_cap:g}u l={MOSCAP_D['l']:g}u ng={ng}: {need * 1e12:.1f} pF needed, "
+          f"{w_cap * cap * 1e12:.1f} pF at its least density, {w_cap * MOSCAP_D['l']:.0f} um2 of gate")
+    print(f"{'corner':8} {'vdb V':>6} {'XML mV':>6} {'before dB':>9} {'filter dB':>9} {'after dB':>8}")
+    misses = 0
+    for c in CORNERS:
+        lv = levels[c]
+        h = 1 / abs(complex(1, w * R_D * w_cap * cap))
+        before = booster_path(c)
+        m = lv["vdb"] - lv["d2"] - lv["qL"]["vdsat"]
+        after = 20 * math.log10(before * h)
+        flag = ""
+        if after > BOOSTER_BUDGET_DB or m < MARGIN:
+            flag = " MISS"
+            misses += 1
+        print(f"{c:8} {lv['vdb']:6.3f} {m * 1e3:6.0f} {20 * math.log10(before):9.1f} "
+              f"{20 * math.log10(h):9.1f} {after:8.1f}{flag}")
+    print("The drop costs the loads' margin alone. R_D's noise moves vdb, which both loads share, so it")
+    print("reaches the output as common mode.")
+    return misses
+
+
 # COMMON-MODE LOOP AND LINE FILTERS
 CM_SENSE = dict(w=1.0, l=0.5, i=1e-6)       # four sense devices, weak inversion
 CM_MIRROR = dict(w=2.0, l=1.0)              # push and pull mirrors, 1:1
@@ -336,9 +397,9 @@ def main():
         lv = levels[c]
         for half, i_pd in (("p", I_PD), ("n", 0.0)):
             dc = dc_solve(c, i_pd)
-            q_l = point("pmos", c, ML["l"], dc["i_l"] / WL, lv["vdd"] - dc["d2"])
+            q_l = point("pmos", c, ML["l"], dc["i_l"] / WL, lv["vdb"] - dc["d2"])
             q_2 = point("nmos", c, M2["l"], dc["i2"] / W2, dc["d2"])
-            m_l = lv["vdd"] - dc["d2"] - q_l["vdsat"]
+            m_l = lv["vdb"] - dc["d2"] - q_l["vdsat"]
             m_2 = dc["d2"] - q_2["vdsat"]
             flags = ""
             for name, m in (("XML", m_l), ("XM2", m_2)):
@@ -380,6 +441,7 @@ def main():
 
     misses += vbb_decoupling()
     misses += common_mode_loop()
+    misses += booster_supply()
     print(f"\n{misses} miss(es)")
     return 1 if misses else 0
 

@@ -7,7 +7,7 @@ Vq vq 0 1.2
 Iref vq iref dc 50u
 Rref vq iref 1meg
 Vdd vdd 0 {vdd}
-Xbias iref vbn vbp vbi vbb vrb vbg vdd vdd 0 bias
+Xbias iref vbn vbp vbi vbb vrb vbg vdd vdb vdd 0 bias
 Xbuf lop lon outp outn vbn vdd 0 cml_buf
 Xload outp outn 0 outload
 
