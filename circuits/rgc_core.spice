@@ -1,25 +1,27 @@
-* rgc_core: both halves of the RGC input and the second stage (the drawn leaf)
 .subckt rgc_core inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdb vdd vss
+
+* HALVES
 XHp inp d1p bp g1p vbn vbi vbb vrb vbg vdb vdd vss rgc_in
 XGp d1p x2p fbp vbn vdd vss gain2
 XHn inn d1n bn g1n vbn vbi vbb vrb vbg vdb vdd vss rgc_in
 XGn d1n x2n fbn vbn vdd vss gain2
-XRL x2p x2n vss rppd w=1u l=30u
+
+* GAIN2 LOAD
+XRL  x2p x2n vss rppd w=1u l=30.2u                                                          ; A = 6.4 at tt
 
 * OFFSET SINKS
-* The offset-cancellation loop steers these at d1, where a current acts as input current. Six 1 um
-* fingers, so that the loop's single-finger units copy a sixth of each (sizing/offset_loop.py).
+* The offset loop steers these at d1, where a current acts as input current. Six 1 um fingers
+* let the loop's single-finger units copy a sixth of each.
 XMSp d1p ocp sp vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.9u pd=8.28u         ; 20 uA, 5.5 fF at d1
 XRSp sp vss vss rppd w=0.5u l=14.49u                                                          ; R_s 7.5 kOhm, noise
 XMSn d1n ocn sn vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.9u pd=8.28u
 XRSn sn vss vss rppd w=0.5u l=14.49u
 
 * COMMON-MODE LOOP
-* I1 and IB meet at d1 from unlike Vds, so no replica holds them within 2 % over the corners. This
-* loop trims vbi until the common mode of fb (= x2) equals that of d1, which zeroes the common-mode
-* current in R_f. It senses fb, not x2, so that a loop-break at x2/fb leaves it closed on the loaded
-* side alone. Its crossover, 7 to 17 MHz, is set by R_v and vbi's decoupling in bias; its output cmo
-* is a pin of its own so that the loop bench can break it there.
+* I1 and IB meet at d1 from unlike Vds, so no replica holds them within 2 % over the corners. The
+* loop trims vbi until fb's common mode equals d1's, which zeroes the common-mode current in R_f.
+* It senses fb rather than x2 to stay closed on the loaded side when the loop bench breaks x2/fb,
+* and its output cmo is a pin for the same bench.
 XCa1 ca fbp tcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 1 uA, weak inversion
 XCa2 ca fbn tcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCb1 cb d1p tcm vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

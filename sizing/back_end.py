@@ -38,13 +38,16 @@ I_M1, GMID_M1, L_M1 = 0.3e-3, 18.0, 0.2
 C_D1_OTHER = 80e-15             # I1 (L >= 1 um, gm/ID 5), wire and R_f end
 
 # GAIN2
-L5, GMID5, I5 = 0.13, 8.0, 0.46e-3
-SOURCE_SHARE = 0.4              # part of I5 from the fixed source M7c
-L7 = 0.3
-L7C, GMID7C, I_BN = 0.3, 9.0, 25e-6
-L9, GMID9, I9 = 0.3, 18.0, 50e-6
+# The loads are fixed pMOS sources, and the differential load is R_L between the halves. A load
+# tied to vdd by a diode (the TLC load) passed gm of vdd ripple into x2's common mode, which R_f
+# carries to d1 and M1's gds to the input. A source passes only its gds.
+L5, GMID5, I5 = 0.13, 9.5, 0.30e-3
+L7, GMID7, I_BN = 0.3, 9.0, 25e-6     # M7 and its vbl diode XMbp share L and finger
+A_GAIN2 = 6.4                   # gm5 (R_L/2 || r_o) at tt, from the ac bench's bandwidth at ss_hot
 R_F = 3300.0                     # down from 3.8 kOhm for bandwidth with the drawn core
-C_DECOUPLE_SIDE = 18.0          # um, cap_cmim of the M7c gate line
+C_DECOUPLE_SIDE = 18.0          # um, cap_cmim of the M7 gate line
+A_B_RGC = 3.0                   # booster gain of the RGC input, for M1's share of the supply path
+F_PSRR = 100e6
 
 # LSHIFT
 I_LINE, J_TAIL = 25e-6, 1.05e-6     # local tail line from vbp, L = 0.5
@@ -135,17 +138,10 @@ def size(t):
     # gain2
     p5 = density(t, "nmos", GMID5, L5)
     s["XM5"] = ("nmos", width(I5, p5["id_per_um"]), L5, 2)
-    i7c = SOURCE_SHARE * I5
-    pbp = density(t, "pmos", GMID7C, L7C)
-    s["XMbp"] = ("pmos", width(I_BN, pbp["id_per_um"]), L7C, 1)
-    s["XM7c"] = ("pmos", round(s["XMbp"][1] * i7c / I_BN), L7C, 4)
+    pbp = density(t, "pmos", GMID7, L7)
+    s["XMbp"] = ("pmos", width(I_BN, pbp["id_per_um"]), L7, 1)
+    s["XM7"] = ("pmos", round(s["XMbp"][1] * I5 / I_BN), L7, round(I5 / I_BN))
     s["XMbn"] = ("nmos", I_BN / J_VBN, L_VBN, 1)
-    s["XM9s"] = ("nmos", I9 / J_VBN, L_VBN, 1)
-    s["XM9"] = ("nmos", width(I9, density(t, "nmos", GMID9, L9)["id_per_um"]), L9, 2)
-    v = t.vgs("nmos", I5 / s["XM5"][1], 0.65, 0, L5)
-    gt = v - t.vgs("nmos", I9 / s["XM9"][1], t.vdd - 0.3, 0.3, L9)
-    j7 = t.at("pmos", t.vdd - gt, t.vdd - v, 0, L7)["id_per_um"]
-    s["XM7"] = ("pmos", width(I5 - i7c, j7), L7, 1)
 
     # lshift
     s["XMb"] = ("pmos", I_LINE / J_VBP, L_VBP, 1)
@@ -173,24 +169,15 @@ def operate(t, corner, s):
     vbn = bisect(lambda x: at("nmos", x, x, 0, L_VBN)["id_per_um"] - J_VBN, 0.2, 1.0)
     vbp = bisect(lambda x: at("pmos", x, x, 0, L_VBP)["id_per_um"] - J_VBP, 0.2, 1.2)
     i_bn = w["XMbn"] * at("nmos", vbn, 0.6, 0, L_VBN)["id_per_um"]
-    vsg_c = t.vgs("pmos", i_bn / w["XMbp"], 0.6, 0, L7C)
-    i7c = w["XM7c"] * at("pmos", vsg_c, 0.4, 0, L7C)["id_per_um"]
+    vsg_c = t.vgs("pmos", i_bn / w["XMbp"], 0.6, 0, L7)
 
-    # gain2, solving vdd = Vgs5 + Vsg7 - Vgs9 with d1 = x2
-    def follower(v):
-        return bisect(lambda g: w["XM9"] * at("nmos", v - g, vdd - g, g, L9)["id_per_um"]
-                      - w["XM9s"] * at("nmos", vbn, g, 0, L_VBN)["id_per_um"], 0.0, v - 0.05)
-
+    # gain2 with d1 = x2, which the common-mode loop sets: M5 carries the sources' current
     def balance(v):
-        g = follower(v)
         return (w["XM5"] * at("nmos", v, v, 0, L5)["id_per_um"]
-                - w["XM7"] * at("pmos", vdd - g, vdd - v, 0, L7)["id_per_um"] - i7c)
+                - w["XM7"] * at("pmos", vsg_c, vdd - v, 0, L7)["id_per_um"])
     x2 = bisect(balance, 0.35, 1.0)
-    gt = follower(x2)
-    op = {"XM5": ("nmos", x2, x2, 0), "XM7": ("pmos", vdd - gt, vdd - x2, 0),
-          "XM7c": ("pmos", vsg_c, vdd - x2, 0), "XMbp": ("pmos", vsg_c, vsg_c, 0),
-          "XMbn": ("nmos", vbn, vdd - vsg_c, 0), "XM9": ("nmos", x2 - gt, vdd - gt, gt),
-          "XM9s": ("nmos", vbn, gt, 0)}
+    op = {"XM5": ("nmos", x2, x2, 0), "XM7": ("pmos", vsg_c, vdd - x2, 0),
+          "XMbp": ("pmos", vsg_c, vsg_c, 0), "XMbn": ("nmos", vbn, vdd - vsg_c, 0)}
 
     # lshift, a telescopic pair on a local tail line with cascode gates at vdd
     i_line = w["XMb"] * at("pmos", vbp, vdd - 0.35, 0, L_VBP)["id_per_um"]
@@ -217,7 +204,7 @@ def operate(t, corner, s):
     # devices and margins
     dev = {k: at(v[0], v[1], v[2], v[3], s[k][2]) for k, v in op.items()}
     margin = {k: op[k][2] - dev[k]["vdsat"] for k in op}
-    levels = {"d1": x2, "x2": x2, "gate M7": gt, "tail lshift": tl, "lop": lop,
+    levels = {"d1": x2, "x2": x2, "tail lshift": tl, "lop": lop,
               "tail pre-driver": tp, "pre-driver out": pp, "tail cml_buf": tl_out, "out": out,
               "I5 mA": 1e3 * w["XM5"] * dev["XM5"]["id_per_um"]}
     return dev, margin, levels, r
@@ -242,9 +229,9 @@ def main():
     w_m1 = I_M1 / p_m1["id_per_um"]
     c_d1 = C_D1_OTHER + w_m1 * (p_m1["cgdol_per_um"] + 0.5 * p_m1["cjd_per_um"])
 
-    # gain2, bandwidth by equation (1)
-    follower_gain = gm["XM9"] / (gm["XM9"] + s["XM9"][1] * dev["XM9"]["gmb_per_um"] + gds["XM9"] + gds["XM9s"])
-    g_load = follower_gain * gm["XM7"] + gds["XM7"] + gds["XM7c"] + gds["XM5"]
+    # gain2: R_L for A_GAIN2, bandwidth by equation (1)
+    r_l = 2 / (gm["XM5"] / A_GAIN2 - gds["XM7"] - gds["XM5"])
+    g_load = 2 / r_l + gds["XM7"] + gds["XM5"]
     a = gm["XM5"] / g_load
     zt_g2 = R_F * (gm["XM5"] * R_F - 1) / ((gm["XM5"] + g_load) * R_F)
     c_gs5 = s["XM5"][1] * (dev["XM5"]["cgs_per_um"] + dev["XM5"]["cgsol_per_um"])
@@ -267,7 +254,7 @@ def main():
     zt = RGC_CURRENT_GAIN * zt_g2 * g_ls * g_pd * g_out
     zt_db = 20 * math.log10(zt)
     switch = I_TAIL * r_out
-    power = {"gain2 (both halves)": 2e3 * (cur["XM5"] + cur["XM9s"] + cur["XMbn"]),
+    power = {"gain2 (both halves)": 2e3 * (cur["XM5"] + cur["XMbn"]),
              "lshift": 1e3 * (cur["XMt_ls"] + cur["XMb"]),
              "cml_buf": 1e3 * (2 * cur["XMpt"] + cur["XMt"])}
 
@@ -278,9 +265,8 @@ def main():
     print(f"  C_d1 = {C_D1_OTHER * 1e15:.0f} fF + M1 drain ({w_m1:.0f} um at gm/ID {GMID_M1:g}) = {c_d1 * 1e15:.0f} fF")
     print()
     print("SIZES")
-    role = {"XM5": "gain2 M5, A = gm5/gL, d1 window", "XM7": "gain2 TLC load", "XM7c": "gain2 fixed share of I5",
-            "XMbp": "gain2 M7c gate line (diode)", "XMbn": "gain2 M7c line current", "XM9": "gain2 follower (sink margin)",
-            "XM9s": "gain2 follower sink", "XMb": "lshift local tail line (from vbp)", "XMd": "lshift tail line diode",
+    role = {"XM5": "gain2 M5, d1 window", "XM7": "gain2 load source on vbl",
+            "XMbp": "gain2 M7 gate line (diode)", "XMbn": "gain2 M7 line current", "XMb": "lshift local tail line (from vbp)", "XMd": "lshift tail line diode",
             "XMt_ls": "lshift tail (Vdsat floor)", "XM1_ls": "lshift pair (gain, x2 load)", "XM3_ls": "lshift cascode (Miller on x2)",
             "XM5_ls": "lshift bleed (R_D gain)", "XMpt": "pre-driver tail, each side", "XMp1": "pre-driver pair (lshift pole)",
             "XMt": "cml_buf tail, full switch", "XM1": "cml_buf pair (input CM at ss_cold)"}
@@ -288,7 +274,7 @@ def main():
         a_s, a_d, p_s, p_d = junctions(w, ng)
         print(f"  {k:7s} {typ} W = {w:6.1f} um  L = {l:.2f} um  ng = {ng:3d}  gm/ID = {dev[k]['gm_id']:5.1f}"
               f"  I = {cur[k] * 1e3:6.3f} mA  as {a_s:.3g}p ad {a_d:.3g}p ps {p_s:.3g}u pd {p_d:.3g}u  {role[k]}")
-    for name, r, wr in (("XRF", R_F, 1.0), ("XRd", R_D, 1.0), ("XRp", R_P, 2.0), ("XRdp", R_DP, 2.0), ("XRL", R_L, 4.0)):
+    for name, r, wr in (("XRF", R_F, 1.0), ("XRL", r_l, 1.0), ("XRd", R_D, 1.0), ("XRp", R_P, 2.0), ("XRdp", R_DP, 2.0), ("XRp/XRn", R_L, 4.0)):
         print(f"  {name:7s} rppd {r:6.0f} ohm  w = {wr:.1f} um  l = {rppd_length(r, wr):.2f} um")
     for name, r, c, role_rc in (("XRf/XCf", R_CASC_FILTER, C_CASC_FILTER, "lshift cascode gates"),
                                 ("XRt/XCt", R_TAIL_FILTER, C_TAIL_FILTER, "lshift tail line"),
@@ -344,6 +330,24 @@ def main():
                 print(f"MISS {k} at {c}: Vds - Vdsat = {ops[c][1][k]:.3f} V (at least {MARGIN})")
                 misses += 1
     print(f"\n{misses} margin misses")
+
+    # GAIN2 SUPPLY PATH
+    # vbl follows vdd, so a load source passes its gds and drain capacitance into x2's common mode.
+    # That mode reaches d1 through R_f, where gain2's own loop holds it near i/gm5, and the input
+    # through M1's gds over gm1 (1 + A_b).
+    print()
+    print(f"GAIN2 SUPPLY PATH AT {F_PSRR / 1e6:.0f} MHz (per volt of vdd, one half)")
+    print(f"  {'corner':8s} {'source uA':>9s} {'diode uA':>9s} {'d1 mV':>6s} {'v(in) dB':>8s}")
+    w = 2 * math.pi * F_PSRR
+    for c in CORNERS:
+        d = ops[c][0]
+        i_src = abs(complex(s["XM7"][1] * d["XM7"]["gds_per_um"], w * s["XM7"][1] * d["XM7"]["cdd_per_um"]))
+        i_diode = s["XM7"][1] * d["XM7"]["gm_per_um"]
+        v_d1 = i_src / (s["XM5"][1] * d["XM5"]["gm_per_um"])
+        p_m1 = density(tables[c], "nmos", GMID_M1, L_M1)
+        v_in = v_d1 * p_m1["gds_per_um"] / p_m1["gm_per_um"] / (1 + A_B_RGC)
+        print(f"  {c:8s} {i_src * 1e6:9.1f} {i_diode * 1e6:9.1f} {v_d1 * 1e3:6.1f} {20 * math.log10(v_in):8.1f}")
+    print("  The diode column is what the same device would pass as a diode-connected (TLC) load.")
     return 0
 
 

@@ -324,6 +324,40 @@ def booster_supply():
     return misses
 
 
+# I1 AT d1
+# I1's ripple current is gds times vdd, and its halves differ by the slope of gds times the d1
+# offset that the offset loop leaves (gain2's own offset, 13 mV in psrr's worst sample at ss_cold).
+# Near the edge of saturation that slope is steep, so a longer I1 at the same gm/ID, whose gds is
+# flatter, is what moves the d1 share. The tables step Vds by 0.2 V, so the slope is a chord.
+D1_OFFSET = 13e-3
+ZT_100MHZ_DB = 77.0                         # whole chain at 100 MHz (ac bench, ss_cold)
+D1_SHARE_DB = -40.0
+
+
+def i1_at_d1():
+    print(f"\nI1 at d1 at {F_PSRR / 1e6:.0f} MHz: current difference for a {D1_OFFSET * 1e3:.0f} mV d1 offset, "
+          f"against {10 ** ((D1_SHARE_DB - ZT_100MHZ_DB) / 20) * 1e9:.0f} nA/V for {D1_SHARE_DB:g} dB at "
+          f"{ZT_100MHZ_DB:g} dBOhm")
+    print(f"{'corner':8} {'L um':>5} {'W um':>5} {'gds uS':>7} {'dI nA/V':>8} {'share dB':>8} {'C_d1 fF':>7} "
+          f"{'margin mV':>9} {'noise pA/rtHz':>13}")
+    for c in CORNERS:
+        lv = levels[c]
+        for l in (0.5, I1["l"]):
+            w = width(dict(I1, l=l), IB, vds=0.6)
+            j = IB / w
+            vsd = lv["vdd"] - lv["d1"]
+            lo, hi = point("pmos", c, l, j, VDS_GRID[1]), point("pmos", c, l, j, VDS_GRID[2])
+            slope = (hi["gds_per_um"] - lo["gds_per_um"]) / (VDS_GRID[1] - VDS_GRID[2]) * w
+            q = point("pmos", c, l, j, vsd)
+            d_i = abs(slope) * D1_OFFSET
+            share = 20 * math.log10(d_i) + ZT_100MHZ_DB
+            c_d1 = (q["cjd_per_um"] * 0.5 + q["cgdol_per_um"]) * w
+            print(f"{c:8} {l:5.2f} {w:5.1f} {q['gds_per_um'] * w * 1e6:7.1f} {d_i * 1e9:8.0f} {share:8.1f} "
+                  f"{c_d1 * 1e15:7.1f} {(vsd - q['vdsat']) * 1e3:9.0f} {math.sqrt(q['sid_per_um'] * w) * 1e12:13.2f}")
+    print("The drain junction is counted at half its table value: six fingers share their drains.")
+    return 0
+
+
 # COMMON-MODE LOOP AND LINE FILTERS
 CM_SENSE = dict(w=1.0, l=0.5, i=1e-6)       # four sense devices, weak inversion
 CM_MIRROR = dict(w=2.0, l=1.0)              # push and pull mirrors, 1:1
@@ -442,6 +476,7 @@ def main():
     misses += vbb_decoupling()
     misses += common_mode_loop()
     misses += booster_supply()
+    misses += i1_at_d1()
     print(f"\n{misses} miss(es)")
     return 1 if misses else 0
 
