@@ -14,12 +14,13 @@ import pya
 # for a resistor. A device of one half takes p or n after its name, as do the nets inside the half.
 NETLISTS = ["circuits/rgc_in.spice", "circuits/gain2.spice", "circuits/rgc_core.spice"]
 HALF = {
-    "M1": 2, "IB": 2, "I1": 2, "M2": 2, "ML": 2, "RB": 1, "RG": 1, "CC": 1,             # rgc_in
-    "M5": 2, "M7": 2, "M9": 2, "M9s": 1, "M7c": 2, "Mbp": 1, "Mbn": 1, "Cb": 1, "RF": 1,  # gain2
-    "MS": 1, "RS": 1,                                                                   # offset sink
+    "M1": 2, "IB": 2, "I1": 2, "M2": 2, "ML": 2, "RB": 1, "RG": 1, "CC": 1,  # rgc_in
+    "M5": 2, "M7": 2, "Mbp": 1, "Mbn": 1, "Cb": 1, "RF": 1,                   # gain2
+    "MS": 1, "RS": 1,                                                        # offset sink
 }
-SHARED = {  # common-mode loop
-    "Ca1": 1, "Ca2": 1, "Cb1": 1, "Cb2": 1, "Rt": 2,
+SHARED = {
+    "RL": 2,                                                                 # gain2's load
+    "Ca1": 1, "Ca2": 1, "Cb1": 1, "Cb2": 1, "Rt": 2,                         # common-mode loop
     "Pa": 1, "Pa2": 1, "Na": 1, "Na2": 1, "Pb": 1, "Pb2": 1,
 }
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh", "cap_cmim": "cmim"}
@@ -30,23 +31,25 @@ MICRONS = {"": 1e6, "m": 1e3, "u": 1, "n": 1e-3, "p": 1e-6}  # SPICE suffix: sca
 # Rows are listed from the bottom, each centred on the axis between the halves. A D is a dummy
 # sized as its neighbour on the axis side, and a name given twice takes the device's next PCell or
 # segment. A bar (|) keeps the axis open for the spines of CENTRE. The booster (XCC, R_b, R_g, ML
-# and M2) is placed under M1 to keep b beside g1 and d2 short.
+# and M2) is placed under M1 to keep b beside g1 and d2 short. A third item names the row's rail
+# where it is not the kind's own. ML stands on vdb, the booster loads' filtered supply, in an
+# n-well of its own.
 ROWS = [
     ("c", "CCp CCn"),
     ("r", "D RBp RGp RGn RBn D"),
-    ("p", "D MLp MLn MLn MLp D"),
+    ("p", "D MLp MLn MLn MLp D", "vdb"),
     ("n", "D M2p M2n M2n M2p D"),
     ("n", "D IBn IBp M1p M1n | M1n M1p IBp IBn D"),
-    ("n", "D Na Mbnp M9sp Ca1 Cb1 | Cb2 Ca2 M9sn Mbnn Na2 D"),
-    ("n", "D M9p M9n M5p MSp M5n | M5n MSn M5p M9n M9p D"),
-    ("r", "Rt D RSp RFp | RFn RSn D Rt"),
+    ("n", "D Na Mbnp Ca1 Cb1 | Cb2 Ca2 Mbnn Na2 D"),
+    ("n", "D M5p MSp M5n | M5n MSn M5p D"),
+    ("r", "Rt D RSp RFp RL | RL RFn RSn D Rt"),
     ("p", "D I1p I1n | I1n I1p D"),
-    ("p", "D M7p M7n M7cp M7cn M7cn M7cp M7n M7p D"),
+    ("p", "D M7p M7n M7n M7p D"),
     ("p", "D Mbpp Pa Pb Pb2 Pa2 Mbpn D"),
     ("c", "Cbp Cbn"),
 ]
 RAILS = {"n": "vss", "p": "vdd", "r": "vss"}
-WIDE = {"vdd": 1.0, "vss": 1.0}  # spine widths, others 0.3
+WIDE = {"vdd": 1.0, "vss": 1.0, "vdb": 1.0}  # spine widths, others 0.3
 CENTRE = {"d1p": -1.2, "d1n": 1.2}  # spines on the axis, for short d1 tracks
 AXIS = 5.1  # least distance between the centres of the units either side of a bar
 
@@ -76,7 +79,7 @@ RING_W, RING_GAP = 0.4, 1.0
 
 # Nets that set the bandwidth take the tracks next to the devices, the innermost spines and wider
 # gaps to their neighbours.
-FAST = ["d1p", "d1n", "x2p", "x2n", "fbp", "fbn", "gtp", "gtn", "g1p", "g1n", "bp", "bn", "d2p", "d2n"]
+FAST = ["d1p", "d1n", "x2p", "x2n", "fbp", "fbn", "g1p", "g1n", "bp", "bn", "d2p", "d2n"]
 FAST_GAP = 1.5
 VIA = 0.19
 
@@ -239,7 +242,7 @@ def read_devices(paths, top="rgc_core"):
 
 def check_floorplan(devices):
     """ROWS places each device once a PCell or segment, and nothing else."""
-    placed = collections.Counter(word for _, text in ROWS for word in text.split() if word not in ("D", "|"))
+    placed = collections.Counter(word for row in ROWS for word in row[1].split() if word not in ("D", "|"))
     wrong = [f"{name} {placed[name]} times" for name in devices if placed[name] != devices[name]["count"]]
     wrong += [f"{name}, which is no device" for name in placed if name not in devices]
     if wrong:
@@ -286,6 +289,11 @@ def units_of(text, devices):
             units[n] = dict(twin, w=twin["w"] / twin.get("ng", 1), ng=1, half="p" if left else "n", dummy=True)
         elif not unit["half"]:
             unit["half"] = "p" if left else "n"
+
+            # A shared resistor's segment on the n side is turned end over end, so that R_L, which
+            # runs from x2p to x2n, is mirrored about the axis.
+            if not left and unit["kind"] in ("rppd", "rhigh"):
+                unit["nets"] = unit["nets"][::-1]
     return units
 
 
@@ -454,12 +462,11 @@ def channel(feet, rail, balance):
 
 # ROWS
 
-def draw_row(d, devices, index, kind, text, base):
+def draw_row(d, devices, index, kind, text, rail, base):
     """One row with its bottom at base. Returns its box and the boxes that spines keep clear of."""
     words = text.split()
     split = words.index("|") - 1 if "|" in words else None
     units = units_of(text.replace("|", " "), devices)
-    rail = RAILS.get(kind)
     gaps = []
     for n, (a, b) in enumerate(zip(units, units[1:])):
         if kind in "np":
@@ -548,28 +555,29 @@ def main():
     kit_library()
     d = Drawing()
     base, boxes, keep = 0.0, [], []
-    for index, (kind, text) in enumerate(ROWS):
-        box, clear = draw_row(d, devices, index, kind, text, base)
-        boxes.append((kind, box))
+    for index, (kind, text, *rail) in enumerate(ROWS):
+        rail = rail[0] if rail else RAILS.get(kind)
+        box, clear = draw_row(d, devices, index, kind, text, rail, base)
+        boxes.append((kind, rail, box))
         keep += clear
         base = box[3] + (1.2 if kind in "np" else 0.8)
 
-    # n-well over adjacent pMOS rows
+    # n-well over adjacent pMOS rows on one rail
     groups = []
-    for index, (kind, box) in enumerate(boxes):
+    for index, (kind, rail, box) in enumerate(boxes):
         if kind == "p":
-            if groups and groups[-1][-1] == index - 1:
+            if groups and groups[-1][-1] == index - 1 and boxes[index - 1][1] == rail:
                 groups[-1].append(index)
             else:
                 groups.append([index])
     for group in groups:
-        wells = [boxes[i][1] for i in group]
+        wells = [boxes[i][2] for i in group]
         d.rect("NWell", min(b[0] for b in wells) - 0.5, wells[0][1] - 0.5, max(b[2] for b in wells) + 0.5, wells[-1][3] + 0.5)
 
     # rail tracks tied to the rings
     for (index, key), y in d.tracks.items():
-        kind, box = boxes[index]
-        if kind in "np" and key.split("/")[0] == RAILS[kind]:
+        kind, rail, box = boxes[index]
+        if kind in "np" and key.split("/")[0] == rail:
             for x in (box[0] + RING_W / 2, box[2] - RING_W / 2):
                 d.square("Via1", x, y, VIA)
                 d.jumps[index, key].append(x)
@@ -594,7 +602,7 @@ def main():
         if net in spans and partner in spans and not {i for i, _ in tracks_of[net]} & {i for i, _ in tracks_of[partner]}:
             spans[partner].append(lowest[net])
     for net in TOP & set(spans):
-        spans[net].append(boxes[-1][1][3] - 0.3)
+        spans[net].append(boxes[-1][2][3] - 0.3)
 
     placed, spines = [], {}
     for net in order:
