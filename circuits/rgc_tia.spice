@@ -13,9 +13,9 @@ Xloop outp outn olp oln vbs vbn vdd_back vss offset_loop
 * About 0.1 fF/um of Metal2-3 over field. The core stands at the input pads with bias below it and
 * lshift above it, cml_buf and offset_loop beside lshift; the core's lengths run from its drawn pins
 * (doc/layout.md).
-* inputs to their pads: 19 um each
-XCwinp inp vss cparasitic c=1.9f
-XCwinn inn vss cparasitic c=1.9f
+* inputs to their pads: 17 um each
+XCwinp inp vss cparasitic c=1.7f
+XCwinn inn vss cparasitic c=1.7f
 * core to lshift: 21 um each side
 XCwx2p x2p vss cparasitic c=2.1f
 XCwx2n x2n vss cparasitic c=2.1f
@@ -28,13 +28,13 @@ XCwcmo cmo vss cparasitic c=0.1f
 * lshift to cml_buf: 40 um each side
 XCwlop lop vss cparasitic c=5f
 XCwlon lon vss cparasitic c=5f
-* bias to the core: vbn 159 um, vbi 242 um, vbb 120 um, vrb 109 um, vbg 111 um, vdb 120 um
-XCwvbn vbn vss cparasitic c=15.9f
-XCwvbi vbi vss cparasitic c=24.2f
-XCwvbb vbb vss cparasitic c=12f
-XCwvrb vrb vss cparasitic c=10.9f
-XCwvbg vbg vss cparasitic c=11.1f
-XCwvdb vdb vss cparasitic c=12f
+* bias to the core: vbn 149 um, vbi 227 um, vbb 107 um, vrb 96 um, vbg 97 um, vdb 104 um
+XCwvbn vbn vss cparasitic c=14.9f
+XCwvbi vbi vss cparasitic c=22.7f
+XCwvbb vbb vss cparasitic c=10.7f
+XCwvrb vrb vss cparasitic c=9.6f
+XCwvbg vbg vss cparasitic c=9.7f
+XCwvdb vdb vss cparasitic c=10.4f
 * bias to the back end and the offset loop: vbn 250 um on, vbp 250 um, vbs 250 um
 XCwvbn2 vbn vss cparasitic c=25f
 XCwvbp vbp vss cparasitic c=30f
@@ -45,9 +45,9 @@ XCwon outn vss cparasitic c=12f
 * outputs to the offset loop's filter: 40 um each side
 XCwsp outp vss cparasitic c=4f
 XCwsn outn vss cparasitic c=4f
-* offset loop to the sink gates in the core: 145 um each side
-XCwocp ocp vss cparasitic c=14.5f
-XCwocn ocn vss cparasitic c=14.5f
+* offset loop to the sink gates in the core: 146 um each side
+XCwocp ocp vss cparasitic c=14.6f
+XCwocn ocn vss cparasitic c=14.6f
 .ends rgc_tia_open
 
 * The loop-break pin pairs and the two supply pins joined. The loop bench opens the pin pairs on

@@ -2,9 +2,9 @@
 
 `layout/rgc_core.py` draws the core with the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd,
 rhigh, cap_cmim), one PCell a unit, and draws every wire itself. It writes
-`build/gds/rgc_core.gds` and `doc/img/rgc_core_layout.png`:
+`build/gds/rgc_core.gds`, and with `--png` also `doc/img/rgc_core_layout.png`:
 
-    python3 layout/rgc_core.py            # or: klayout -zz -r layout/rgc_core.py
+    python3 layout/rgc_core.py [--png]    # or: klayout -zz -r layout/rgc_core.py
 
 The script reads every device's sizes and nets from `circuits/rgc_in.spice`, `circuits/gain2.spice`
 and `circuits/rgc_core.spice`, and keeps only the number of PCells or segments each device is drawn
@@ -16,27 +16,29 @@ or a netlist line cannot be read.
 
 ## Floorplan
 
-The core is 75.9 x 260.2 um (19,736 um², `signoff run signoff/rgc_core.toml`). Twelve rows are
-stacked from the bottom, each centred on the vertical axis between the halves:
+The core is 62.6 x 250.8 um (15,689 um², `signoff run signoff/rgc_core.toml`). The layout with
+the TLC load of gain2 was 75.9 x 260.2 um (19,736 um²). Twelve rows are stacked from the bottom,
+each centred on the vertical axis between the halves:
 
-| Row | Devices | Kind |
-|---|---|---|
-| 1 | XCC p, n | cap_cmim |
-| 2 | R_b, R_g | rppd, rhigh |
-| 3 | ML | pMOS |
-| 4 | M2 | nMOS |
-| 5 | IB around M1 | nMOS |
-| 6 | Na, Mbn, M9s, Ca, Cb of both halves | nMOS |
-| 7 | M9 around M5, with the offset sink MS between M5's PCells | nMOS |
-| 8 | R_t, R_s, R_f | rhigh, rppd |
-| 9 | I1 | pMOS |
-| 10 | M7 around M7c | pMOS |
-| 11 | Mbp, Pa, Pb, Pb2, Pa2 | pMOS |
-| 12 | XCb p, n | cap_cmim |
+| Row | Devices | Kind | Rail |
+|---|---|---|---|
+| 1 | XCC p, n | cap_cmim | |
+| 2 | R_b, R_g | rppd, rhigh | vss |
+| 3 | ML | pMOS | vdb |
+| 4 | M2 | nMOS | vss |
+| 5 | IB around M1 | nMOS | vss |
+| 6 | Na, Mbn, Ca, Cb of both halves | nMOS | vss |
+| 7 | M5, with the offset sink MS between its PCells | nMOS | vss |
+| 8 | R_t, R_s, R_f, R_L | rhigh, rppd | vss |
+| 9 | I1 | pMOS | vdd |
+| 10 | M7 | pMOS | vdd |
+| 11 | Mbp, Pa, Pb, Pb2, Pa2 | pMOS | vdd |
+| 12 | XCb p, n | cap_cmim | |
 
 The booster (XCC, R_b, R_g, ML and M2) sits under M1, so that `b` ends beside `g1` and `d2` spans
 four rows instead of twelve. Its capacitors face up, with their channel between the plates and
-row 2. ML has an n-well of its own, and rows 9 to 11 share another.
+row 2. ML's sources, ties and n-well are on vdb, the booster loads' filtered supply, which comes in
+from bias. That n-well stands alone, about 110 um below the vdd n-well that rows 9 to 11 share.
 
 Every MOS row has its own ring of ties on Metal1. Above each row runs a channel of Metal2 tracks.
 Each device terminal climbs to its track on a Metal3 jumper (Metal4 for the capacitors), and
@@ -46,7 +48,8 @@ side of the axis, and the rows they cross leave the axis open for them.
 The other spines stand beside the rows. They are placed once for the p half and the shared nets
 on the left, and then mirrored. An n net stands where its p twin stands, and every shared net (the
 rails, the bias lines, the common-mode loop's nets) has a spine on both sides. The bandwidth nets
-take the innermost places.
+take the innermost places. The spines of vdd, vss and vdb are 1 um wide, because vdb carries the
+two booster loads' 0.7 mA.
 
 ## Channels
 
@@ -65,11 +68,12 @@ A channel holds one track a net, with the bandwidth nets nearest the devices.
 - Mirrored rows are symmetric about the axis. Every device of one half faces its twin, and the
   jumpers of an n unit are the mirror image of those of its p twin. Shared devices take the side
   of the half they stand in.
-- M1, M2, IB, I1, ML, M5, M9, M7 and M7c are each split into two PCells a half and placed
+- M1, M2, IB, I1, ML, M5 and M7 are each split into two PCells a half and placed
   common-centroid. IB wraps M1 as B A . A B, with the n half of IB outermost, which evens out the
-  two inputs' capacitance to the ring. M9 wraps M5, and M7 wraps M7c.
+  two inputs' capacitance to the ring. M2, ML and M7 are placed A B B A. M7's fingers are 5 um,
+  as are those of its diode Mbp.
 - The offset sinks stand between M5's PCells, each next to an M5 of its own half and mirrored
-  about the axis. R_s stands beside R_f in row 8.
+  about the axis. R_s stands beside R_f in row 8, and R_L's segments stand on the axis side of R_f.
 - Each matched row ends in a dummy of its neighbour's finger width and length, with gate, source
   and drain on the rail, so LVS drops it. Row 8 ends in R_t's two segments, with rppd dummies
   between them and R_s.
@@ -77,7 +81,10 @@ A channel holds one track a net, with the bandwidth nets nearest the devices.
 - All PCells keep one orientation.
 
 R_f is one rppd a half. Two segments in series would add a second pair of contact heads, about 70
-Ohm (1.8 %) on 3.3 kOhm, which the LVS length check would not see.
+Ohm (1.8 %) on 3.3 kOhm, which the LVS length check would not see. R_L (7.8 kOhm from `x2p` to
+`x2n`) takes that cost, 0.9 %, to be symmetric. It is drawn as two 15 um segments in row 8, one
+each side of the axis, each from its own half's `x2` at the top to a common middle node at the
+foot. The extracted core carries both segments, so the core row includes the extra heads.
 
 ## Pins and straps
 
@@ -89,8 +96,8 @@ there.
 | Pins | Where (um) | Strap |
 |---|---|---|
 | `bp`, `g1p` (`bn`, `g1n` mirrored) | `b` spine top at (-20.63, 100.38), `g1` at (-22.43, 100.38) | 1.8 um, 0.2 fF |
-| `x2p`, `fbp` (`x2n`, `fbn` mirrored) | side by side from y = 117.3 to 174.4, at x = -21.15 and -22.95 | 1.8 um, 0.2 fF |
-| `cmo`, `vbi` (both sides) | (-27.96, 192.22) and (-28.76, 192.22) | 0.8 um, 0.1 fF |
+| `x2p`, `fbp` (`x2n`, `fbn` mirrored) | side by side from y = 138.4 to 166.4, at x = -21.15 and -22.95 | 1.8 um, 0.2 fF |
+| `cmo`, `vbi` (both sides) | (-27.20, 189.03) and (-28.00, 189.03) | 0.8 um, 0.1 fF |
 
 The `b` spine runs from the capacitors' channel up to M1's row and ends beside the stub of `g1`.
 The join of `b` to `g1` therefore stands inside the core in effect, and its 70 um of wire are in
@@ -102,23 +109,25 @@ The other pins stand at their rows. The origin is at the middle of the core's bo
 | Pins | x (um) | y (um) |
 |---|---|---|
 | `inp`, `inn` | ∓24.23 | 78.5 to 103.0 |
-| `vbn` | ±24.83 | 104.3 to 120.5 |
+| `vbn` | ±20.63 | 104.3 to 117.4 |
+| `vdb` | ±17.81 | 55.3 to 57.3 |
 | `vbb` | ±16.66 | 57.9 |
 | `vrb` | ±11.05 | 41.2 |
 | `vbg` | ±10.15 | 41.8 |
-| `ocp`, `ocn` | ∓19.26 | 152.7 |
+| `ocp`, `ocn` | ∓18.49 | 143.0 |
 
 The wires that join the core to its neighbours were estimated for this floorplan, with the
 neighbours placed as follows:
 
 - the input pads beside the core at the height of row 5, 10 um from its sides
-- bias below the core, with its outputs at y = -10 near the axis
-- lshift above the core, with its inputs at (∓10, 270)
-- offset_loop above the core beside lshift, with its outputs at (∓37, 280) and `ocp` and `ocn`
+- bias below the core, with its outputs at (±10, -10)
+- lshift above the core, with its inputs at (∓10, 260.6), 9.8 um above the top edge
+- offset_loop above the core beside lshift, with its outputs at (∓37, 270.6) and `ocp` and `ocn`
   routed down the core's two sides
 
-The routes run on Metal3 outside the core's rails and enter on Metal3 at the pin's height. They are
-costed at 0.1 fF/um over field.
+The routes run on Metal3 1.5 um outside the core's edges and enter on Metal3 at the pin's height.
+They are costed at 0.1 fF/um over field. The `vdb` route carries 0.7 mA and will be wider than
+the others, so its figure is a floor, and any excess only adds to the line's decoupling.
 
 | Wire | Length (um) | Estimate (fF) |
 |---|---|---|
@@ -126,13 +135,14 @@ costed at 0.1 fF/um over field.
 | `bp` to `g1p`, `bn` to `g1n` | 1.8 each | 0.2 each |
 | `x2p` to `fbp`, `x2n` to `fbn` | 1.8 each | 0.2 each |
 | `cmo` to `vbi` | 0.8 | 0.1 |
-| `ocp`, `ocn` to offset_loop | 145 each | 14.5 each |
-| `inp`, `inn` to their pads | 19 each | 1.9 each |
-| `vbn` (the core's branch) | 159 | 15.9 |
-| `vbi` | 242 | 24.2 |
-| `vbb` | 120 | 12.0 |
-| `vrb` | 109 | 10.9 |
-| `vbg` | 111 | 11.1 |
+| `ocp`, `ocn` to offset_loop | 146 each | 14.6 each |
+| `inp`, `inn` to their pads | 17 each | 1.7 each |
+| `vbn` (the core's branch) | 149 | 14.9 |
+| `vbi` | 227 | 22.7 |
+| `vbb` | 107 | 10.7 |
+| `vrb` | 96 | 9.6 |
+| `vbg` | 97 | 9.7 |
+| `vdb` | 104 | 10.4 |
 
 The `ocp` and `ocn` wires add to the loop capacitor at the sinks' gates, and the wires of the bias
 lines add to their decoupling in bias.
@@ -145,8 +155,8 @@ gives SIGNOFF PASS.
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout decks, main and maximal (density and antennas not run) |
-| lvs | 49 devices and 20 ports match |
-| pex | 972 fF of wiring capacitance (capacitance only), 19,736 um² |
+| lvs | 44 devices and 21 ports match |
+| pex | 773 fF of wiring capacitance (capacitance only), 15,689 um² |
 | faults | `tests/faults/core_m5_gate_on_g1.patch` caught by lvs |
 
 The core row comes from `benches/core_zt.sp`. It runs the extracted core biased by `bias`, with
@@ -155,75 +165,79 @@ vss. Figures of the same run:
 
 | Corner | Zt, inp to x2p - x2n at 10 MHz (extracted) |
 |---|---|
-| tt | 66.82 dBOhm |
-| ss_hot | 67.28 |
-| ss_cold | 67.22 |
-| ff_cold | 66.12 |
+| tt | 67.76 dBOhm |
+| ss_hot | 68.31 |
+| ss_cold | 68.41 |
+| ff_cold | 66.93 |
 
 The bar is 64.5 dBOhm (the reason stands beside it in `signoff/rgc_core.toml`). The core sits
-under the plan's typical budget of 69.1 dBOhm, because A is about 2.5 and R_f 3.3 kOhm, against
-3 and 4 kOhm in the plan.
+under the plan's typical budget of 69.1 dBOhm mostly because R_f is 3.3 kOhm against 4 kOhm in
+the plan, which alone costs 1.7 dB.
 
 ## Wiring capacitance
 
-The figures are from `signoff extract signoff/rgc_core.toml rgc_core` (Magic, capacitance only).
-The previous layout (no sinks, booster at the top, shared spines on the p side) was extracted the
-same way against its own schematic. A total holds every coupling capacitor of the net. Part of it
-is the PCells' own Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the models leave out
-when `pre_layout=0`.
+The figures are from the extraction of the same run (Magic, capacitance only), which
+`signoff extract signoff/rgc_core.toml rgc_core` also writes to `build/extracted/rgc_core.spice`.
+The previous layout (gain2 with its TLC load, 75.9 x 260.2 um) was extracted the same way against
+its own schematic. A total holds every coupling capacitor of the net. Part of it is the PCells' own
+Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the models leave out when
+`pre_layout=0`.
 
 | Net | Previous layout, p / n (fF) | This layout, p / n (fF) |
 |---|---|---|
-| inp / inn | 45.0 / 40.0 | 52.2 / 52.4 |
-| d1 | 33.9 / 32.9 | 39.2 / 39.4 |
-| g1 | 9.7 / 9.1 | 15.7 / 16.3 |
-| b | 15.0 / 14.9 | 16.2 / 16.2 |
-| d2 | 55.9 / 59.3 | 49.9 / 49.8 |
-| x2 | 27.0 / 29.6 | 38.9 / 38.5 |
-| gt | 29.8 / 33.7 | 46.3 / 47.2 |
-| vbl | 49.5 / 41.8 | 62.6 / 62.2 |
+| inp / inn | 52.2 / 52.4 | 52.0 / 52.2 |
+| d1 | 39.2 / 39.4 | 39.1 / 39.2 |
+| g1 | 15.7 / 16.3 | 15.7 / 16.3 |
+| b | 16.2 / 16.2 | 16.1 / 16.1 |
+| d2 | 49.9 / 49.8 | 50.0 / 49.8 |
+| x2 | 38.9 / 38.5 | 29.6 / 29.0 |
+| fb | 15.2 / 15.2 | 13.2 / 13.3 |
+| gt | 46.3 / 47.2 | |
+| vbl | 62.6 / 62.2 | 56.9 / 56.6 |
 
-- d1 gains 5.3 and 6.5 fF, within the 10 fF that the offset sinks may add. The sinks' drains, their
-  gate wiring (1.2 to 1.5 fF to `ocp`, `ocn`) and the shielded channels make it up.
-- `b` and `g1` now carry the whole join between them: 31.9 and 32.5 fF with the 0.2 fF strap,
-  against 24.7 and 23.9 fF plus the 165 um that the top level would have needed.
-- x2 gains the 48 um of spine up to the top edge, which replaces most of its top-level wire, and
-  its coupling to its twin falls from 6.0 to 1.5 fF.
+- d1 holds at 39.1 and 39.2 fF, although I1 has grown to 51.6 um at L = 1 um. Its coupling to
+  `x2` of its own half, which M5 multiplies, falls from 1.9 and 1.8 fF to 1.5 and 1.3 fF.
+- x2 falls by 9.3 and 9.5 fF, because it no longer reaches M9's gates or M7c's drains.
+- vdb (shared) totals 38.8 fF, of which 22.9 fF is to vbb (ML's gates) and 7.6 and 7.5 fF to
+  `d2p` and `d2n`.
 
 ## Symmetry of the halves
 
 The same extraction compares p against n in a pair table read from
 `build/extracted/rgc_core.spice` (fF). "To the other half" sums the couplings to the other half's
 nets other than the twin. The last column is the largest difference over the total and every
-coupling to another net (vdd, vss, each bias line, each shared net, each net of the other half).
+coupling to another net (each supply, each bias line, each shared net, each net of the other half).
 
-| Pair | Total | To vss | To vdd | To bias lines | To the other half | Between the pair | Largest p - n |
+| Pair | Total | To vss | To vdd and vdb | To bias lines | To the other half | Between the pair | Largest p - n |
 |---|---|---|---|---|---|---|---|
-| inp / inn | 52.2 / 52.4 | 26.1 / 26.2 | 0.0 / 0.0 | 3.5 / 3.3 | 0.3 / 0.5 | 7.7 | 0.19 |
-| d1p / d1n | 39.2 / 39.4 | 12.3 / 12.1 | 4.5 / 4.5 | 1.6 / 2.1 | 0.9 / 0.3 | 3.0 | 0.57 |
-| bp / bn | 16.2 / 16.2 | 9.0 / 9.0 | 0.1 / 0.1 | 0.3 / 0.3 | 0.1 / 0.0 | 1.0 | 0.01 |
+| inp / inn | 52.0 / 52.2 | 26.0 / 26.1 | 0.0 / 0.0 | 3.5 / 3.3 | 0.3 / 0.5 | 7.7 | 0.19 |
+| d1p / d1n | 39.1 / 39.2 | 11.3 / 11.0 | 5.7 / 5.7 | 2.8 / 3.3 | 0.7 / 0.3 | 2.8 | 0.55 |
+| bp / bn | 16.1 / 16.1 | 9.0 / 9.0 | 0.1 / 0.1 | 0.3 / 0.3 | 0.1 / 0.0 | 1.0 | 0.05 |
 | g1p / g1n | 15.7 / 16.3 | 8.7 / 8.6 | 0.0 / 0.0 | 0.1 / 0.1 | 0.2 / 0.2 | 2.0 | 0.55 |
-| d2p / d2n | 49.9 / 49.8 | 26.1 / 26.1 | 7.5 / 7.5 | 2.7 / 2.8 | 0.1 / 0.1 | 5.2 | 0.15 |
-| x2p / x2n | 38.9 / 38.5 | 14.3 / 15.0 | 11.2 / 10.8 | 0.1 / 0.1 | 0.9 / 0.6 | 1.5 | 0.76 |
-| fbp / fbn | 15.2 / 15.2 | 3.7 / 3.7 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 / 0.0 | 0.0 | 0.06 |
-| gtp / gtn | 46.3 / 47.2 | 15.2 / 15.3 | 10.2 / 10.1 | 0.5 / 0.6 | 0.3 / 1.1 | 8.8 | 0.95 |
-| vblp / vbln | 62.6 / 62.2 | 15.1 / 15.2 | 22.1 / 22.2 | 2.5 / 2.6 | 0.3 / 0.2 | 1.7 | 0.45 |
-| sp / sn | 17.2 / 17.3 | 7.5 / 7.7 | 0.3 / 0.3 | 0.0 / 0.0 | 0.1 / 0.2 | 0.0 | 0.21 |
-| ocp / ocn | 13.2 / 13.1 | 3.2 / 3.3 | 2.7 / 2.7 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.24 |
+| d2p / d2n | 50.0 / 49.8 | 26.1 / 26.0 | 7.6 / 7.5 | 2.7 / 2.8 | 0.1 / 0.1 | 5.2 | 0.15 |
+| x2p / x2n | 29.6 / 29.0 | 12.0 / 12.2 | 8.5 / 8.3 | 0.0 / 0.0 | 0.3 / 0.4 | 0.2 | 0.66 |
+| fbp / fbn | 13.2 / 13.3 | 5.7 / 5.7 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 / 0.0 | 0.0 | 0.07 |
+| vblp / vbln | 56.9 / 56.6 | 16.1 / 16.2 | 15.0 / 15.1 | 2.4 / 2.5 | 0.1 / 0.1 | 2.6 | 0.57 |
+| sp / sn | 11.2 / 11.3 | 5.6 / 5.8 | 0.1 / 0.1 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.17 |
+| ocp / ocn | 9.3 / 9.2 | 4.4 / 4.5 | 0.0 / 0.0 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.24 |
 
-Every pair agrees within 1 fF in total and in each coupling. The previous layout differed by up to
-10.7 fF (`vbl` to `ca`), with `vbl` to vss at 20.7 against 11.1 fF and `gt` to vdd at 5.1 against
-11.4 fF ("Design review", case D3). The sums to the other half of d1 still differ by 1.0 fF,
-spread over couplings of 0.1 to 0.6 fF each.
+Every pair agrees within 1 fF in total and in each coupling. The worst pair is x2, at 0.66 fF in
+total. The largest single differences are `vbl` to `x2` (3.2 against 2.7 fF, in M7's A B B A row),
+`d1` to `g1` (0.55 fF) and `d1` to vbi (0.54 fF). The sums to the other half of d1 differ by 0.4 fF.
+The layout before the offset sinks differed by up to 10.7 fF (`vbl` to `ca`, "Design review",
+case D3).
 
 ## Bandwidth and supply rejection with the drawn core
 
-The first cut of this layout had the sinks at four fingers, no offset loop and the old top-level
-wire loads (8 fF on each `x2`, 1.5 fF on each `b`). The same benches as on the previous layout gave
-these figures (`signoff sim signoff/rgc_tia.toml`, core extracted, lshift, cml_buf and bias from
-their schematics):
+The figures in this section were taken on the previous circuit (gain2 with its TLC load) and its
+layout. The whole run has not been repeated on the present netlists and layout.
 
-| Figure | Previous layout | This layout, first cut |
+The first cut of that layout had the sinks at four fingers, no offset loop and the old top-level
+wire loads (8 fF on each `x2`, 1.5 fF on each `b`). The same benches as on the layout before it
+(no sinks, booster at the top) gave these figures (`signoff sim signoff/rgc_tia.toml`, core
+extracted, lshift, cml_buf and bias from their schematics):
+
+| Figure | Layout with the booster at the top | First cut with the booster under M1 |
 |---|---|---|
 | `ac` bw, ss_hot | 651.6 MHz | 639.6 MHz |
 | `ac` bw, tt | 789.7 MHz | 774.3 MHz |
@@ -241,7 +255,7 @@ itself for the rest. The sinks' devices, held off, cost 3.1 MHz at ss_hot (a scr
 them).
 
 With the six-finger sinks, the offset loop and the wire loads from the drawn pins, the whole run
-(`signoff run signoff/rgc_tia.toml`) gives 632.9 MHz at ss_hot and 764.0 MHz at tt, 89.8 to 96.9
+(`signoff run signoff/rgc_tia.toml`) gave 632.9 MHz at ss_hot and 764.0 MHz at tt, 89.8 to 96.9
 degrees for the RGC loop, and an `x2dm_db` of -37.1 dB at tt and -34.9 dB at ss_cold on the nominal
 circuit (`psrr --samples 0`).
 
