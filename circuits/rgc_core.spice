@@ -7,7 +7,7 @@ XHn inn d1n bn g1n vbn vbi vbb vrb vbg vdb vdd vss rgc_in
 XGn d1n x2n fbn vbn vdd vss gain2
 
 * GAIN2 LOAD
-XRL  x2p x2n vss rppd w=1u l=30.2u                                                          ; A = 6.4 at tt
+XRL  x2p x2n vss rppd w=1u l=15u                                                           ; A = 6.4 at tt
 
 * OFFSET SINKS
 * The offset loop steers these at d1, where a current acts as input current. Six 1 um fingers

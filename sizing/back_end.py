@@ -41,7 +41,7 @@ C_D1_OTHER = 80e-15             # I1 (L >= 1 um, gm/ID 5), wire and R_f end
 # The loads are fixed pMOS sources, and the differential load is R_L between the halves. A load
 # tied to vdd by a diode (the TLC load) passed gm of vdd ripple into x2's common mode, which R_f
 # carries to d1 and M1's gds to the input. A source passes only its gds.
-L5, GMID5, I5 = 0.13, 9.5, 0.30e-3
+L5, GMID5, I5 = 0.13, 9.5, 0.60e-3  # twice the area at the same Vgs: gain2's offset sets the d1 share
 L7, GMID7, I_BN = 0.3, 9.0, 25e-6     # M7 and its vbl diode XMbp share L and finger
 A_GAIN2 = 6.4                   # gm5 (R_L/2 || r_o) at tt, from the ac bench's bandwidth at ss_hot
 R_F = 3300.0                     # down from 3.8 kOhm for bandwidth with the drawn core
@@ -137,7 +137,7 @@ def size(t):
 
     # gain2
     p5 = density(t, "nmos", GMID5, L5)
-    s["XM5"] = ("nmos", width(I5, p5["id_per_um"]), L5, 2)
+    s["XM5"] = ("nmos", width(I5, p5["id_per_um"]), L5, 4)
     pbp = density(t, "pmos", GMID7, L7)
     s["XMbp"] = ("pmos", width(I_BN, pbp["id_per_um"]), L7, 1)
     s["XM7"] = ("pmos", round(s["XMbp"][1] * I5 / I_BN), L7, round(I5 / I_BN))

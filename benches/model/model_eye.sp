@@ -15,7 +15,9 @@ Xpadn inn 0 pad
 Xload outp outn 0 outload
 Vdd vdd 0 {vdd}
 .save v(outp) v(outn)
-.options interp
+* With the default vntol the run stopped on a timestep too small at ss_hot, on the states of the
+* fit to the fixed-load gain2.
+.options interp vntol=1e-7
 .control
 tran 20p 32800n 0 20p
 if length(time) < 2

@@ -233,8 +233,9 @@ floorplan and matching.
 
 ## Verilog-A model
 
-The behavioural view, `model/rgc_tia.va`, has the top level's signal pins (`inp inn outp outn
-vdd vss`), so a link bench can put it in place of the transistors. OpenVAF compiles it, and ngspice
+The behavioural view, `model/rgc_tia.va`, has the top level's pins in its order (`inp inn outp
+outn iref vdd vss`), so a link bench can put it in place of the transistors. `iref` is unused
+inside, and the model benches drive it as the transistor benches do. OpenVAF compiles it, and ngspice
 loads it as an OSDI device. It reads as its equations:
 
 - Each input is `c_in ‖ r_hf ‖ (r_b + s·l_b)`. The RGC input is 1/gm1 (`r_hf`) once the booster

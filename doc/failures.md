@@ -189,3 +189,14 @@ means a deck outside the project.
     loop nulls the DC transfer, so every stage's balance point and window came out at the sweep's
     ends. Fixed in `signoff/records/transfer.sp`, which holds the sink gates at their 12 uA
     operating point for the sweep, as the `power` bench does for its expected step.
+43. **The booster supply's drop took the vbb copy to 39 mV of margin at ss_hot** on the sizing page,
+    with 150 Ohm in front of vdb. XM2b, the copy of M2 that draws the vbb diode's current, has its
+    drain at vbb, which falls with vdb. Fixed with 120 Ohm (84 mV at 0.7 mA), which leaves 60 mV on
+    the page and 75 mV at the operating point (`margins`, schematic).
+44. **gain2's new load source was drawn on 10 um fingers against its 5 um vbl diode**, the mismatch
+    of item 7 again. Fixed with twelve 5 um fingers.
+45. **More decoupling on vbi broke the common-mode loop or the start-up row.** 8 pF of pMOS gate on
+    vbi took `vin_db` 4 to 6 dB lower, but with R_v cut to 9 kOhm, to keep the loop's pole, the
+    loop's DC gain fell with it and the trim left 6.0 % of IB in R_f at ff_cold (`margins`). With
+    R_v at 36 kOhm the loop slowed and start-up took 1042 ns at ss_hot (`power`, schematic). Not
+    kept. I1 at L = 1 um alone brought `vin_db` under -55 dB.
