@@ -1,4 +1,4 @@
-* psrr: supply rejection of the whole amplifier at 100 MHz, and the core's and back end's shares
+* Supply rejection at 100 MHz
 .include ../circuits/rgc_tia.spice
 .include lib/photodiode.sp
 Vq vq 0 1.2
@@ -12,19 +12,18 @@ Xload outp outn 0 outload
 Ipd far j dc 12u ac 0
 
 * SUPPLY
-* One supply split in two at the same DC: the core and bias on vdd, the back end on vdd_back.
+* The core and bias sit on vdd, the back end and the offset loop on vdd_back, at the same DC.
 Vdd vdd 0 dc {vdd} ac 1
 Vback vdd_back 0 dc {vdd} ac 1
 
 * TEST CURRENTS
-* 0 A at DC, each driven in its own AC run
 Ivbp 0 xdut.vbp dc 0 ac 0
 Id1p 0 xdut.xcore.d1p dc 0 ac 0
 Id1n 0 xdut.xcore.d1n dc 0 ac 0
 
 * HOLDS
-* Open at DC. In the Norton run each becomes 1 F to ground, so that d1 and every net across its
-* devices from d1 (M1's source and gate, R_f's far end) stand still at 100 MHz.
+* Open until the Norton run, where each becomes 1 F to ground. d1 and every net across its devices
+* (M1's source and gate, R_f's far end) then stand still at 100 MHz.
 Chinp inp hinp 1e-21
 Vhinp hinp 0 0
 Chinn inn hinn 1e-21
@@ -85,8 +84,8 @@ alter Vback acmag = 0
 
 * VBP LINE (ac4)
 * vbp feeds lshift alone but comes from bias on the core's supply, so its ripple would stand in
-* both shares with opposite signs. Its share moves to the back end as (output per volt of vbp)
-* times the vbp ripple of the core's run.
+* both shares with opposite signs. The output per volt of vbp times the core run's vbp ripple is
+* moved to the back end.
 alter Ivbp acmag = 1
 ac lin 1 100e6 100e6
 let out = v(outp)-v(outn)
@@ -94,8 +93,8 @@ let vbp = v(xdut.vbp)
 alter Ivbp acmag = 0
 
 * PHOTOCURRENT (ac5)
-* The photodiode's current reaches inp through its 25 Ohm alone, so the output per ampere of it is
-* this run's output over its v(j) - v(inp); Rs cancels.
+* The photodiode's current reaches inp through its 25 Ohm alone. The output per ampere of it is
+* this run's output over its v(j) - v(inp), in which Rs cancels.
 alter Ipd acmag = 1
 ac lin 1 100e6 100e6
 let out = v(outp)-v(outn)
@@ -112,7 +111,7 @@ ac lin 1 100e6 100e6
 let out = v(outp)-v(outn)
 alter Id1n acmag = 0
 
-* NORTON RUN AT D1 (ac8): the core's supply with the holds in place
+* NORTON RUN AT D1 (ac8)
 alter Chinp = 1
 alter Chinn = 1
 alter Chbp = 1

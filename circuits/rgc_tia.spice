@@ -1,8 +1,8 @@
-* rgc_tia: the whole amplifier, top level (signoff supplies the leaves; decks include this file)
 .subckt rgc_tia_open inp inn outp outn iref bp bn g1p g1n x2p x2n fbp fbn cmo vbi olp oln ocp ocn vdd vdd_back vss
-* The back end and the offset loop have a supply pin of their own, vdd_back, so that the psrr bench
-* can split the supply; rgc_tia joins it to vdd. The instances keep their order, which sets each
-* mismatch sample's draws, so the loop comes last.
+* The back end and the offset loop have a supply pin of their own, vdd_back, for the psrr bench's
+* split. Keep the instances in this order, because it sets each mismatch sample's draws.
+
+* BLOCKS
 Xcore inp inn bp bn g1p g1n x2p x2n fbp fbn cmo ocp ocn vbn vbi vbb vrb vbg vdb vdd vss rgc_core
 Xls   x2p x2n lop lon vbp vdd_back vss lshift
 Xbuf  lop lon outp outn vbn vdd_back vss cml_buf
@@ -12,7 +12,7 @@ Xloop outp outn olp oln vbs vbn vdd_back vss offset_loop
 * WIRE LOADS
 * About 0.1 fF/um of Metal2-3 over field. The core stands at the input pads with bias below it and
 * lshift above it, cml_buf and offset_loop beside lshift; the core's lengths run from its drawn pins
-* (doc/layout.md).
+* ("Layout of rgc_core").
 * inputs to their pads: 17 um each
 XCwinp inp vss cparasitic c=1.7f
 XCwinn inn vss cparasitic c=1.7f
@@ -50,8 +50,8 @@ XCwocp ocp vss cparasitic c=14.6f
 XCwocn ocn vss cparasitic c=14.6f
 .ends rgc_tia_open
 
-* The loop-break pin pairs and the two supply pins joined. The loop bench opens the pin pairs on
-* rgc_tia_open.
+* TOP
+* The loop bench opens the pin pairs that this joins.
 .subckt rgc_tia inp inn outp outn iref vdd vss
 Xo inp inn outp outn iref bp bn bp bn x2p x2n x2p x2n vbi vbi ocp ocn ocp ocn vdd vdd vss rgc_tia_open
 .ends rgc_tia
