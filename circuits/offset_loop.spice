@@ -32,8 +32,8 @@ XRnn nn vss vss rhigh w=0.5u l=18.43u
 * LOOP CAPACITOR
 * It sits between the sink gates, so that the gates rise together at power-up and the loop starts
 * balanced. The two caps swap plates to keep the halves alike.
-XCLa ocp ocn cap_cmim w=33.2u l=33.2u                                                          ; 1.65 pF each
-XCLb ocn ocp cap_cmim w=33.2u l=33.2u
+XCLa ocp ocn cap_cmim w=36.2u l=36.2u                                                          ; 1.97 pF each
+XCLb ocn ocp cap_cmim w=36.2u l=36.2u
 XCp  ocp vss cap_cmim w=18.3u l=18.3u                                                          ; 0.5 pF
 XCn  ocn vss cap_cmim w=18.3u l=18.3u
 

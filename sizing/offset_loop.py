@@ -25,7 +25,7 @@ I_PD = 12e-6
 # TRANSIMPEDANCE AT BALANCE
 # Differential output over inp current at 10 MHz with the loop closed, read from the ac bench on
 # the schematic (signoff sim signoff/rgc_tia.toml ac --schematic). A current at d1 sees the same Zt.
-ZT_DBOHM = {"tt": 77.85, "ss_hot": 76.21, "ss_cold": 78.91, "ff_cold": 78.42}
+ZT_DBOHM = {"tt": 78.96, "ss_hot": 77.74, "ss_cold": 80.42, "ff_cold": 79.13}
 
 # OUTPUT COMMON MODE
 # Read from the margins bench (make margins, schematic, out_cm) with the loop closed and the back
@@ -60,7 +60,7 @@ NS = ("nmos", 2.0, 2.0, 2)              # output sinks on the common-mode line, 
 R_NS = 60e3                             # rhigh, 0.2 V drop, output resistance for the DC gain
 ND_FINGERS, PC_FINGERS = 2, 2           # common-mode line diode, units' pMOS diode (4 um fingers)
 R_FILTER = 10e3                         # rhigh, each input
-C_LOOP_SIDE = 33.2                      # cap_cmim, two, antiparallel between the sink gates
+C_LOOP_SIDE = 36.2                      # cap_cmim, two, antiparallel between the sink gates
 C_CM = 0.5e-12                          # cap_cmim from each sink gate to vss, the common-mode line's own pole
 C_GATE_OTHER = 80e-15                   # each sink gate's sink, wire (20 fF), unit and drains
 VBS_WIRE = 25e-15                       # the vbs line to bias, 250 um

@@ -200,3 +200,9 @@ means a deck outside the project.
     loop's DC gain fell with it and the trim left 6.0 % of IB in R_f at ff_cold (`margins`). With
     R_v at 36 kOhm the loop slowed and start-up took 1042 ns at ss_hot (`power`, schematic). Not
     kept. I1 at L = 1 um alone brought `vin_db` under -55 dB.
+46. **The model's PRBS-15 jitter reached 187.7 ps at ff_cold** after attempts 7 to 10 of the
+    supply-rejection record (whole run, extracted), over the locked 176 ps. gain2's higher gain lifted
+    the transimpedance by 1.5 dB at ss_hot, and the offset loop's crossover, and with it the low cutoff
+    (590 to 1587 kHz), rose by the same factor. Fixed with 1.97 pF a side on the loop capacitor in
+    place of 1.65 pF, which gives 502 to 1352 kHz, 164.7 to 173.7 ps of model jitter and 963 ns of
+    start-up at ss_hot (`ac`, `model`, `power`, extracted).
