@@ -16,9 +16,8 @@ or a netlist line cannot be read.
 
 ## Floorplan
 
-The core is 62.6 x 250.8 um (15,689 um², `signoff run signoff/rgc_core.toml`). The layout with
-the TLC load of gain2 was 75.9 x 260.2 um (19,736 um²). Twelve rows are stacked from the bottom,
-each centred on the vertical axis between the halves:
+The core is 64.8 x 250.3 um (16,207 um², `signoff run signoff/rgc_core.toml`). Twelve rows are
+stacked from the bottom, each centred on the vertical axis between the halves:
 
 | Row | Devices | Kind | Rail |
 |---|---|---|---|
@@ -49,7 +48,7 @@ The other spines stand beside the rows. They are placed once for the p half and 
 on the left, and then mirrored. An n net stands where its p twin stands, and every shared net (the
 rails, the bias lines, the common-mode loop's nets) has a spine on both sides. The bandwidth nets
 take the innermost places. The spines of vdd, vss and vdb are 1 um wide, because vdb carries the
-two booster loads' 0.7 mA.
+current of both booster loads.
 
 ## Channels
 
@@ -81,10 +80,11 @@ A channel holds one track a net, with the bandwidth nets nearest the devices.
 - All PCells keep one orientation.
 
 R_f is one rppd a half. Two segments in series would add a second pair of contact heads, about 70
-Ohm (1.8 %) on 3.3 kOhm, which the LVS length check would not see. R_L (7.8 kOhm from `x2p` to
-`x2n`) takes that cost, 0.9 %, to be symmetric. It is drawn as two 15 um segments in row 8, one
-each side of the axis, each from its own half's `x2` at the top to a common middle node at the
-foot. The extracted core carries both segments, so the core row includes the extra heads.
+Ohm (1.8 %) on 3.3 kOhm, which the LVS length check would not see. R_L (3.9 kOhm, rppd 1 / 15 um,
+from `x2p` to `x2n`) takes that cost, also about 1.8 %, to be symmetric. It is drawn as two 7.5 um
+segments in row 8, one each side of the axis, each from its own half's `x2` at the top to a common
+middle node at the foot. The extracted core carries both segments, so the core row includes the
+extra heads.
 
 ## Pins and straps
 
@@ -95,14 +95,16 @@ there.
 
 | Pins | Where (um) | Strap |
 |---|---|---|
-| `bp`, `g1p` (`bn`, `g1n` mirrored) | `b` spine top at (-20.63, 100.38), `g1` at (-22.43, 100.38) | 1.8 um, 0.2 fF |
-| `x2p`, `fbp` (`x2n`, `fbn` mirrored) | side by side from y = 138.4 to 166.4, at x = -21.15 and -22.95 | 1.8 um, 0.2 fF |
-| `cmo`, `vbi` (both sides) | (-27.20, 189.03) and (-28.00, 189.03) | 0.8 um, 0.1 fF |
+| `bp`, `g1p` | `b` spine top at (-20.63, 100.38), `g1` at (-22.43, 100.38) | 1.8 um, 0.2 fF |
+| `bn`, `g1n` | `b` spine top at (20.63, 101.03), `g1` at (22.43, 101.03) | 1.8 um, 0.2 fF |
+| `x2p`, `fbp` (`x2n`, `fbn` mirrored) | side by side from y = 138.4 to 165.9, at x = -22.20 and -24.00 | 1.8 um, 0.2 fF |
+| `cmo`, `vbi` (both sides) | (-28.30, 188.52) and (-29.10, 188.52) | 0.8 um, 0.1 fF |
 
 The `b` spine runs from the capacitors' channel up to M1's row and ends beside the stub of `g1`.
 The join of `b` to `g1` therefore stands inside the core in effect, and its 70 um of wire are in
-the extraction ("Design review", case D2). The `x2` spines reach the top edge, at x = ±21.15, for
-lshift above the core.
+the extraction ("Design review", case D2). The `n` pair stands one track (0.65 um) higher than the
+`p` pair, because M1's halves interleave and `g1n` takes the upper of the two `g1` tracks there.
+The `x2` spines reach the top edge, at x = ±22.20, for lshift above the core.
 
 The other pins stand at their rows. The origin is at the middle of the core's bottom edge.
 
@@ -114,38 +116,44 @@ The other pins stand at their rows. The origin is at the middle of the core's bo
 | `vbb` | ±16.66 | 57.9 |
 | `vrb` | ±11.05 | 41.2 |
 | `vbg` | ±10.15 | 41.8 |
-| `ocp`, `ocn` | ∓18.49 | 143.0 |
+| `ocp`, `ocn` | ∓19.00 | 143.0 |
 
 The wires that join the core to its neighbours were estimated for this floorplan, with the
 neighbours placed as follows:
 
 - the input pads beside the core at the height of row 5, 10 um from its sides
 - bias below the core, with its outputs at (±10, -10)
-- lshift above the core, with its inputs at (∓10, 260.6), 9.8 um above the top edge
-- offset_loop above the core beside lshift, with its outputs at (∓37, 270.6) and `ocp` and `ocn`
+- lshift above the core, with its inputs at (∓10, 260.1), 9.8 um above the top edge
+- offset_loop above the core beside lshift, with its outputs at (∓37, 270.1) and `ocp` and `ocn`
   routed down the core's two sides
 
 The routes run on Metal3 1.5 um outside the core's edges and enter on Metal3 at the pin's height.
-They are costed at 0.1 fF/um over field. The `vdb` route carries 0.7 mA and will be wider than
-the others, so its figure is a floor, and any excess only adds to the line's decoupling.
+They are costed at 0.1 fF/um over field. The `vdb` route carries both booster loads' current and
+will be wider than the others, so its figure is a floor, and any excess only adds to the line's
+decoupling.
 
 | Wire | Length (um) | Estimate (fF) |
 |---|---|---|
-| `x2p`, `x2n` to lshift | 21 each | 2.1 each |
+| `x2p`, `x2n` to lshift | 22 each | 2.2 each |
 | `bp` to `g1p`, `bn` to `g1n` | 1.8 each | 0.2 each |
 | `x2p` to `fbp`, `x2n` to `fbn` | 1.8 each | 0.2 each |
 | `cmo` to `vbi` | 0.8 | 0.1 |
-| `ocp`, `ocn` to offset_loop | 146 each | 14.6 each |
-| `inp`, `inn` to their pads | 17 each | 1.7 each |
-| `vbn` (the core's branch) | 149 | 14.9 |
+| `ocp`, `ocn` to offset_loop | 145 each | 14.5 each |
+| `inp`, `inn` to their pads | 18 each | 1.8 each |
+| `vbn` (the core's branch) | 151 | 15.1 |
 | `vbi` | 227 | 22.7 |
-| `vbb` | 107 | 10.7 |
-| `vrb` | 96 | 9.6 |
-| `vbg` | 97 | 9.7 |
-| `vdb` | 104 | 10.4 |
+| `vbb` | 109 | 10.9 |
+| `vrb` | 98 | 9.8 |
+| `vbg` | 99 | 9.9 |
+| `vdb` | 106 | 10.6 |
 
-The `ocp` and `ocn` wires add to the loop capacitor at the sinks' gates, and the wires of the bias
-lines add to their decoupling in bias.
+The lengths were measured from the pins of `build/gds/rgc_core.gds` by these rules (a scratch
+script). The `ocp` and `ocn` wires add to the loop capacitor at the sinks' gates, and the wires of
+the bias lines add to their decoupling in bias.
+
+Note that the wire loads of the top level (`circuits/rgc_tia.spice`) are still those of the core at
+62.6 um wide. They are up to 2 um a wire (0.2 fF) shorter than the table, except `ocp` and `ocn`,
+which they carry 1 um longer.
 
 ## Results
 
@@ -156,7 +164,7 @@ gives SIGNOFF PASS.
 |---|---|
 | drc | no violation in the kit's KLayout decks, main and maximal (density and antennas not run) |
 | lvs | 44 devices and 21 ports match |
-| pex | 773 fF of wiring capacitance (capacitance only), 15,689 um² |
+| pex | 811 fF of wiring capacitance (capacitance only), 16,207 um² |
 | faults | `tests/faults/core_m5_gate_on_g1.patch` caught by lvs |
 
 The core row comes from `benches/core_zt.sp`. It runs the extracted core biased by `bias`, with
@@ -165,72 +173,72 @@ vss. Figures of the same run:
 
 | Corner | Zt, inp to x2p - x2n at 10 MHz (extracted) |
 |---|---|
-| tt | 67.76 dBOhm |
-| ss_hot | 68.31 |
-| ss_cold | 68.41 |
-| ff_cold | 66.93 |
+| tt | 68.29 dBOhm |
+| ss_hot | 68.91 |
+| ss_cold | 68.98 |
+| ff_cold | 67.45 |
 
-The bar is 64.5 dBOhm (the reason stands beside it in `signoff/rgc_core.toml`). The core sits
-under the plan's typical budget of 69.1 dBOhm mostly because R_f is 3.3 kOhm against 4 kOhm in
-the plan, which alone costs 1.7 dB.
+The bar is 64.5 dBOhm (the reason stands beside it in `signoff/rgc_core.toml`). At tt the core
+sits 0.8 dB under the plan's typical budget of 69.1 dBOhm. R_f at 3.3 kOhm against 4 kOhm in the
+plan costs 1.7 dB, and gain2's A of 6.4, against the 3 that the budget assumes, gives back 1.2 dB.
 
 ## Wiring capacitance
 
 The figures are from the extraction of the same run (Magic, capacitance only), which
 `signoff extract signoff/rgc_core.toml rgc_core` also writes to `build/extracted/rgc_core.spice`.
-The previous layout (gain2 with its TLC load, 75.9 x 260.2 um) was extracted the same way against
-its own schematic. A total holds every coupling capacitor of the net. Part of it is the PCells' own
-Metal1 strips (d1 to inp in M1 alone is about 8 fF), which the models leave out when
-`pre_layout=0`.
+A total holds every coupling capacitor of the net. Part of it is the PCells' own Metal1 strips (d1
+to inp in M1 alone is about 8 fF), which the models leave out when `pre_layout=0`. The wiring
+totals 811 fF.
 
-| Net | Previous layout, p / n (fF) | This layout, p / n (fF) |
-|---|---|---|
-| inp / inn | 52.2 / 52.4 | 52.0 / 52.2 |
-| d1 | 39.2 / 39.4 | 39.1 / 39.2 |
-| g1 | 15.7 / 16.3 | 15.7 / 16.3 |
-| b | 16.2 / 16.2 | 16.1 / 16.1 |
-| d2 | 49.9 / 49.8 | 50.0 / 49.8 |
-| x2 | 38.9 / 38.5 | 29.6 / 29.0 |
-| fb | 15.2 / 15.2 | 13.2 / 13.3 |
-| gt | 46.3 / 47.2 | |
-| vbl | 62.6 / 62.2 | 56.9 / 56.6 |
+| Net | p / n (fF) |
+|---|---|
+| inp / inn | 52.0 / 52.2 |
+| d1 | 39.7 / 39.8 |
+| g1 | 15.7 / 16.3 |
+| b | 16.1 / 16.1 |
+| d2 | 50.0 / 49.8 |
+| x2 | 38.8 / 38.0 |
+| fb | 13.5 / 13.6 |
+| vbl | 67.6 / 67.5 |
 
-- d1 holds at 39.1 and 39.2 fF, although I1 has grown to 51.6 um at L = 1 um. Its coupling to
-  `x2` of its own half, which M5 multiplies, falls from 1.9 and 1.8 fF to 1.5 and 1.3 fF.
-- x2 falls by 9.3 and 9.5 fF, because it no longer reaches M9's gates or M7c's drains.
+- d1 totals 39.7 and 39.8 fF with I1 at 51.6 um and L = 1 um. Its coupling to `x2` of its own
+  half, which M5 multiplies, is 1.7 and 1.4 fF.
+- x2 totals 38.8 and 38.0 fF. Of this, 16.9 and 16.6 fF is to vdd, mostly at the drains of M7,
+  which has 24 fingers a half.
 - vdb (shared) totals 38.8 fF, of which 22.9 fF is to vbb (ML's gates) and 7.6 and 7.5 fF to
   `d2p` and `d2n`.
 
 ## Symmetry of the halves
 
 The same extraction compares p against n in a pair table read from
-`build/extracted/rgc_core.spice` (fF). "To the other half" sums the couplings to the other half's
+`build/extracted/rgc_core.spice` by a scratch script (fF). "To the other half" sums the couplings to the other half's
 nets other than the twin. The last column is the largest difference over the total and every
 coupling to another net (each supply, each bias line, each shared net, each net of the other half).
 
 | Pair | Total | To vss | To vdd and vdb | To bias lines | To the other half | Between the pair | Largest p - n |
 |---|---|---|---|---|---|---|---|
 | inp / inn | 52.0 / 52.2 | 26.0 / 26.1 | 0.0 / 0.0 | 3.5 / 3.3 | 0.3 / 0.5 | 7.7 | 0.19 |
-| d1p / d1n | 39.1 / 39.2 | 11.3 / 11.0 | 5.7 / 5.7 | 2.8 / 3.3 | 0.7 / 0.3 | 2.8 | 0.55 |
+| d1p / d1n | 39.7 / 39.8 | 11.8 / 11.5 | 5.7 / 5.7 | 2.8 / 3.3 | 0.7 / 0.3 | 2.8 | 0.55 |
 | bp / bn | 16.1 / 16.1 | 9.0 / 9.0 | 0.1 / 0.1 | 0.3 / 0.3 | 0.1 / 0.0 | 1.0 | 0.05 |
 | g1p / g1n | 15.7 / 16.3 | 8.7 / 8.6 | 0.0 / 0.0 | 0.1 / 0.1 | 0.2 / 0.2 | 2.0 | 0.55 |
 | d2p / d2n | 50.0 / 49.8 | 26.1 / 26.0 | 7.6 / 7.5 | 2.7 / 2.8 | 0.1 / 0.1 | 5.2 | 0.15 |
-| x2p / x2n | 29.6 / 29.0 | 12.0 / 12.2 | 8.5 / 8.3 | 0.0 / 0.0 | 0.3 / 0.4 | 0.2 | 0.66 |
-| fbp / fbn | 13.2 / 13.3 | 5.7 / 5.7 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 / 0.0 | 0.0 | 0.07 |
-| vblp / vbln | 56.9 / 56.6 | 16.1 / 16.2 | 15.0 / 15.1 | 2.4 / 2.5 | 0.1 / 0.1 | 2.6 | 0.57 |
-| sp / sn | 11.2 / 11.3 | 5.6 / 5.8 | 0.1 / 0.1 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.17 |
-| ocp / ocn | 9.3 / 9.2 | 4.4 / 4.5 | 0.0 / 0.0 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.24 |
+| x2p / x2n | 38.8 / 38.0 | 12.2 / 12.3 | 16.9 / 16.6 | 0.0 / 0.0 | 0.3 / 0.4 | 0.3 | 0.81 |
+| fbp / fbn | 13.5 / 13.6 | 5.9 / 5.9 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 / 0.0 | 0.0 | 0.07 |
+| vblp / vbln | 67.6 / 67.5 | 15.3 / 15.5 | 24.2 / 24.3 | 2.4 / 2.5 | 0.1 / 0.1 | 4.1 | 0.49 |
+| sp / sn | 11.1 / 11.1 | 5.6 / 5.7 | 0.2 / 0.2 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.08 |
+| ocp / ocn | 9.4 / 9.2 | 4.4 / 4.5 | 0.0 / 0.0 | 0.0 / 0.0 | 0.1 / 0.1 | 0.0 | 0.24 |
 
-Every pair agrees within 1 fF in total and in each coupling. The worst pair is x2, at 0.66 fF in
-total. The largest single differences are `vbl` to `x2` (3.2 against 2.7 fF, in M7's A B B A row),
-`d1` to `g1` (0.55 fF) and `d1` to vbi (0.54 fF). The sums to the other half of d1 differ by 0.4 fF.
+Every pair agrees within 1 fF in total and in each coupling. The worst pair is x2, at 0.81 fF in
+total. The largest single differences are `d1` to `g1` (1.89 against 2.43 fF), `d1` to vbi (2.70
+against 3.23 fF) and `vbl` to `x2` (3.90 against 3.41 fF, in M7's A B B A row). The sums to the
+other half of d1 differ by 0.4 fF.
 The layout before the offset sinks differed by up to 10.7 fF (`vbl` to `ca`, "Design review",
 case D3).
 
 ## Bandwidth and supply rejection with the drawn core
 
-The figures in this section were taken on the previous circuit (gain2 with its TLC load) and its
-layout. The whole run has not been repeated on the present netlists and layout.
+The figures in this section were taken on the previous circuit (gain2 with its TLC load, I1 at
+L = 0.5 um, the booster loads on vdd) and its layout. The whole run has not been repeated on the present netlists and layout.
 
 The first cut of that layout had the sinks at four fingers, no offset loop and the old top-level
 wire loads (8 fF on each `x2`, 1.5 fF on each `b`). The same benches as on the layout before it
