@@ -114,10 +114,9 @@ The last column names what in this project covers each case. Where that is not b
        leaves ``lop`` = ``lon`` and each output at its correct level. A short ``startup_ns`` would
        then pass while the stage is not working.
      - major
-     - Rule for the ``power`` bench (not written yet). Print ``startup_ns`` only once ``d1`` and
-       ``x2`` of both halves and the outputs settle near their operating point, and a photocurrent
-       step after the ramp gives the expected differential output.
-     - ``power`` bench, row ``startup``, listed in ``signoff/pending``.
+     - The ``power`` bench prints ``startup_ns`` only once the outputs settle near their operating
+       point, and judges a photocurrent step after the ramp against the DC transfer (case N1).
+     - ``power`` bench, row ``startup``, and its step check.
    * - C1
      - ss_cold, first circuit. ``g1`` sits at 1.063 V on 1.08 V, the booster load is in triode
        (17 mV) and the RGC is a plain common gate. The bandwidth is 229 MHz at ss_hot.
@@ -218,8 +217,10 @@ The last column names what in this project covers each case. Where that is not b
        the copy of ``in`` that sets vbb. With the booster load, v(in)/v(vdd) is -36 dB by hand.
      - blocker
      - ``vbg`` and the copy of ``in`` reach the core through 16 kOhm and 1 pF, which took
-       ``vin_db`` at tt from -36.8 to -39.0 dB (``psrr``, no mismatch). This is still short of
-       -42.5 dB. The larger decoupling of vrb and vbb that the case proposes is not built.
+       ``vin_db`` at tt from -36.8 to -39.0 dB (``psrr``, no mismatch). vbb has 6.5 pF of
+       decoupling, and the booster loads, vbb and vrb's source now run from the filtered ``vdb``,
+       which puts ``vin_db`` at -52.0 dB or lower at every corner and sample (whole run, attempt 8
+       of the attempt record "Supply rejection at 100 MHz").
      - ``psrr`` (``vin_db``) at every corner, and row ``psrr_100mhz`` in ``signoff/pending``.
    * - A2
      - No loop-break shows the common-mode loop's stability. By hand its crossover is 10 to
@@ -263,11 +264,11 @@ The last column names what in this project covers each case. Where that is not b
        conversion to -45 dB.
      - blocker
      - The tail gate sits behind a 4 MHz filter and the cascode gates on a 2 MHz filter from vdd.
-       lshift's own share at ``lop`` is -42 to -50 dB (split decks, ss_cold). The row stays
-       missed through cml_buf's tails and the input's share. The offset-cancellation loop is later
-       work.
-     - ``psrr`` (``lodm_db`` per sample), and row ``psrr_100mhz`` in ``signoff/pending`` with four
-       recorded attempts (attempt record "Supply rejection at 100 MHz").
+       lshift's own share at ``lop`` is -42 to -50 dB (split decks, ss_cold). The offset-cancellation
+       loop now balances the back end, whose share is -37.4 dB or lower at every sample.
+     - ``psrr`` (``lodm_db`` per sample, ``share_backend_db``), and row ``psrr_100mhz`` in
+       ``signoff/pending`` with ten recorded attempts (attempt record "Supply rejection at
+       100 MHz").
    * - B2
      - The 90 um output pair needs 255 to 286 mV for a 95/5 split, and the pre-driver gave 202 to
        246 mV. The full switch was 140 to 207 mV against the plan's 217, with 203 ps of jitter at
@@ -396,11 +397,14 @@ The last column names what in this project covers each case. Where that is not b
        sample, so cml_buf did not change. The ``psrr`` bench now splits the supply (``vdd_back``
        of ``rgc_tia_open``) and prints the back end's and the core's shares, the photodiode path
        and the current at ``d1`` from a Norton run. With the transistor loop the back end is
-       -37.9 dB or lower at every sample, and the row, 21.0 dB, is set by the core's share
-       (photodiode path -23.2 dB, ``d1`` -27.3 dB at ss_cold).
+       -37.9 dB or lower at every sample, and the row, 21.0 dB, was set by the core's share
+       (photodiode path -23.2 dB, ``d1`` -27.3 dB at ss_cold). Four attempts on the input's paths
+       (gain2's fixed loads, the filtered ``vdb``, I1 at L = 1 um, gain2 at twice the area) took
+       ``vin_db`` to -52.0 dB or lower and the photodiode path to -37.8 dB. The ``d1`` share,
+       gain2's offset times the slope of I1's g_ds, stays at -26.3 dB, and the row at 26.0 dB.
      - ``psrr`` at every corner with 12 samples (``share_backend_db``, ``share_pd_db``,
        ``share_d1_db``, ``d1_current_na``), row ``psrr_100mhz`` in ``signoff/pending``, and
-       attempts 5 and 6 of the attempt record "Supply rejection at 100 MHz".
+       attempts 5 to 10 of the attempt record "Supply rejection at 100 MHz".
    * - N4
      - The planted fault "sense inputs swapped" cannot be caught by ``ac`` or ``eye``, since the
        balanced state is a DC solution for either sign.

@@ -12,12 +12,13 @@ the core (both RGC inputs, both second stages, the common-mode loop and the offs
 DRC-clean and LVS-matched (`signoff run signoff/rgc_core.toml` ends SIGNOFF PASS). A DC
 offset-cancellation loop balances the chain. With the drawn core's extraction in every bench, the
 whole amplifier meets 12 of its 13 binding transistor rows at every corner. Supply rejection
-misses (21.0 dB against 30) after six recorded attempts, and the loop's low cutoff stands at
-1417 kHz at ff_cold against the 1 MHz of its project row. The transimpedance also misses at one
-crossing outside the locked corners (slow MOS at 85 °C with fast passives, `make crossings`). The
-Verilog-A model (`model/rgc_tia.va`), fitted at each corner from the blocks' own runs, meets its
-three rows, and `doc/datasheet.md` is the datasheet. `signoff/pending` lists what is open with its
-figure and reason.
+misses (26.0 dB against 30 at ss_cold) after ten recorded attempts, and the loop's low cutoff
+stands at 1352 kHz at ff_cold against the 1 MHz of its project row. Outside the locked corners the
+transimpedance misses at one crossing, slow MOS at 85 °C and 1.08 V with fast passives (70.64 dBΩ
+against 72, `make crossings`, on the circuit before the supply-rejection changes). The Verilog-A
+model (`model/rgc_tia.va`), fitted at each corner from the blocks' own runs, meets its three rows,
+and `doc/datasheet.md` is the datasheet. `signoff/pending` lists what is open with its figure and
+reason.
 
 ## Block diagram
 
@@ -30,12 +31,13 @@ figure and reason.
                 │ offset sinks at d1   │ └────────────┘ └──────────────┘      │
                 └──▲──────────▲────────┘                                      │
                 ocp│      ocn │◄──────────── offset_loop ◄────────────────────┘
-   iref ──► bias ── vbn vbi vbb vrb vbg vbp vbs                               vss
+   iref ──► bias ── vbn vbi vbb vrb vbg vdb vbp vbs                           vss
 ```
 
 Each half of `rgc_core`: M1 common gate (source at the input), M2 common-source booster whose drain
 drives M1's gate through a 1 pF coupling capacitor, a long-L pMOS booster load, R_b to a quiet
-level, the sink IB and the source I1, then gain2 (M5 with a TLC load and R_f). A slow common-mode
+level, the sink IB and the source I1, then gain2 (M5 with a fixed pMOS source, R_f, and R_L
+between the halves). A slow common-mode
 loop sets I1 so that R_f carries no common-mode current. The offset loop senses the outputs and
 steers two degenerated sinks at the `d1` nodes, so that the 12 µA average and the amplifier's own
 offset leave every stage balanced; it puts a high-pass of 0.49 to 1.42 MHz on the transimpedance.
@@ -119,7 +121,16 @@ netgen and KLayout's DRC itself. Only a last line of `SIGNOFF PASS` from `signof
     make results     # the main job: every bench at every corner through signoff, the table, the PNGs
     make test        # the tests: the measurements' pytest suite, every sizing page, the margins, then the main job
 
-`.ci/run` installs what these use and runs `make test`. Other targets:
+`.ci/run` installs what these use and runs `make test`. `make results` takes about 17 minutes on
+8 cores, and `make test` about 18.
+
+One bench at a set of corners runs through signoff, which writes each deck's header (the kit's
+models for the corner, `.temp` and the parameter `{vdd}`) and the netlists of the blocks:
+
+    signoff sim signoff/rgc_tia.toml psrr --corner tt                 # one bench, drawn core extracted
+    signoff sim signoff/rgc_tia.toml ac --corner tt,ss_hot --schematic --samples 0
+
+The decks in `benches/` therefore do not run under ngspice alone. Other targets:
 
 | Target | What it does |
 |---|---|

@@ -4,7 +4,7 @@ dhara-front is a fully differential regulated-cascode (RGC) transimpedance ampli
 side of a 1 Gb/s optical link. It takes the current of a 1 pF photodiode on `inp`, leaves the unused
 input `inn` with its own pad and no dummy capacitor, and drives a CML output into 100 Ω
 differential. It is built from sg13_lv MOS, rppd, rhigh and cap_cmim of the IHP SG13G2 kit, runs
-from 1.08 to 1.32 V over 0 to 85 °C, and draws 14.96 mW at tt (`power` bench of the whole run
+from 1.08 to 1.32 V over 0 to 85 °C, and draws 15.1 mW at tt (`power` bench of the whole run
 below).
 
 It ports the RGC amplifier of Park, Lee and Yoo ("1-Gb/s 80-dBΩ fully differential CMOS
@@ -12,9 +12,9 @@ transimpedance amplifier in multichip on oxide technology for optical interconne
 of Solid-State Circuits, 2004), a 2.5 V design in 0.25 µm CMOS, to 1.2 V.
 
 The transistor circuit meets every binding row of its specification at the four locked corners
-except supply rejection at 100 MHz, which reaches 21.0 dB against 30 dB (ss_cold, mismatch sample
-1, whole run). The section on supply rejection below says why. A DC offset-cancellation loop holds
-the outputs balanced; its low cutoff meets the 350 kHz floor but stands at 1417 kHz at ff_cold,
+except supply rejection at 100 MHz, which reaches 26.0 dB against 30 dB (ss_cold, mismatch sample
+2, whole run). The section on supply rejection below says why. A DC offset-cancellation loop holds
+the outputs balanced. Its low cutoff meets the 350 kHz floor but stands at 1352 kHz at ff_cold,
 over the 1 MHz that the plan allows. The Verilog-A model and its rows are described in their own
 section.
 
@@ -29,13 +29,14 @@ section.
                 │ offset sinks at d1   │ └────────────┘ └──────────────┘      │
                 └──▲──────────▲────────┘                                      │
                 ocp│      ocn │◄──────────── offset_loop ◄────────────────────┘
-   iref ──► bias ── vbn vbi vbb vrb vbg vbp vbs                               vss
+   iref ──► bias ── vbn vbi vbb vrb vbg vdb vbp vbs                           vss
 ```
 
 Each half of `rgc_core` has the common-gate input M1 and the common-source booster M2, whose drain
-drives M1's gate through a 1 pF coupling capacitor. The booster has a long-L pMOS load and R_b to
-a quiet level. IB sinks the input's bias current and I1 feeds M1's drain `d1`. The second stage
-gain2 (M5 with a threshold-loss-compensated load and R_f from `x2` back to `d1`) follows. A slow
+drives M1's gate through a 1 pF coupling capacitor. The booster has a long-L pMOS load on a
+filtered supply `vdb` and R_b to a quiet level. IB sinks the input's bias current and I1 feeds M1's
+drain `d1`. The second stage gain2 follows, M5 with a fixed pMOS source and R_f from `x2` back to
+`d1`, with a resistor R_L between the halves' `x2` as its differential load. A slow
 common-mode loop trims I1 so that R_f carries no common-mode current. `lshift` is an nMOS pair
 cascoded into rppd loads, and `cml_buf` is a degenerated pre-driver and an 8 mA output pair. The
 offset loop senses the outputs and steers two degenerated sinks at the `d1` nodes, which takes the
@@ -85,7 +86,7 @@ The 12 µA average photocurrent enters `inp` alone, so without a loop it moves t
 70 mV, and each mismatch sample adds its own offset. The loop removes both.
 
 An nMOS pair in `offset_loop` senses `outp − outn` behind a 10 kΩ filter, and its push-pull
-outputs charge a 3.3 pF capacitor between the gates of two degenerated nMOS sinks in the core
+outputs charge a 3.9 pF capacitor between the gates of two degenerated nMOS sinks in the core
 (20 µA each on 7.5 kΩ). The sinks draw their difference from the `d1` nodes, where a current acts
 just as input current does, so every stage of the chain sits balanced at DC. One sink unit on each
 gate holds the gates' common mode, and the sinks carry 40 µA together at any difference. `bias`
@@ -93,29 +94,26 @@ adds a sixth of one sink's current to I1's replica, so that I1 feeds the sinks.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
-| Low cutoff of the transimpedance (kHz) | 871 | 493 | 679 | 1417 | `ac` |
-| Loop crossover (MHz), phase margin (deg) | 0.81, 88.8 | 0.46, 90.0 | 0.64, 89.3 | 1.33, 87.7 | `loop` |
-| Output offset, nominal (mV) | 1.37 | 1.81 | 1.79 | 1.06 | `offset` |
-| Output offset, 12 mismatch samples (mV) | | −1.3 to 4.4 | | −1.3 to 4.4 | `offset` |
-| Start-up with 12 µA present (ns) | 601 | 897 | 847 | 406 | `power` |
-| Noise added in quadrature, 10 to 700 MHz (nA) | 40 | 56 | 29 | 40 | `noise` |
+| Low cutoff of the transimpedance (kHz) | 856 | 502 | 699 | 1352 | `ac` |
+| Loop phase margin (deg) | 88.7 | 89.7 | 89.0 | 87.7 | `loop` |
+| Output offset, 12 mismatch samples (mV) | | −0.9 to 7.0 | | −1.3 to 5.7 | `offset` |
+| Start-up with 12 µA present (ns) | 645 | 963 | 897 | 435 | `power` |
 
-Every figure is from the whole run (drawn core extracted, the other blocks from their schematics),
-except two:
-
-- The nominal offset is from `signoff sim signoff/rgc_tia.toml offset --samples 0` on the same
-  netlists, since the whole run runs that bench on its samples only.
-- The noise row compares the `noise` bench with a scratch top level without the loop.
+Every figure is from the whole run (drawn core extracted, the other blocks from their schematics).
+On the circuit before the supply-rejection changes the loop's crossover was 0.46 to 1.33 MHz, its
+nominal offset 1.06 to 1.81 mV, and it added 29 to 56 nA of noise in quadrature (compared with a
+scratch top level without the loop). Those three were not run again.
 
 The loop draws 0.11 mA. Its range reaches ±40 µA of difference, twice what the average and three
 sigma of the offset need.
 
 The loop's cutoff is one time constant. After power-up it must acquire about 20 mV a side once
-the back end settles, which sets the cutoff's floor near 490 kHz at ss_hot. The data it passes
+the back end settles, which sets the cutoff's floor near 500 kHz at ss_hot (963 ns of start-up at
+502 kHz). The data it passes
 droops by 2π · f_hp · t of the step over a run of length t, so a run of N equal bits at 1 Gb/s
-keeps 1 − 2π · f_hp · N · 1 ns of its level. With f_hp at 1.4 MHz, a 15-bit run (PRBS-15) droops
+keeps 1 − 2π · f_hp · N · 1 ns of its level. With f_hp at 1.35 MHz, a 15-bit run (PRBS-15) droops
 13 % and a 7-bit run (PRBS-7) 6 %. Over a long pattern the droops add up to a baseline wander,
-which is what sets the model's PRBS-15 jitter (161 to 170 ps) against the transistors' PRBS-7
+which is what sets the model's PRBS-15 jitter (164.7 to 173.7 ps) against the transistors' PRBS-7
 eye (27 to 41 ps). For a droop of at most 10 % at the highest cutoff, runs should stay within 11
 bits.
 
@@ -197,19 +195,19 @@ reference, `signoff sim signoff/rgc_tia.toml psrr --samples 0` (the same decks, 
 26.6, 25.4, 23.6 and 28.1 dB at 100 MHz at tt, ss_hot, ss_cold and ff_cold. That sim is not
 plotted.
 
-The row is missed at every corner, 21.0 dB at worst (ss_cold, sample 1). The bench splits the
-supply between the core with `bias` and the back end with the offset loop, and prints each share
-at the output (the attempt record "Supply rejection at 100 MHz", attempt 6):
+The row is missed at ss_cold and ss_hot, 26.0 dB at worst (ss_cold, sample 2), and met at tt
+and ff_cold (33.6 and 34.9 dB at worst). The bench splits the supply between the core with `bias`
+and the back end with the offset loop, and prints each share at the output:
 
-- The back end's share is −37.9 dB or lower at every sample. The offset loop balances cml_buf, so
-  its tails no longer turn their own ripple into differential current.
-- The core's share, −20.6 to −27.7 dB, sets the row. Ripple on the input node drives the
-  photodiode's 1 pF, which the amplifier takes as signal (−23.2 to −28.3 dB, with `vin_db` at
-  −37.2 to −42.4 dB), and I1's supply ripple enters `d1` as a differential current through the
-  halves' mismatch (up to 5.3 µA per volt, −27.3 dB at ss_cold).
+- The input node carries -52.0 dB of vdd or less at every sample (`vin_db`), so the photodiode
+  path stays at -37.8 dB or lower. gain2's fixed loads, the booster loads on the filtered `vdb`
+  and I1 at L = 1 um brought it there from -37.2 dB.
+- The back end's share is -37.4 dB or lower at every sample.
+- The differential current at `d1` sets the row, up to 4.3 uA per volt and -26.3 dB at the
+  output. gain2's input offset puts `d1p` and `d1n` apart, and I1's g_ds, 0.1 V over its Vdsat,
+  differs between the halves by that offset times its slope.
 
-Closing the row needs `vin_db` near −50 dB and the `d1` share near −40 dB, which is work on the
-RGC input's supply paths.
+The attempt record "Supply rejection at 100 MHz" gives the ten attempts and what bounds the row.
 
 ### Eye at 1 Gb/s
 
@@ -228,7 +226,7 @@ offset loop holds within a few mV of zero.
 ![rgc_core layout](img/rgc_core_layout.png)
 
 The drawn core holds both RGC inputs, both gain2 stages, the common-mode loop and the offset sinks
-in 75.9 × 260.2 µm (`make layout-png`, which `make datasheet` runs). "Layout of rgc_core" gives its
+in 64.8 × 250.3 µm (`make layout-png`, which `make datasheet` runs). "Layout of rgc_core" gives its
 floorplan and matching.
 
 ## Verilog-A model
@@ -282,10 +280,10 @@ as follows:
 
 | Figure | Model against the transistors |
 |---|---|
-| Bandwidth | 1.1 to 2.6 % under (747 against 764 MHz at tt, 616 against 633 MHz at ss_hot) |
+| Bandwidth | within 0.06 to 1.7 % (transistors 632 to 826 MHz) |
 | Transimpedance at 10 MHz | within 0.23 dB |
-| Low cutoff | within 2.1 % (483 against 493 kHz at ss_hot) |
-| rms noise, 10 to 700 MHz | 3 to 4 % over (0.498 against 0.484 µA at ss_hot) |
+| Low cutoff | within 2.1 % (483 against 493 kHz at ss_hot, previous circuit, not re-run) |
+| rms noise, 10 to 700 MHz | 3 to 4 % over (0.498 against 0.484 µA at ss_hot, previous circuit, not re-run) |
 
 The model has no supply pin behaviour beyond its loads, so it says nothing about supply rejection
 or start-up.
@@ -342,7 +340,7 @@ written as −Re(s)/2π ± j Im(s)/2π in GHz, so a negative figure lies in the 
 
 The original ran from 2.5 V and reached 80 dBΩ, 670 MHz with 1 pF, 0.54 µA of average input noise
 from 10 to 700 MHz and 27 mW (Park, Lee and Yoo, Section III). At 1.2 V we keep its RGC input, its
-second stage with TLC loads and R_f taken from M5's drain, and its device names. Four things
+second stage with R_f taken from M5's drain, and its device names (gain2's TLC load became fixed sources and R_L, "Changes to the planned architecture"). Four things
 changed, and the drawn core's extraction moved the bandwidth.
 
 ### The booster's headroom at 1.2 V
@@ -419,8 +417,8 @@ where the CML pair needs 0.95 V ("Design failures", item 4). We use:
 - An output pair of 8 mA into 97.5 Ω rppd loads, 264 mV of full switch, 1.84 times the "1" level.
 
 With the first back end, which compressed at the "1" level, the jitter at ss_cold was 179 ps
-("Design failures", item 21). The whole run gives 26.9 to 41.5 ps, now with the offset loop
-balancing the chain. cml_buf alone takes 9.2 mA ("Sizing", Back end), about 11 mW of the 14.96 mW
+("Design failures", item 21). The whole run gives 30.4 to 53.0 ps, now with the offset loop
+balancing the chain. cml_buf alone takes 9.2 mA ("Sizing", Back end), about 11 mW of the 15.1 mW
 at tt. The whole amplifier draws a little over half of the original's 27 mW.
 
 ### What the extraction moved

@@ -280,7 +280,7 @@ error amplifier's.
 | XNp/XNn | 2 / 2, 2, on 60 kOhm rhigh | 3.3 uA | output sinks on the common-mode line, degenerated for the DC gain |
 | XUp/XUn | 1 / 1, 1, on 45 kOhm rppd | 3.3 uA | one sink unit on each gate, the common-mode sense |
 | XPc, XPc2, XNd | 8 / 2, 2; 4 / 2, 1; 2 / 2, 2 | 6.7, 3.3, 3.3 uA | the units' pMOS line `vbs` and the line to the output sinks |
-| XCLa/XCLb | cap_cmim 33.2 um, two swapped | 3.3 pF | the loop capacitor, 462 kHz at ss_hot on the page |
+| XCLa/XCLb | cap_cmim 36.2 um, two swapped | 3.9 pF | the loop capacitor, 468 kHz at ss_hot on the page |
 | XCp/XCn | cap_cmim 18.3 um | 0.5 pF each | the common mode's own pole, crossover near 4 MHz |
 | XRfp/XRfn | rhigh 10 kOhm | | keeps the pair's 0.3 pF off the outputs |
 | XSp, XSd, XSa (bias) | 4 / 2, 1; 1 / 1, 1 | 3.3 uA | I_s/6 into the vbi diode, so that I1 feeds the sinks |

@@ -2,11 +2,12 @@
 
 The locked row asks 30 dB from vdd to the differential output at 100 MHz, at the worst of 12
 fixed-seed mismatch samples at each corner, with 12 uA of DC photocurrent on `inp`. The first
-circuit gave 12.3 dB (ss_cold, sample 9). After three attempts on the back end, one on the RGC
-input's supply path and two with the offset-cancellation loop (an ideal one for analysis, then the
-transistor loop) the row is still missed: 21.0 dB at ss_cold, sample 1, in the whole run with the
-drawn core. The back end's share is now -37.9 dB or lower at every sample, and the core's share,
-mostly the photodiode path and the differential current at `d1`, sets the row.
+circuit gave 12.3 dB (ss_cold, sample 9). Three attempts went into the back end, one into the RGC
+input's supply path, two into the offset-cancellation loop (an ideal one for analysis, then the
+transistor loop) and four into the input's supply paths. The row is still missed, at 26.0 dB at
+ss_cold, sample 2, in the whole run with the drawn core. The input node now carries -52 dB of vdd
+or less, and the back end's share is -37.4 dB or lower at every sample. The differential current
+at `d1`, where gain2's offset meets the slope of I1's g_ds, sets the row ("What bounds the row").
 
 ## How the shares were measured
 
@@ -370,3 +371,184 @@ was not split further. It is the core's share that remains:
 The next issue's input paths are what the row needs: `vin_db` near -50 dB at every corner and the
 `d1` share near -40 dB. The offset loop and the back end are no longer the limit.
 
+
+## Where the input's ripple enters
+
+This section is analysis for attempts 7 to 10. A scratch copy of the `psrr` deck (analysis only,
+not committed) gave each group of devices a supply of its own, one at a time, on the nominal
+schematic at ss_cold, and printed v(inp) with the common modes of `x2` and `d1`. Holding `x2` or
+`d1` at AC ground (1 F) showed the way each group takes to the input.
+
+| Group on its own supply | v(inp) / v(vdd) | Phase | Way in |
+|---|---|---|---|
+| booster loads, the vbb diode and its decoupling | -46.1 dB | -9 deg | `d2`, inside the RGC loop |
+| I1, the vbi line and the common-mode loop | -49.2 dB | +15 deg | `d1`'s common mode (-18.4 dB of vdd) |
+| vrb's source (XPr, in the group above) | -51.8 dB | | `vrb`, R_b and `d2` |
+| gain2's loads (the TLC load M7 alone is -49.1 dB) | -48.7 dB | +29 deg | `x2`'s common mode (-10.6 dB), R_f, then `d1` |
+| the vbp and vbg lines | -68.1 dB | | |
+| the back end and the offset loop | -66.8 dB | | |
+
+`d1`'s common mode reaches the input through M1's g_ds, 1/(gm1 (1 + A_b)) of it (-34.3 dB, from a
+common-mode current injected at `d1`, whose common-mode impedance is 1.1 kOhm). Two findings set
+the attempts:
+
+- gain2's TLC load is a diode to vdd for the common mode too. Its gate follows `x2`, so vdd ripple
+  drives its full gm (0.71 mS at ss_cold) into `x2`.
+- I1's ripple current at `d1` is mostly its g_ds (77 uS at ss_cold, 0.1 V over its Vdsat), and the
+  vbi line adds gm times its 2.7 % shortfall against vdd.
+
+## Attempt 7: fixed loads and a differential R_L in gain2 (kept)
+
+The TLC load and its follower M9 left gain2. Each half now has a pMOS source on its own vbl line,
+which follows vdd, so vdd ripple passes only its g_ds, and an rppd R_L between `x2p` and `x2n` sets
+the differential gain. The sizing page (`sizing/back_end.py`) prints the ripple current per half
+against what a diode-connected load of the same size would pass (58 to 86 uA/V against 2.5 to
+3.1 mA/V) and sizes R_L for A = gm5 (R_L/2 || r_o). The `psrr` bench (schematic, 12 samples a
+corner), with R_L at 5.2 kOhm and 0.3 mA a half:
+
+| Corner | psrr_db | vin_db | Back end | Photodiode path | `d1` | Current at `d1` (nA/V) |
+|---|---|---|---|---|---|---|
+| tt | 29.4 to 32.9 | -44.5 to -43.8 | -49.7 to -38.1 | -30.3 to -28.8 | -46.9 to -36.6 | 99 to 1313 |
+| ss_hot | 27.9 to 30.9 | -42.2 to -41.4 | -50.8 to -37.1 | -29.8 to -28.3 | -43.9 to -31.6 | 563 to 3633 |
+| ss_cold | 24.8 to 28.6 | -42.3 to -41.2 | -48.8 to -36.2 | -27.3 to -25.5 | -45.6 to -28.4 | 272 to 3313 |
+| ff_cold | 30.9 to 35.0 | -46.5 to -45.8 | -48.5 to -39.3 | -31.4 to -29.9 | -50.5 to -38.2 | 100 to 894 |
+
+The gain2 path fell from -48.7 to about -60 dB in the split deck. On the nominal schematic the
+locked ac rows stayed met (76.5 dBOhm, 693 MHz and 0.59 dB at their worst corners).
+
+## Attempt 8: the booster loads on a filtered supply (kept)
+
+The booster loads, their vbb diode and its decoupling, and vrb's source now run from `vdb`, which
+`bias` makes from vdd through 120 Ohm of rppd with 72 pF of nMOS gate to ground. vrb's source
+became a copy of the vbb diode, so it refers to `vdb` as well. The sizing page
+(`sizing/rgc_core.py`) takes the drop from the loads' margin (84 mV at 0.7 mA) and sizes the
+capacitor for -56 dB from this path, from its own estimate of the path before the filter (-40.3 to
+-44.8 dB, which adds the load's g_ds and vbb's shortfall in phase and so stands 4 dB above the
+split deck's -46.1 dB). The drop first cost the vbb copy its margin ("Design failures", item 43).
+Same bench and samples as attempt 7:
+
+| Corner | psrr_db | vin_db | Back end | Photodiode path | `d1` | Current at `d1` (nA/V) |
+|---|---|---|---|---|---|---|
+| tt | 41.6 to 64.3 | -67.4 to -64.9 | -52.1 to -43.1 | -48.0 to -46.1 | -47.3 to -36.6 | 80 to 1273 |
+| ss_hot | 36.0 to 48.2 | -55.7 to -54.0 | -51.7 to -41.2 | -42.2 to -40.0 | -43.7 to -31.7 | 370 to 3405 |
+| ss_cold | 30.7 to 50.0 | -58.7 to -56.8 | -50.2 to -41.1 | -42.2 to -39.6 | -45.8 to -28.4 | 199 to 3117 |
+| ff_cold | 43.6 to 62.2 | -88.4 to -76.9 | -53.0 to -43.4 | -52.2 to -50.2 | -51.0 to -38.1 | 92 to 886 |
+
+`vin_db` now meets its -50 dB at every corner, and the photodiode path falls to -39.6 dB or
+lower. The differential current at `d1` is what is left.
+
+## Attempt 9: I1 at L = 1 um (kept)
+
+In the worst sample of the `psrr` bench at the start of this work (ss_cold, sample 11, schematic),
+`d1p` and `d1n` sat 13 mV apart, and I1's g_ds differed by 6.6 uS between the halves, the whole
+6.3 uA/V at `d1`. I1 runs 0.1 V over its Vdsat, where g_ds falls steeply with Vsd, so the d1
+offset that the offset loop leaves (gain2's own input offset) becomes a difference of g_ds. The
+sizing page now prints that difference for a 13 mV offset from the tables (a chord over Vds 0.4
+to 0.6 V) at L = 0.5 and 1 um, with its cost at `d1`:
+
+| Corner | dI at L = 0.5 um | dI at L = 1 um | C at `d1`, 0.5 / 1 um | Noise, pA/rtHz |
+|---|---|---|---|---|
+| tt | 3691 nA/V | 2861 nA/V | 17.3 / 33.1 fF | 6.21 / 6.18 |
+| ss_hot | 4931 | 4179 | 17.7 / 33.8 | 6.50 / 6.45 |
+| ss_cold | 3378 | 2491 | 17.8 / 34.0 | 6.05 / 6.02 |
+| ff_cold | 3159 | 2393 | 17.4 / 33.1 | 6.10 / 6.07 |
+
+I1 went to L = 1 um at the same gm/ID (W = 51.6 um), which keeps its noise and margin and buys
+about 2 dB. The `psrr` bench (schematic, 12 samples) gave 33.9 to 45.7 dB at ss_cold and 37.1 to
+44.2 dB at ss_hot, with R_L at 7.8 kOhm for bandwidth. More decoupling on vbi was tried with it
+and dropped ("Design failures", item 45).
+
+The whole run with attempts 7 to 9 and the drawn core (`signoff run signoff/rgc_tia.toml`,
+extracted) then gave 23.5 dB at ss_cold, sample 9, with six of the 48 samples under 30 dB:
+
+| Corner | psrr_db | vin_db | Back end | Photodiode path | `d1` | Current at `d1` (nA/V) |
+|---|---|---|---|---|---|---|
+| tt | 32.8 to 42.7 | -61.6 to -60.4 | -48.5 to -41.4 | -45.2 to -43.8 | -42.4 to -33.0 | 331 to 1177 |
+| ss_hot | 26.1 to 38.9 | -53.0 to -52.2 | -48.6 to -39.8 | -39.7 to -38.2 | -39.7 to -25.2 | 483 to 6237 |
+| ss_cold | 23.5 to 38.5 | -56.2 to -55.4 | -48.0 to -40.5 | -40.0 to -38.3 | -38.1 to -22.9 | 409 to 5570 |
+| ff_cold | 34.4 to 47.8 | -73.2 to -69.1 | -49.2 to -40.8 | -50.0 to -47.8 | -44.2 to -34.5 | 268 to 467 |
+
+Every sample under 30 dB has its `d1` share at -22.9 to -27.7 dB. In sample 9 at ss_cold `d1p`
+and `d1n` sit 17.8 mV apart with the outputs balanced, and I1's g_ds reads 45.0 and 50.9 uS.
+That run also showed the extraction's cost. The bandwidth fell to 586 MHz and the noise rose to
+0.492 uA at ss_hot, both still met.
+
+## Attempt 10: gain2's offset at d1 (kept for its other figures)
+
+The `d1` share scales with `d1p` - `d1n`, gain2's own input offset, so the tenth attempt aimed at
+that offset. Twelve samples cannot rank such changes, because the sample draws move whenever the
+device list changes, so each variant ran 40 samples at ss_cold (`psrr`, schematic, seeds 1 to 40):
+
+| Variant | Worst | Tenth worst of 40 | Median | `d1` current, median / 90 % / max (nA/V) | Under 30 dB |
+|---|---|---|---|---|---|
+| attempt 9 | 23.0 | 27.8 | 35.9 | 1421 / 4066 / 5602 | 9 |
+| one vbl line for both halves | 24.8 | 27.2 | 35.0 | 1526 / 4795 / 6634 | 10 |
+| M5 21 um at 0.3 mA | 27.5 | 32.8 | 43.4 | 688 / 1760 / 1927 | 1 |
+| M5 21 um and the sources at 0.6 mA (kept) | 24.0 | 29.6 | 39.2 | 1312 / 3399 / 4674 | 6 |
+
+- The shared vbl line changed nothing and raised the peaking to 1.32 dB (`ac`, schematic), so it
+  was dropped.
+- M5 at 21 um with its current held lowers Vgs5, and `d1` with it, by about 55 mV. That gives I1
+  55 mV more over its Vdsat and halves the current at `d1`. But `x2` follows `d1` through the
+  common-mode loop, and lshift's tail fell to 6 mV of margin at ss_hot (`margins`, schematic), so
+  this was not kept.
+- M5 at 21 um with twice the current keeps every level. The offset falls only by the square root
+  of the area, and the distribution moved little. It was kept because it lowers the noise and
+  lifts the bandwidth, which the extraction of attempts 7 to 9 had cut to 1.6 % and 6.5 % of
+  margin. The higher gain then lifted the offset loop's cutoff, and the loop capacitor grew to hold
+  the model's jitter row ("Design failures", item 46).
+
+The whole run with attempts 7 to 10 (`signoff run signoff/rgc_tia.toml`, drawn core extracted,
+12 samples a corner) gives 26.0 dB at ss_cold, sample 2, the best figure so far:
+
+| Corner | psrr_db | vin_db | Back end | Photodiode path | `d1` | Current at `d1` (nA/V) |
+|---|---|---|---|---|---|---|
+| tt | 33.6 to 43.0 | -61.0 to -59.4 | -49.9 to -39.3 | -43.9 to -42.9 | -43.4 to -33.1 | 268 to 1137 |
+| ss_hot | 27.9 to 38.4 | -52.9 to -52.0 | -50.2 to -37.4 | -39.0 to -37.8 | -39.7 to -28.7 | 393 to 4257 |
+| ss_cold | 26.0 to 37.9 | -56.4 to -55.0 | -48.9 to -37.6 | -39.1 to -38.0 | -38.2 to -26.3 | 404 to 4066 |
+| ff_cold | 34.9 to 46.3 | -70.6 to -66.4 | -52.5 to -40.6 | -48.6 to -46.9 | -46.9 to -34.1 | 258 to 717 |
+
+Six samples stay under 30 dB, samples 2, 4 and 8 at ss_cold and at ss_hot. Shares at ss_cold
+(same run):
+
+| Sample | psrr_db | Back end | Photodiode path | `d1` | Current at `d1` (nA/V) |
+|---|---|---|---|---|---|
+| 1 | 33.6 | -45.6 | -38.6 | -31.9 | 2500 |
+| 2 | 26.0 | -40.7 | -38.7 | -28.6 | 4066 |
+| 3 | 35.3 | -47.0 | -38.0 | -37.4 | 406 |
+| 4 | 28.1 | -44.5 | -38.3 | -26.3 | 1745 |
+| 5 | 37.9 | -46.3 | -38.6 | -38.2 | 404 |
+| 6 | 34.5 | -46.6 | -38.4 | -34.6 | 879 |
+| 7 | 32.0 | -42.3 | -39.1 | -32.0 | 1233 |
+| 8 | 27.4 | -37.6 | -38.7 | -30.4 | 2346 |
+| 9 | 35.2 | -48.9 | -38.1 | -32.9 | 2056 |
+| 10 | 30.7 | -46.4 | -38.6 | -30.9 | 2094 |
+| 11 | 37.3 | -46.8 | -38.6 | -35.0 | 1188 |
+| 12 | 32.8 | -42.5 | -38.3 | -31.4 | 2304 |
+
+## What bounds the row
+
+Four attempts of this issue met every budget but one. `vin_db` is -52.0 dB or lower at every
+corner and sample (budget -50 dB), the photodiode path -37.8 dB or lower, and the back end -37.4 dB
+or lower. The differential current at `d1` still reaches -26.3 dB at the output against the
+budget's -40 dB, and it sets the row. Its floor comes from three factors:
+
+- gain2's input offset. The offset loop balances the outputs, so `d1p` - `d1n` is gain2's own
+  offset, mostly M5's threshold (17.8 mV in the worst sample of attempt 9). M5 must stay at
+  L = 0.13 um and small, because `d1`'s capacitance sets the bandwidth.
+- The slope of I1's g_ds. I1 runs about 0.1 V over its Vdsat at the slow corners, where g_ds moves
+  by 0.7 % per mV of Vsd. Its gm/ID of 5 is held by the noise row (0.469 uA against 0.5), and its
+  Vsd by vdd - Vgs5 at 1.08 V.
+- vdd itself across I1, because `d1` is quiet. Letting `d1` follow vdd would bring the ripple
+  back to the input through M1's g_ds.
+
+Each of these would move the row:
+
+- About 50 mV more headroom for I1. A lower Vgs5 did this and halved the current at `d1` over 40
+  samples, but it took lshift's tail below its margin, because `x2` sits at `d1`.
+- A trim of gain2's offset, or a second loop that nulls `d1p` - `d1n`.
+- A filtered source line for I1. At 0.6 mA and about 50 mV of drop, 10 dB at 100 MHz needs
+  about 60 pF of gate.
+
+The row stays pending with its best figure, 26.0 dB at ss_cold, sample 2. Over 40 samples at
+ss_cold on the schematic, 6 fall under 30 dB.
