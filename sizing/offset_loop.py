@@ -29,7 +29,7 @@ ZT_DBOHM = {"tt": 78.96, "ss_hot": 77.74, "ss_cold": 80.42, "ff_cold": 79.13}
 
 # OUTPUT COMMON MODE
 # Read from the margins bench (make margins, schematic, out_cm) with the loop closed and the back
-# end balanced. sizing/back_end.py puts it 30 to 50 mV lower, which matters because the pair's tail
+# end balanced. sizing/back_end.py puts it up to 49 mV away, which matters because the pair's tail
 # sits under it.
 OUT_CM = {"tt": 0.799, "ss_hot": 0.679, "ss_cold": 0.691, "ff_cold": 0.920}
 

@@ -29,7 +29,6 @@ MARGIN = 0.05           # least Vds - Vdsat of a saturated device
 F1, F2 = 10e6, 700e6    # noise band
 F_PSRR = 100e6
 R_D = 120.0             # vdb's series rppd, 84 mV at the booster loads' 0.7 mA
-C_D = 50e-12            # vdb's nMOS decoupling, from booster_supply()
 
 # DEVICE CHOICES (gm/ID at tt, L, ng)
 M2 = dict(dev="nmos", l=0.3, gmid=19, ng=12)     # booster: moderate inversion, low Vgs2 for headroom
@@ -231,22 +230,28 @@ def noise(c):
 # VBB LINE DECOUPLING
 # At 100 MHz the vbb diode (about 4 kOhm) no longer holds the line: its ripple against vdd is the
 # divider of its capacitance to ground (the loads' Cgd to the quiet d2, the replica's drain, the
-# wire) against its decoupling to vdd, and gm_L turns it into a current at d2. The decoupling is a
+# wire) against its decoupling to vdb, and gm_L turns it into a current at d2. The decoupling is a
 # pMOS gate (S, D, B on vdd), about six times denser than cap_cmim.
 VBB_WIRE = 18e-15
 VBB_BUDGET_DB = -52.0                       # v(in)/v(vdd) from the line: P1 leaves room for the I1 and back-end paths
 MOSCAP = dict(l=2.0, wf=10.0)               # decoupling fingers
 
 
+def vbb_c_gnd(c):
+    """vbb's capacitance to ground: the loads' Cgd to d2, the M2 copy's drain, the wire."""
+    qL = levels[c]["qL"]
+    q_rep = point("nmos", c, M2["l"], levels[c]["i2"] / W2, 0.5)
+    return 2 * qL["cgdol_per_um"] * WL + (q_rep["cjd_per_um"] + q_rep["cgdol_per_um"]) * W2 / K_REPLICA + VBB_WIRE
+
+
 def vbb_decoupling():
-    print("\nvbb line at 100 MHz (decoupling to vdd against capacitance to ground)")
+    print("\nvbb line at 100 MHz (decoupling to vdb against capacitance to ground)")
     need, rows = 0.0, []
     for c in CORNERS:
         lv = levels[c]
         ss = small_signal(c, C_PAD + C_PD)
         qL = lv["qL"]
-        q_rep = point("nmos", c, M2["l"], lv["i2"] / W2, 0.5)
-        c_gnd = 2 * qL["cgdol_per_um"] * WL + (q_rep["cjd_per_um"] + q_rep["cgdol_per_um"]) * W2 / K_REPLICA + VBB_WIRE
+        c_gnd = vbb_c_gnd(c)
         a = ss["a_b"] / (1 + ss["a_b"])
         gm_l = qL["gm_per_um"] * WL
         ripple = 10 ** (VBB_BUDGET_DB / 20) * ss["gm2"] / (gm_l * a)
@@ -257,7 +262,7 @@ def vbb_decoupling():
         rows.append((c, c_gnd, gm_l, ripple, c_vdd, per_um))
     ng = math.ceil(need / MOSCAP["wf"])
     w = ng * MOSCAP["wf"]
-    print(f"  XCb pMOS w={w:g}u l={MOSCAP['l']:g}u ng={ng} (gate on vbb, the rest on vdd)")
+    print(f"  XCb pMOS w={w:g}u l={MOSCAP['l']:g}u ng={ng} (gate on vbb, the rest on vdb)")
     print(f"{'corner':8} {'C_gnd fF':>8} {'gm_L mS':>8} {'ripple dB':>9} {'C_vdd pF':>8} {'drawn pF':>8} {'v(in) dB':>8}")
     for c, c_gnd, gm_l, ripple, c_vdd, per_um in rows:
         ss = small_signal(c, C_PAD + C_PD)
@@ -283,9 +288,7 @@ def booster_path(c):
     lv = levels[c]
     ss = small_signal(c, C_PAD + C_PD)
     qL = lv["qL"]
-    q_rep = point("nmos", c, M2["l"], lv["i2"] / W2, 0.5)
-    c_gnd = 2 * qL["cgdol_per_um"] * WL + (q_rep["cjd_per_um"] + q_rep["cgdol_per_um"]) * W2 / K_REPLICA + VBB_WIRE
-    g = qL["gds_per_um"] * WL + c_gnd / VBB_DRAWN * qL["gm_per_um"] * WL
+    g = qL["gds_per_um"] * WL + vbb_c_gnd(c) / VBB_DRAWN * qL["gm_per_um"] * WL
     cd = (qL["cjd_per_um"] + qL["cgdol_per_um"]) * WL
     a = ss["a_b"] / (1 + ss["a_b"])
     return abs(complex(g, 2 * math.pi * F_PSRR * cd)) / ss["gm2"] * a
@@ -319,7 +322,7 @@ def booster_supply():
             misses += 1
         print(f"{c:8} {lv['vdb']:6.3f} {m * 1e3:6.0f} {20 * math.log10(before):9.1f} "
               f"{20 * math.log10(h):9.1f} {after:8.1f}{flag}")
-    print("The drop costs the loads' margin alone. R_D's noise moves vdb, which both loads share, so it")
+    print("The drop comes out of the loads' margin and the vbb copy's (XM2b above). R_D's noise moves vdb, which both loads share, so it")
     print("reaches the output as common mode.")
     return misses
 
