@@ -2,10 +2,11 @@
 
 dhara-front is the receive front end of a 1 Gb/s optical link: a fully differential
 regulated-cascode (RGC) transimpedance amplifier in sg13_lv MOS on IHP SG13G2, 1.08 to 1.32 V,
-0 to 85 °C, for at least 72 dBΩ and 550 MHz from a 1 pF photodiode with no dummy capacitor on the
-unused input. It ports the RGC amplifier of Park, Lee and Yoo ("1-Gb/s 80-dBΩ fully differential
-CMOS transimpedance amplifier in multichip on oxide technology for optical interconnects", IEEE
-Journal of Solid-State Circuits, 2004) from 2.5 V to 1.2 V.
+0 to 85 °C, for at least 72 dBΩ and 550 MHz from a 1 pF photodiode (its cathode on a quiet,
+decoupled bias, not on vdd) with no dummy capacitor on the unused input. It ports the RGC
+amplifier of Park, Lee and Yoo ("1-Gb/s 80-dBΩ fully differential CMOS transimpedance amplifier in
+multichip on oxide technology for optical interconnects", IEEE Journal of Solid-State Circuits,
+2004) from 2.5 V to 1.2 V.
 
 **Status: not signed off.** Every block is transistors sized from the project's gm/ID tables, and
 the core (both RGC inputs, both second stages, the common-mode loop and the offset sinks) is drawn,
@@ -40,12 +41,12 @@ level, the sink IB and the source I1, then gain2 (M5 with a fixed pMOS source, R
 between the halves). A slow common-mode
 loop sets I1 so that R_f carries no common-mode current. The offset loop senses the outputs and
 steers two degenerated sinks at the `d1` nodes, so that the 12 µA average and the amplifier's own
-offset leave every stage balanced; it puts a high-pass of 0.49 to 1.42 MHz on the transimpedance.
+offset leave every stage balanced; it puts a high-pass of 0.50 to 1.35 MHz on the transimpedance.
 `doc/architecture_changes.md` explains where this departs from the plan and why.
 
 | Pin | Direction | Function |
 |---|---|---|
-| `inp` | in | photodiode anode (photocurrent into the pin) |
+| `inp` | in | photodiode anode (photocurrent into the pin); its cathode on a quiet, decoupled bias, not on vdd |
 | `inn` | in | unused input, its own pad only |
 | `outp`, `outn` | out | CML outputs into 100 Ω differential |
 | `iref` | in | 50 µA reference current sunk by the amplifier |
@@ -98,6 +99,11 @@ column added by `make datasheet`:
 | Vertical eye opening, 1 Gb/s PRBS-7, worst of 12 mismatch samples | at least 50 | 128.1 | mV | ss_hot sample 7 | 128.1 | 156.9 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
 | Bit errors over the PRBS-7 record, worst of 12 mismatch samples | at most 0 | 0 | errors | ss_hot sample 1 | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
 <!-- end of generated results -->
+
+Start-up (the row "Time for the outputs to settle after vdd ramps up from 0 V") is counted from the
+start of a 100 ns vdd ramp with the 50 µA already flowing into `iref`, and ends when `d1`, `x2` and
+both outputs are each within 5 mV of their settled values. A reference current that ramps up with
+vdd makes start-up slower, and at ss_hot it then takes longer than 1 µs.
 
 `signoff run signoff/rgc_core.toml` holds the drawn core to DRC (the kit's KLayout deck), LVS
 (Magic and netgen) and one row of its own: the core's transimpedance from `inp` to `x2p − x2n` at

@@ -61,7 +61,7 @@ offset loop senses the outputs and steers two degenerated sinks at the `d1` node
 | Supply | 1.08 to 1.32 V |
 | Temperature | 0 to 85 °C |
 | Reference current | 50 µA into `iref`, from a source with 1 MΩ in parallel |
-| Photodiode on `inp` | 1 pF with 25 Ω in series, plus 0.7 pF of pad and ESD |
+| Photodiode on `inp` | 1 pF with 25 Ω in series, plus 0.7 pF of pad and ESD; its cathode on a quiet, decoupled bias, not on vdd |
 | Unused input `inn` | 0.7 pF of pad and ESD, no dummy capacitor |
 | Photocurrent | 2.5 µA ("0") to 21.5 µA ("1"), 12 µA average, 80 ps edges |
 | Data | 1 Gb/s NRZ, PRBS-7 on the transistors and PRBS-15 on the model |
@@ -97,7 +97,12 @@ adds a sixth of one sink's current to I1's replica, so that I1 feeds the sinks.
 | Low cutoff of the transimpedance (kHz) | 856 | 502 | 699 | 1352 | `ac` |
 | Loop phase margin (deg) | 88.7 | 89.7 | 89.0 | 87.7 | `loop` |
 | Output offset, 12 mismatch samples (mV) | | −0.9 to 7.0 | | −1.3 to 5.7 | `offset` |
-| Start-up with 12 µA present (ns) | 645 | 963 | 897 | 435 | `power` |
+| Start-up with 12 µA present (ns), counted as below | 645 | 963 | 897 | 435 | `power` |
+
+Start-up is counted from the start of a 100 ns vdd ramp with the 50 µA already flowing into
+`iref`, and ends when `d1`, `x2` and both outputs are each within 5 mV of their settled values. A
+reference current that ramps up with vdd makes start-up slower, and at ss_hot it then takes longer
+than 1 µs.
 
 Every figure is from the whole run (drawn core extracted, the other blocks from their schematics).
 On the circuit before the supply-rejection changes the loop's crossover was 0.46 to 1.33 MHz, its
@@ -114,8 +119,8 @@ droops by 2π · f_hp · t of the step over a run of length t, so a run of N equ
 keeps 1 − 2π · f_hp · N · 1 ns of its level. With f_hp at 1.35 MHz, a 15-bit run (PRBS-15) droops
 13 % and a 7-bit run (PRBS-7) 6 %. Over a long pattern the droops add up to a baseline wander,
 which is what sets the model's PRBS-15 jitter (164.7 to 173.7 ps) against the transistors' PRBS-7
-eye (27 to 41 ps). For a droop of at most 10 % at the highest cutoff, runs should stay within 11
-bits.
+eye (30.4 to 53.0 ps). For a droop of at most 10 % at the highest cutoff, runs should stay within
+11 bits.
 
 
 ## Results at every corner
@@ -149,6 +154,9 @@ bits.
 | Bit errors over the PRBS-7 record, worst of 12 mismatch samples | at most 0 | 0 | errors | ss_hot sample 1 | 0 | 0 | met on the schematic | rgc_core extracted; bias, cml_buf, lshift, offset_loop schematic |
 <!-- end of generated results -->
 
+The start-up row ("Time for the outputs to settle after vdd ramps up from 0 V") is counted as the
+offset-cancellation loop's section states under its table.
+
 ## Curves
 
 Every curve below comes from one whole run, `signoff run signoff/rgc_tia.toml` (configuration
@@ -168,8 +176,8 @@ an input is missing or garbled.
 
 Differential transimpedance from the photocurrent to `outp − outn` (`ac` bench, tt, ss_hot,
 ss_cold and ff_cold). The 10 MHz value and the −3 dB bandwidth of each corner stand in the legend.
-ss_hot is the slowest corner at 632.9 MHz and the lowest at 76.08 dBΩ. ss_cold peaks most, by
-0.38 dB. Below 1 MHz the offset loop's high-pass sets in, and each legend gives its cutoff.
+ss_hot is the slowest corner at 632.3 MHz and the lowest at 77.72 dBΩ. ss_cold peaks most, by
+0.34 dB. Below 1 MHz the offset loop's high-pass sets in, and each legend gives its cutoff.
 
 ### Input-referred noise
 
@@ -177,7 +185,7 @@ ss_hot is the slowest corner at 632.9 MHz and the lowest at 76.08 dBΩ. ss_cold 
 
 Input-referred noise current density (`noise` bench, .noise with the photodiode source as input,
 four corners). The legend gives the rms current from 10 to 700 MHz that the bench's post printed.
-It ranges from 0.403 µA (ff_cold) to 0.484 µA (ss_hot). Above about 300 MHz the density rises
+It ranges from 0.400 µA (ff_cold) to 0.469 µA (ss_hot). Above about 300 MHz the density rises
 as the f² terms of the RGC noise equation take over (Park, Lee and Yoo, equation (2)).
 
 ### Supply rejection
@@ -189,11 +197,8 @@ with the locked 30 dB at 100 MHz marked. The whole run has no nominal psrr run. 
 bench without mismatch only for a row without samples, and the psrr bench's only row has 12. It
 writes the samples as `psrr/CORNER_sample_K` (seed K) and would write a nominal run as
 `psrr/CORNER`. The solid curve of each corner is therefore the median of its 12 samples, and the
-dashed curve the sample that `values.csv` names worst at 100 MHz (sample 1 at every corner in
-this run). `dhara/plots.py` draws the nominal run instead wherever a whole run has one. For
-reference, `signoff sim signoff/rgc_tia.toml psrr --samples 0` (the same decks, no mismatch) gives
-26.6, 25.4, 23.6 and 28.1 dB at 100 MHz at tt, ss_hot, ss_cold and ff_cold. That sim is not
-plotted.
+dashed curve the sample that `values.csv` names worst at 100 MHz (sample 2 at every corner in
+this run). `dhara/plots.py` draws the nominal run instead wherever a whole run has one.
 
 The row is missed at ss_cold and ss_hot, 26.0 dB at worst (ss_cold, sample 2), and met at tt
 and ff_cold (33.6 and 34.9 dB at worst). The bench splits the supply between the core with `bias`
@@ -218,7 +223,7 @@ The attempt record "Supply rejection at 100 MHz" gives the ten attempts and what
 PRBS-7 eye at 1 Gb/s, `outp − outn` folded on two bit periods about the eye centre after the
 first 30 ns (`eye` bench, noiseless transient). The upper plot is tt, and the lower one is the
 corner with the least opening among the four, picked from `values.csv` (ss_hot in this run,
-114.0 mV and 41.5 ps, also the most jitter). The horizontal line is the eye's own midline, which the
+133.1 mV and 53.0 ps, also the most jitter). The horizontal line is the eye's own midline, which the
 offset loop holds within a few mV of zero.
 
 ### Layout
@@ -366,7 +371,7 @@ The stack was then sized from the project's gm/ID tables ("Sizing", RGC input):
   R_b (526 Ω of rppd) to the quiet level `vrb` sets A_b to 3 and the loop's Q to 0.85 to 0.95.
 
 The coupling costs about 15 % of A_b, and the RGC loop has no gain below about 2.5 MHz, where the
-1.7 pF at the input is an open circuit next to 1/gm1. The RGC loop keeps 89.8 to 96.9 degrees of
+1.7 pF at the input is an open circuit next to 1/gm1. The RGC loop keeps 86.3 to 95.9 degrees of
 phase margin in the whole run. The `vbg` branch that copies the stack in `bias` reaches 0.89 V at
 ss_cold, so its source runs in weak inversion on a line of its own ("Design failures", item 12).
 
@@ -385,7 +390,8 @@ This is a hand estimate, and no pMOS R_f was simulated. rppd moves by about ±10
 and wcs corners and not with the signal, and its thermal noise is 4kT/R.
 
 R_f now moves with the other rppd loads while every gm follows the fixed `iref`. Slow MOS at 85 °C
-with fast passives gives 70.64 dBΩ against 72 ("Crossings", Rows), a miss listed as pending.
+with fast passives gave 70.64 dBΩ against 72 ("Crossings", Rows), a miss listed as pending, on
+the circuit before the supply-rejection changes, not run since.
 
 ### M2 sized by bandwidth and noise
 
@@ -396,7 +402,7 @@ capacitance instead: 135.6 µm at L = 0.3 µm, 0.3 mA at gm/ID 19, with C_gs2 = 
 C_T/3 = 567 fF ("Sizing", RGC input). The second condition (C_gs1 ≈ C_gd2) comes close without
 being aimed at, with 105 fF against 81 fF.
 
-The noise stays inside its row, 0.403 to 0.484 µA from 10 to 700 MHz over the corners (whole run),
+The noise stays inside its row, 0.400 to 0.469 µA from 10 to 700 MHz over the corners (whole run),
 against 0.5 µA and the original's measured 0.54 µA. At tt the four current sources IB and I1 make
 about two thirds of the output noise power and M2 of the `inp` half 7.8 % ("Sizing", Noise), so
 the booster is not where the noise comes from.
@@ -429,8 +435,10 @@ estimated 4 fF on `d1`. The first drawn core dropped the bandwidth at ss_hot fro
 The circuit gave the margin back with I1 at L = 0.5 µm and R_f at 3.3 kΩ in place of 3.8 kΩ, which
 cost 0.7 dB of transimpedance ("Design failures", item 20).
 
-For the current circuit we ran the `ac` bench on the core's schematic (`signoff sim
-signoff/rgc_tia.toml ac --schematic`, four corners) beside the whole run's extracted core:
+On the circuit before the supply-rejection changes (before gain2's fixed loads, `vdb` and I1 at
+L = 1 µm), the `ac` bench was run on the core's schematic (`signoff sim signoff/rgc_tia.toml ac
+--schematic`, four corners) beside that circuit's whole run with the extracted core. The table is
+that circuit's and was not run again on the current one:
 
 | Corner | Bandwidth, schematic (MHz) | Bandwidth, extracted (MHz) | Zt at 10 MHz, schematic / extracted (dBΩ) | Peaking, schematic / extracted (dB) |
 |---|---|---|---|---|
@@ -439,5 +447,5 @@ signoff/rgc_tia.toml ac --schematic`, four corners) beside the whole run's extra
 | ss_cold | 816.3 | 727.3 | 78.68 / 78.66 | 0.42 / 0.38 |
 | ff_cold | 941.5 | 867.4 | 78.07 / 78.06 | 0.02 / 0.02 |
 
-The extraction takes 8 to 11 % of the bandwidth at every corner. It leaves the 10 MHz
+On that circuit the extraction took 8 to 11 % of the bandwidth at every corner. It left the 10 MHz
 transimpedance within 0.02 dB, since it adds capacitance only.
