@@ -46,7 +46,7 @@ offset leave every stage balanced; it puts a high-pass of 0.50 to 1.35 MHz on th
 
 | Pin | Direction | Function |
 |---|---|---|
-| `inp` | in | photodiode anode (photocurrent into the pin); its cathode on a quiet, decoupled bias, not on vdd |
+| `inp` | in | photodiode anode (photocurrent into the pin) |
 | `inn` | in | unused input, its own pad only |
 | `outp`, `outn` | out | CML outputs into 100 Ω differential |
 | `iref` | in | 50 µA reference current sunk by the amplifier |

@@ -97,7 +97,7 @@ adds a sixth of one sink's current to I1's replica, so that I1 feeds the sinks.
 | Low cutoff of the transimpedance (kHz) | 856 | 502 | 699 | 1352 | `ac` |
 | Loop phase margin (deg) | 88.7 | 89.7 | 89.0 | 87.7 | `loop` |
 | Output offset, 12 mismatch samples (mV) | | −0.9 to 7.0 | | −1.3 to 5.7 | `offset` |
-| Start-up with 12 µA present (ns), counted as below | 645 | 963 | 897 | 435 | `power` |
+| Start-up with 12 µA present (ns) | 645 | 963 | 897 | 435 | `power` |
 
 Start-up is counted from the start of a 100 ns vdd ramp with the 50 µA already flowing into
 `iref`, and ends when `d1`, `x2` and both outputs are each within 5 mV of their settled values. A
